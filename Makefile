@@ -1,0 +1,46 @@
+PYTHON ?= build/venv/bin/python
+SIGNOFF ?= signoff
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+RTL_CELLS = build/rtl/sg13g2_slgcp_1.v $(KIT_VERILOG)/sg13g2_udp.v
+IVERILOG = iverilog -g2012
+CONFIGS = $(wildcard signoff/*.toml)
+RUNS = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tables rtl pulse logic test clean
+
+all: tables rtl
+
+tables:
+	$(PYTHON) -m simtrode.tables
+
+rtl: build/rtl/simtrode_cosim.vvp build/rtl/simtrode_ctrl_tb.vvp build/rtl/simtrode_ctrl_reset_tb.vvp
+
+# the clock gate alone, since the whole kit model trips Icarus on ifnone
+build/rtl/sg13g2_slgcp_1.v: $(KIT_VERILOG)/sg13g2_stdcell.v
+	mkdir -p build/rtl
+	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_slgcp_1 /,/^endmodule/p' $<; } > $@
+
+build/rtl/simtrode_cosim.vvp: rtl/simtrode_cosim.sv rtl/simtrode_ctrl.sv build/rtl/sg13g2_slgcp_1.v
+	$(IVERILOG) -s simtrode_cosim -o $@ rtl/simtrode_cosim.sv rtl/simtrode_ctrl.sv $(RTL_CELLS)
+
+build/rtl/simtrode_ctrl_tb.vvp: tb/simtrode_ctrl_tb.sv rtl/simtrode_ctrl.sv build/rtl/sg13g2_slgcp_1.v
+	$(IVERILOG) -s simtrode_ctrl_tb -o $@ tb/simtrode_ctrl_tb.sv rtl/simtrode_ctrl.sv $(RTL_CELLS)
+
+build/rtl/simtrode_ctrl_reset_tb.vvp: tb/simtrode_ctrl_reset_tb.sv rtl/simtrode_ctrl.sv build/rtl/sg13g2_slgcp_1.v
+	$(IVERILOG) -s simtrode_ctrl_reset_tb -o $@ tb/simtrode_ctrl_reset_tb.sv rtl/simtrode_ctrl.sv $(RTL_CELLS)
+
+logic: rtl
+	vvp -n build/rtl/simtrode_ctrl_tb.vvp
+	vvp -n build/rtl/simtrode_ctrl_reset_tb.vvp
+
+pulse: rtl
+	$(SIGNOFF) sim signoff/simtrode.toml function --corner tt
+	$(PYTHON) -m simtrode.plot pulse build/signoff/simtrode.sim.function/spec/function doc/pulse.png
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
+	cat signoff/pending
+
+clean:
+	rm -rf build/rtl build/tables build/signoff

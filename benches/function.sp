@@ -1,0 +1,64 @@
+simtrode full-scale biphasic pulse after the trim search
+.param vdd=1.2 vstim=3.3
+.include $ROOT/circuits/dac.spice
+.include $ROOT/circuits/channel.spice
+.include $ROOT/benches/buffers.spice
+.include $ROOT/benches/logic_io.spice
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vstim vstim 0 {vstim}
+Vmid vmid 0 {vstim/2}
+Iref iref 0 1u
+Riref iref 0 1g
+
+* electrode load
+Vmeas elec e1 0
+Rser e1 e2 1k
+Cdl e2 vmid 100n
+Rpar e2 vmid 10meg
+
+* clock and requests, 1 kohm sources with 5 ns edges, changing between clock edges
+Vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+Rclk clk_source clk 1k
+Vrst rst_source 0 pwl(0 0 2.2u 0 2.205u {vdd})
+Rrst rst_source rst_n 1k
+Vcode code_source 0 {vdd}
+Rcode code_source code 1k
+Vtrim trim_source 0 pwl(0 0 6.2u 0 6.205u {vdd} 8.2u {vdd} 8.205u 0)
+Rtrim trim_source trim_start 1k
+Vshort short_source 0 pwl(0 0 3.2u 0 3.205u {vdd} 40.2u {vdd} 40.205u 0 250.2u 0 250.205u {vdd})
+Rshort short_source short_req 1k
+Vcath cath_source 0 pwl(0 0 40.2u 0 40.205u {vdd} 140.2u {vdd} 140.205u 0)
+Rcath cath_source cath_req 1k
+Vanod anod_source 0 pwl(0 0 150.2u 0 150.205u {vdd} 250.2u {vdd} 250.205u 0)
+Ranod anod_source anod_req 1k
+
+XLOGIC clk rst_n code code code code code cath_req anod_req short_req trim_start comp_out
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half
++ trim_done trim_code0 trim_code1 trim_code2 trim_code3 vdd 0 simtrode_logic
+
+XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half comp_out channel
+
+.control
+save i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_done)
+tran 20n 352u
+meas tran qcath integ i(vmeas) from=40u to=146u
+meas tran qanod integ i(vmeas) from=146u to=253u
+meas tran code0 find v(trim_code0) at=350u
+meas tran code1 find v(trim_code1) at=350u
+meas tran code2 find v(trim_code2) at=350u
+meas tran code3 find v(trim_code3) at=350u
+meas tran done find v(trim_done) at=350u
+let balance_pct = (qanod + qcath)/abs(qcath)*100
+let cathodic_error_pct = (abs(qcath)/31n - 1)*100
+let anodic_error_pct = (abs(qanod)/31n - 1)*100
+let phase_error_pct = abs(cathodic_error_pct) gt abs(anodic_error_pct) ? cathodic_error_pct : anodic_error_pct
+let trim_code = (code0 gt 0.55) + 2*(code1 gt 0.55) + 4*(code2 gt 0.55) + 8*(code3 gt 0.55)
+let trim_done = done gt 0.55
+print balance_pct cathodic_error_pct anodic_error_pct phase_error_pct trim_code trim_done
+wrdata pulse.txt i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3)
+.endc
+.end

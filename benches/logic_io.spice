@@ -1,0 +1,77 @@
+.subckt simtrode_logic CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CATH_REQ ANOD_REQ SHORT_REQ
++ TRIM_START COMP_OUT THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9
++ THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20
++ THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 FEED_EN
++ SW_CATH SW_ANOD SW_SHORT TEST_CONN TEST_RST COMP_CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM_HALF
++ TRIM_DONE TRIM_CODE0 TRIM_CODE1 TRIM_CODE2 TRIM_CODE3 VDD VSS
+
+* input pin and wire loads
+Cload_clk CLK VSS 20f
+Cload_rst_n RST_N VSS 5f
+Cload_code0 CODE0 VSS 5f
+Cload_code1 CODE1 VSS 5f
+Cload_code2 CODE2 VSS 5f
+Cload_code3 CODE3 VSS 5f
+Cload_code4 CODE4 VSS 5f
+Cload_cath_req CATH_REQ VSS 5f
+Cload_anod_req ANOD_REQ VSS 5f
+Cload_short_req SHORT_REQ VSS 5f
+Cload_trim_start TRIM_START VSS 5f
+Cload_comp_out COMP_OUT VSS 5f
+
+* thresholds at mid-supply, with no band where an edge would read as x
+Abridge_in [ %vd(CLK VSS) %vd(RST_N VSS) %vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS)
++ %vd(CODE1 VSS) %vd(CODE0 VSS) %vd(CATH_REQ VSS) %vd(ANOD_REQ VSS) %vd(SHORT_REQ VSS)
++ %vd(TRIM_START VSS) %vd(COMP_OUT VSS) ]
++ [ d_clk d_rst_n d_code4 d_code3 d_code2 d_code1 d_code0 d_cath_req d_anod_req d_short_req
++ d_trim_start d_comp_out ] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
+
+* d_cosim takes each port of simtrode_cosim MSB first, so the lists read
+*   din           clk rst_n code[4:0] cath_req anod_req short_req trim_start comp_out
+*   dout_therm    therm[30:0]
+*   dout_control  feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim[3:0]
+*                 trim_half trim_done trim_code[3:0]
+* the sign-off tool replaces $ROOT in sim_args with the project root, so a hand run needs a
+* copy with the path written in.
+Acosim [ d_clk d_rst_n d_code4 d_code3 d_code2 d_code1 d_code0 d_cath_req d_anod_req d_short_req
++ d_trim_start d_comp_out ]
++ [ d_therm30 d_therm29 d_therm28 d_therm27 d_therm26 d_therm25 d_therm24 d_therm23 d_therm22
++ d_therm21 d_therm20 d_therm19 d_therm18 d_therm17 d_therm16 d_therm15 d_therm14 d_therm13
++ d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3
++ d_therm2 d_therm1 d_therm0 d_feed_en d_sw_cath d_sw_anod d_sw_short d_test_conn d_test_rst
++ d_comp_clk d_trim3 d_trim2 d_trim1 d_trim0 d_trim_half d_trim_done d_trim_code3 d_trim_code2
++ d_trim_code1 d_trim_code0 ] simtrode_rtl
+.model simtrode_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/simtrode_cosim.vvp"]
++ delay=0.3n
+
+Abridge_out [ d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5 d_therm6 d_therm7 d_therm8
++ d_therm9 d_therm10 d_therm11 d_therm12 d_therm13 d_therm14 d_therm15 d_therm16 d_therm17
++ d_therm18 d_therm19 d_therm20 d_therm21 d_therm22 d_therm23 d_therm24 d_therm25 d_therm26
++ d_therm27 d_therm28 d_therm29 d_therm30 d_feed_en d_sw_cath d_sw_anod d_sw_short d_test_conn
++ d_test_rst d_comp_clk d_trim0 d_trim1 d_trim2 d_trim3 d_trim_half ]
++ [ therm0_drive therm1_drive therm2_drive therm3_drive therm4_drive therm5_drive therm6_drive
++ therm7_drive therm8_drive therm9_drive therm10_drive therm11_drive therm12_drive therm13_drive
++ therm14_drive therm15_drive therm16_drive therm17_drive therm18_drive therm19_drive
++ therm20_drive therm21_drive therm22_drive therm23_drive therm24_drive therm25_drive
++ therm26_drive therm27_drive therm28_drive therm29_drive therm30_drive feed_en_drive
++ sw_cath_drive sw_anod_drive sw_short_drive test_conn_drive test_rst_drive comp_clk_drive
++ trim0_drive trim1_drive trim2_drive trim3_drive trim_half_drive ] logic_out
+Abridge_status [ d_trim_done d_trim_code0 d_trim_code1 d_trim_code2 d_trim_code3 ]
++ [ TRIM_DONE TRIM_CODE0 TRIM_CODE1 TRIM_CODE2 TRIM_CODE3 ] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1f t_rise=1n t_fall=1n
+
+* kit buffers on every analog-facing output
+XBUF therm0_drive therm1_drive therm2_drive therm3_drive therm4_drive therm5_drive therm6_drive
++ therm7_drive therm8_drive therm9_drive therm10_drive therm11_drive therm12_drive therm13_drive
++ therm14_drive therm15_drive therm16_drive therm17_drive therm18_drive therm19_drive
++ therm20_drive therm21_drive therm22_drive therm23_drive therm24_drive therm25_drive
++ therm26_drive therm27_drive therm28_drive therm29_drive therm30_drive feed_en_drive
++ sw_cath_drive sw_anod_drive sw_short_drive test_conn_drive test_rst_drive comp_clk_drive
++ trim0_drive trim1_drive trim2_drive trim3_drive trim_half_drive
++ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12
++ THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24
++ THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 FEED_EN SW_CATH SW_ANOD SW_SHORT TEST_CONN
++ TEST_RST COMP_CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM_HALF VDD VSS ctrl_buffers
+.ends

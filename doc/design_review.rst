@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of the channel was reviewed once before design work, by reviewers who had no part in it and read only the specification and the plan. They worked concrete cases by hand and ran no simulation. Each finding below changed the plan as stated, and each has the test or run that covers it. A run named here is a bench of ``signoff/simtrode.toml``. Where the run does not exist yet, the entry says so and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Idle power left out the logic. About 58 flip-flops clocked at 10 MHz draw 11 to 19 uW against the 10 uW limit, while d_cosim draws no supply current.
+     - Serious
+     - 1 MHz clock, a kit clock gate (sg13g2_slgcp_1) that stops the output, SAR and timer registers outside phases and searches, a 2 uW logic line in the idle budget, and a power bench on the synthesised gate netlist.
+     - Clock gate in ``rtl/simtrode_ctrl.sv``, checked low in idle by the logic bench. The power bench (row idle_power) runs without the logic, and says so with ``logic_included = 0``. The gate-netlist run is not yet built, because the flow that makes the netlist is not built; it stands in signoff/pending as logic_idle_power.
+   * - R2
+     - Mirror offsets times the change of gm/ID with code bend the transfer curve. With 6 um2 units a 2-sigma sample reaches 0.26 LSB on top of 0.30 LSB.
+     - Serious
+     - N1 and N2 at least 22 um2 each, N10 ten times that, PR1 at least 10 um2, and a 0.15 LSB budget line.
+     - N1 and N2 bottoms are 22 um2 (10u/2.2u), N10 220 um2, PR1 50 um2. Linearity bench (rows inl, dnl) with 8 mismatch samples. The run with one hand-set 3 mV offset on N2 is not yet made.
+   * - R3
+     - The electrode averages VMID - 0.465 V in the cathodic phase and VMID + 0.155 V in the anodic phase, so finite output resistance unbalances a pulse that was trimmed at VMID.
+     - Serious
+     - N10 and PR10 drains near 0.25 V from their rails, HV cascodes with Vdsat at most 0.17 V, and Rout at least 3 Mohm per side over the pulse swing.
+     - Compliance bench printing rout_sink_mohm and rout_source_mohm (rows rout_sink, rout_source). Function bench at fast (row function).
+   * - R4
+     - Binary trim units in the N2 feed are 0.25 uA devices with 6 to 15% sigma, so the 7-to-8 carry misses the 0.08% step budget.
+     - Serious
+     - Trim units move into the source output array and are built from the same unit device as PR1 and PR10, switched at the gate by HV PMOS switches.
+     - ``circuits/mirror_source.spice`` (1.24 uA unit, 0.8% step of two units). Trim bench (rows mismatch_trimmed, mismatch_untrimmed) prints the untrimmed mismatch and the searched code. The table of every code's ratio for each sample is not yet printed; it stands in signoff/pending as trim_step_table.
+   * - R5
+     - With a bias missing, the keep-alive or N2 pulls the PR gate to ground and PR1 and PR10 see the whole rail across their thin oxide. A rail step during a search does the same.
+     - Serious
+     - A diode clamp from VSTIM to the PR gate, off in normal operation, and no path that pulls the node unless VCP is valid.
+     - Two stacked LV PMOS diodes (XCL1, XCL2). Start-up bench: rail first, core first, IREF missing, and the rail stepped from 3.0 to 3.6 V during a search, printing lv_stress_v and lv_stress_peak_v (rows lv_stress, lv_stress_transient).
+   * - R6
+     - N2 copies N1's 100 nA keep-alive and PR1 adds its own, so the source carries twice the sink's offset, and the pulse is unbalanced by 8.8% at code 1 after a code-31 trim.
+     - Serious
+     - PR1's keep-alive sink is off while feed_en is high.
+     - ``circuits/bias.spice`` gates the PR1 keep-alive with feed_en. Trim bench measures both sides at codes 1, 2, 5 and 10 after the search (row balance_low_codes). The model test with zero mismatch is not yet written, since the model is not built.
+   * - R7
+     - A code written in the gap unbalances the pulse when the code is latched at every phase.
+     - Serious
+     - The code is latched at the first phase after shorting or reset and held until the next shorting.
+     - Logic bench (row logic_bench) changes the code in the gap in both phase orders. The function-bench run with the code changed mid-gap is not yet made.
+   * - R8
+     - The source settles through two mirror gates and the sink through one, so the source loses 22 pC more per pulse, 0.07%, which the static search cannot see.
+     - Serious
+     - DAC and feed turn on one clock before the switch closes and stay on one clock after it opens, and a 0.02% edge-charge line.
+     - Logic bench checks the order. Settling bench prints each phase's edge charge (row edge_charge).
+   * - R9
+     - At a 10 MHz clock the linearity and function runs alone took 150 to 170 CPU minutes.
+     - Serious
+     - 1 MHz clock, and a linearity staircase driven by bench sources with no clock and no cosim.
+     - Linearity bench uses bench sources. The CPU time of each bench on this machine is in the README. The whole run on 2 cores is not yet timed.
+   * - R10
+     - The level shifter's pull-down sees 1.08 V at slow while its latch PMOS is strongest at a 3.6 V rail.
+     - Minor
+     - Sized at ss, 1.08 V, 0 C with a 3.6 V rail for a 2x pull-down margin.
+     - Level-shifter bench loaded by a tg at every corner with the rail at 3.0 and 3.6 V (row shifter_delay), also printing pd_margin.
+   * - R11
+     - A staircase through the logic would hold the first code, since the code is latched per pulse.
+     - Minor
+     - Linearity and model staircases drive the DAC inputs from bench sources, and the decoder is tested in the logic bench.
+     - Linearity bench.
+   * - R12
+     - comp_clk's shifter is slower than test_rst's, and T collapses to VMID in about 1.3 ns once reset, so a strobe could race the reset.
+     - Minor
+     - test_rst stays low from the strobe until the decision is read two clocks later.
+     - Logic bench checks the order. Trim and function benches run the search near balance.

@@ -1,0 +1,253 @@
+`timescale 1ns/1ps
+
+module simtrode_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [4:0]  code,
+    input  logic        cath_req,
+    input  logic        anod_req,
+    input  logic        short_req,
+    input  logic        trim_start,
+    input  logic        comp_out,
+    output logic [30:0] therm,
+    output logic        feed_en,
+    output logic        sw_cath,
+    output logic        sw_anod,
+    output logic        sw_short,
+    output logic        test_conn,
+    output logic        test_rst,
+    output logic        comp_clk,
+    output logic [3:0]  trim,
+    output logic        trim_half,
+    output logic        trim_done,
+    output logic [3:0]  trim_code
+);
+
+  typedef enum logic [1:0] {
+    NONE     = 2'd0,
+    CATHODIC = 2'd1,
+    ANODIC   = 2'd2,
+    SHORTING = 2'd3
+  } phase_t;
+
+  localparam int RESET_CLOCKS     = 2;
+  localparam int INTEGRATE_CLOCKS = 2;
+  localparam int READ_CLOCKS      = 2;
+  localparam int BIT_CLOCKS       = RESET_CLOCKS + INTEGRATE_CLOCKS + READ_CLOCKS;
+  localparam int SEARCH_CLOCKS    = 4 * BIT_CLOCKS;
+  localparam int STROBE_STEP      = RESET_CLOCKS + INTEGRATE_CLOCKS;
+
+  localparam logic [3:0] TRIM_RESET = 4'b1000;
+
+  function automatic logic [30:0] thermometer(input logic [4:0] value);
+    for (int i = 0; i < 31; i++)
+      thermometer[i] = i < value;
+  endfunction
+
+  function automatic logic drives(input phase_t phase);
+    return phase == CATHODIC || phase == ANODIC;
+  endfunction
+
+  // request sampling on the free clock
+  logic cath_sample, anod_sample, short_sample;
+  logic start_sample, start_last;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cath_sample  <= 1'b0;
+      anod_sample  <= 1'b0;
+      short_sample <= 1'b0;
+      start_sample <= 1'b0;
+      start_last   <= 1'b0;
+    end else begin
+      cath_sample  <= cath_req;
+      anod_sample  <= anod_req;
+      short_sample <= short_req;
+      start_sample <= trim_start;
+      start_last   <= start_sample;
+    end
+  end
+
+  // two requests at once are taken as none, so every switch opens
+  phase_t requested;
+
+  always_comb begin
+    case ({cath_sample, anod_sample, short_sample})
+      3'b100:  requested = CATHODIC;
+      3'b010:  requested = ANODIC;
+      3'b001:  requested = SHORTING;
+      default: requested = NONE;
+    endcase
+  end
+
+  // phase sequencing
+  phase_t closed, armed, next_closed, next_armed, requested_delayed;
+  logic   dac_on, searching, code_held;
+  logic   [4:0] code_latched;
+
+  always_comb begin
+    if (sw_cath)
+      closed = CATHODIC;
+    else if (sw_anod)
+      closed = ANODIC;
+    else if (sw_short)
+      closed = SHORTING;
+    else
+      closed = NONE;
+  end
+
+  logic short_yields;
+
+  assign short_yields = drives(requested);
+
+  // Both switch edges follow the request two stages late, so a phase is as long as its
+  // request. With no gap between two requests the later phase loses its first clock to
+  // the all-off clock, except after shorting, which gives way at once to a drive request.
+  always_comb begin
+    next_closed = closed;
+    next_armed  = armed;
+    if (closed != NONE && (closed != requested_delayed
+                           || (closed == SHORTING && short_yields))) begin
+      next_closed = NONE;
+      next_armed  = requested;
+    end else if (closed == NONE) begin
+      if (armed != NONE && !(armed == SHORTING && short_yields)) begin
+        next_closed = armed;
+        next_armed  = NONE;
+      end else begin
+        next_armed = requested;
+      end
+    end
+  end
+
+  logic dac_next, feed_next;
+
+  assign dac_next  = drives(next_closed) || drives(next_armed)
+                  || (drives(closed) && next_closed == NONE);
+  assign feed_next = next_closed == ANODIC || next_armed == ANODIC
+                  || (closed == ANODIC && next_closed == NONE);
+
+  // trim_start is taken on its rising edge only while the dac is off, so a
+  // search never overlaps a phase
+  logic start_search;
+
+  assign start_search = start_sample && !start_last && !dac_on;
+
+  // clock gate
+  logic clock_enable, gated_clk;
+
+  assign clock_enable = start_search || requested != NONE
+                     || closed != NONE || armed != NONE || dac_on;
+
+  sg13g2_slgcp_1 clock_gate (
+      .GCLK (gated_clk),
+      .GATE (clock_enable),
+      .CLK  (clk),
+      .SCE  (1'b0)
+  );
+
+  // the enable needs no term for this stage, as armed or closed is set while it is not NONE
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n)
+      requested_delayed <= NONE;
+    else
+      requested_delayed <= requested;
+  end
+
+  // search sequencing
+  logic [1:0] bit_index;
+  logic [2:0] step;
+  logic       decision_step;
+
+  assign decision_step = searching && step == 3'(BIT_CLOCKS - 1);
+
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      therm        <= '0;
+      feed_en      <= 1'b0;
+      sw_cath      <= 1'b0;
+      sw_anod      <= 1'b0;
+      sw_short     <= 1'b0;
+      test_conn    <= 1'b0;
+      test_rst     <= 1'b0;
+      comp_clk     <= 1'b0;
+      trim         <= TRIM_RESET;
+      trim_half    <= 1'b1;
+      trim_done    <= 1'b0;
+      trim_code    <= TRIM_RESET;
+      armed        <= NONE;
+      dac_on       <= 1'b0;
+      code_held    <= 1'b0;
+      code_latched <= '0;
+      searching    <= 1'b0;
+      bit_index    <= '0;
+      step         <= '0;
+    end else if (start_search) begin
+      therm     <= '1;
+      feed_en   <= 1'b1;
+      dac_on    <= 1'b1;
+      sw_cath   <= 1'b0;
+      sw_anod   <= 1'b0;
+      sw_short  <= 1'b1;
+      armed     <= NONE;
+      code_held <= 1'b0;
+      test_conn <= 1'b1;
+      test_rst  <= 1'b1;
+      comp_clk  <= 1'b0;
+      trim      <= TRIM_RESET;
+      trim_half <= 1'b0;
+      trim_done <= 1'b0;
+      searching <= 1'b1;
+      bit_index <= 2'd3;
+      step      <= '0;
+    end else if (decision_step) begin
+      // a high comp_out means T rose, so the source was the stronger side
+      if (comp_out)
+        trim[bit_index] <= 1'b0;
+
+      if (bit_index != 0) begin
+        trim[bit_index - 1] <= 1'b1;
+        bit_index           <= bit_index - 1'b1;
+        step                <= '0;
+        test_rst            <= 1'b1;
+      end else begin
+        therm     <= '0;
+        feed_en   <= 1'b0;
+        dac_on    <= 1'b0;
+        test_conn <= 1'b0;
+        test_rst  <= 1'b0;
+        trim_half <= 1'b1;
+        trim_done <= 1'b1;
+        trim_code <= {trim[3:1], trim[0] && !comp_out};
+        searching <= 1'b0;
+      end
+    end else if (searching) begin
+      step     <= step + 1'b1;
+      test_rst <= step + 1 < RESET_CLOCKS;
+      comp_clk <= step + 1 == STROBE_STEP;
+    end else begin
+      sw_cath  <= next_closed == CATHODIC;
+      sw_anod  <= next_closed == ANODIC;
+      sw_short <= next_closed == SHORTING;
+      armed    <= next_armed;
+      dac_on   <= dac_next;
+      feed_en  <= feed_next;
+
+      // code latch
+      if (!dac_next)
+        therm <= '0;
+      else if (code_held)
+        therm <= thermometer(code_latched);
+      else
+        therm <= thermometer(code);
+
+      if (next_closed == SHORTING) begin
+        code_held <= 1'b0;
+      end else if (dac_next && !code_held) begin
+        code_held    <= 1'b1;
+        code_latched <= code;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,497 @@
+`timescale 1ns/1ps
+
+module simtrode_ctrl_tb;
+
+  localparam time PERIOD = 1000;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [4:0]  code = 5'd0;
+  logic        cath_req = 1'b0, anod_req = 1'b0, short_req = 1'b0;
+  logic        trim_start = 1'b0;
+  logic        comp_out = 1'b0;
+  logic [30:0] therm;
+  logic        feed_en, sw_cath, sw_anod, sw_short, test_conn, test_rst, comp_clk;
+  logic [3:0]  trim, trim_code;
+  logic        trim_half, trim_done;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  simtrode_ctrl dut (.*);
+
+  int checks = 0;
+  int failures = 0;
+
+  task automatic check(input logic condition, input string what);
+    checks++;
+    if (condition !== 1'b1) begin
+      failures++;
+      $display("FAIL at %0t: %s", $time, what);
+    end
+  endtask
+
+  function automatic logic [30:0] thermometer(input int value);
+    for (int i = 0; i < 31; i++)
+      thermometer[i] = i < value;
+  endfunction
+
+  // analog side
+  real mismatch = 0.0;
+
+  function automatic real source_ratio(input logic [3:0] setting, input logic half);
+    return (1.0 + mismatch) * (1.0 + 0.008 * (real'(setting) - 7.5) - (half ? 0.0 : 0.004));
+  endfunction
+
+  always @(posedge comp_clk)
+    comp_out <= #30 source_ratio(trim, trim_half) > 1.0;
+
+  function automatic int expected_trim(input real untrimmed);
+    int best = 0;
+    for (int setting = 0; setting < 16; setting++)
+      if ((1.0 + untrimmed) * (1.0 + 0.008 * (setting - 8)) <= 1.0)
+        best = setting;
+    return best;
+  endfunction
+
+  // per-clock history, sampled mid-cycle
+  typedef struct packed {
+    logic [30:0] therm;
+    logic        feed, cath, anod, shorting, conn, rst, strobe, half;
+    logic [3:0]  trim;
+    logic [2:0]  requests;
+  } snapshot_t;
+
+  localparam int DEPTH = 8;
+
+  snapshot_t        history [DEPTH];
+  logic [DEPTH-1:0] rst_trace, strobe_trace;
+  logic [3:0]       trim_trace [DEPTH];
+  int        cycle = 0;
+  int        expected_code = 0;
+  int        off_run = 0;
+  int        last_gap = -1;
+  int        search_run = 0;
+  bit        expect_idle = 0;
+  int        idle_gated_edges = 0;
+
+  // phase widths, indexed cathodic, anodic, shorting
+  localparam int SHORTING_INDEX = 2;
+
+  string     switch_names [3] = '{"sw_cath", "sw_anod", "sw_short"};
+  bit        tracked [3];
+  bit        pending [3];
+  int        request_start [3];
+  int        lost_clocks [3];
+  int        expected_width [3];
+  int        open_due [3];
+  int        close_due [3];
+  int        closed_run [3];
+  int        quiet_run = 0;
+  int        previous_end = 0;
+  bit        previous_known = 0;
+  int        width_checks = 0;
+
+  function automatic logic drive(input snapshot_t s);
+    return s.cath || s.anod;
+  endfunction
+
+  function automatic logic any_switch(input snapshot_t s);
+    return s.cath || s.anod || s.shorting;
+  endfunction
+
+  function automatic logic [2:0] switches(input snapshot_t s);
+    return {s.shorting, s.anod, s.cath};
+  endfunction
+
+  always @(posedge dut.gated_clk)
+    if (expect_idle)
+      idle_gated_edges++;
+
+  always @(negedge clk) begin
+    if (rst_n) begin
+      for (int i = DEPTH - 1; i > 0; i--) begin
+        history[i]    = history[i - 1];
+        trim_trace[i] = trim_trace[i - 1];
+      end
+      trim_trace[0] = trim;
+      rst_trace     = {rst_trace[DEPTH-2:0], test_rst};
+      strobe_trace  = {strobe_trace[DEPTH-2:0], comp_clk};
+      history[0] = '{therm, feed_en, sw_cath, sw_anod, sw_short, test_conn, test_rst,
+                     comp_clk, trim_half, trim, {short_req, anod_req, cath_req}};
+      cycle++;
+      if (cycle > DEPTH)
+        check_cycle();
+    end else begin
+      cycle = 0;
+      quiet_run      = 0;
+      previous_known = 0;
+      foreach (tracked[s]) begin
+        tracked[s] = 0;
+        pending[s] = 0;
+      end
+    end
+  end
+
+  task automatic check_cycle();
+    snapshot_t now, last, earlier;
+    now    = history[0];
+    last   = history[1];
+    earlier = history[2];
+
+    // switch interlock
+    check(int'(now.cath) + int'(now.anod) + int'(now.shorting) <= 1, "two switches on");
+    if (any_switch(now) && any_switch(last))
+      check({now.cath, now.anod, now.shorting} == {last.cath, last.anod, last.shorting},
+            "switch change without an all-off clock");
+
+    if (any_switch(now) && !any_switch(last)) begin
+      last_gap = off_run;
+      off_run = 0;
+    end else if (!any_switch(now)) begin
+      off_run++;
+    end
+
+    // enables around each switch edge
+    if (drive(now) && !drive(last)) begin
+      check(now.therm == thermometer(expected_code), "therm does not match the latched code");
+      check(last.therm == now.therm, "dac not enabled one clock before the switch closed");
+      if (now.anod)
+        check(last.feed, "feed_en not set one clock before sw_anod closed");
+    end
+    if (drive(earlier) && !drive(last)) begin
+      check(last.therm == earlier.therm, "dac not held one clock after the switch opened");
+      if (earlier.anod)
+        check(last.feed, "feed_en not held one clock after sw_anod opened");
+    end
+    if (!last.conn) begin
+      if (last.therm != 0)
+        check(drive(now) || drive(last) || drive(earlier), "dac on away from a drive phase");
+      if (last.feed)
+        check(now.anod || last.anod || earlier.anod, "feed_en on away from the anodic phase");
+    end
+
+    if (now.cath)
+      check(!now.feed, "feed_en on in the cathodic phase");
+    if (now.anod)
+      check(now.feed && now.therm == thermometer(expected_code), "anodic phase without feed or code");
+    if (now.shorting && !now.conn)
+      check(now.therm == 0 && !now.feed, "dac on while shorting");
+
+    // search outputs
+    if (now.conn) begin
+      check(now.therm == '1 && now.feed && now.shorting && !drive(now),
+            "search without all cells, feed and short");
+      check(!now.half, "trim_half high during the search");
+      search_run++;
+    end else begin
+      check(now.half && !now.rst && !now.strobe, "search outputs active outside the search");
+      if (last.conn) begin
+        check(search_run == dut.SEARCH_CLOCKS, $sformatf("search took %0d clocks", search_run));
+        search_run = 0;
+      end
+    end
+
+    // strobe against test_rst
+    if (strobe_trace[2] && !strobe_trace[3]) begin
+      check(!strobe_trace[1], "comp_clk longer than one clock");
+      check(rst_trace[6] && rst_trace[5], "test_rst not high for 2 clocks before integration");
+      check(!rst_trace[4] && !rst_trace[3], "integration not 2 clocks before the strobe");
+      check(!rst_trace[2] && !rst_trace[1], "test_rst rose before the decision was read");
+      check(rst_trace[0] || !now.conn, "next bit did not reset T after the read");
+      check(trim_trace[6] == trim_trace[1], "trim moved during a decision");
+    end
+
+    if (expect_idle)
+      check(dut.clock_enable === 1'b0, "clock gate enabled in idle");
+
+    check_widths(now, last);
+  endtask
+
+  // A switch must stay closed for as many clocks as its request, less the all-off clock of
+  // a swap with no gap, which comes out of the later phase or out of shorting. A request
+  // after a gap of one clock or none is checked only when the phase before it was, because
+  // a late phase can delay the next one.
+  task automatic check_widths(input snapshot_t now, input snapshot_t last);
+    logic [2:0] closed_now, closed_last, asked_now, asked_last;
+    closed_now  = switches(now);
+    closed_last = switches(last);
+    asked_now   = now.requests;
+    asked_last  = last.requests;
+
+    // request falls first, so that a swap sees the phase before it
+    for (int s = 0; s < 3; s++) begin
+      if (!asked_now[s] && asked_last[s]) begin
+        previous_end   = cycle;
+        previous_known = 0;
+        if (tracked[s] && !pending[s]) begin
+          logic gives_way;
+          gives_way         = s == SHORTING_INDEX && asked_now != 0;
+          expected_width[s] = cycle - request_start[s] - lost_clocks[s] - int'(gives_way);
+
+          // sampled at the next edge, then two stages
+          open_due[s]       = cycle + 3 - int'(gives_way);
+          close_due[s]      = request_start[s] + 3 + lost_clocks[s];
+          pending[s]        = expected_width[s] > 0;
+          previous_known    = pending[s];
+        end
+        tracked[s] = 0;
+      end
+    end
+
+    for (int s = 0; s < 3; s++) begin
+      logic [2:0] others_now, others_last;
+      others_now  = asked_now & ~(3'b001 << s);
+      others_last = asked_last & ~(3'b001 << s);
+
+      // request rises
+      if (asked_now[s] && !asked_last[s]) begin
+        request_start[s] = cycle;
+        lost_clocks[s]   = 0;
+        if (others_now != 0)
+          tracked[s] = 0;
+        else if (s != SHORTING_INDEX && others_last == 3'b001 << SHORTING_INDEX)
+          tracked[s] = 1;
+        else if (quiet_run >= 2)
+          tracked[s] = 1;
+        else if (previous_known && previous_end == cycle) begin
+          tracked[s]     = 1;
+          lost_clocks[s] = 1;
+        end else
+          tracked[s] = previous_known && previous_end == cycle - 1;
+      end else if (asked_now[s] && others_now != 0) begin
+        tracked[s] = 0;
+      end
+
+      // searches force the short switch
+      if (now.conn) begin
+        tracked[s]     = 0;
+        pending[s]     = 0;
+        previous_known = 0;
+      end
+
+      // switch edges
+      if (closed_now[s])
+        closed_run[s] = closed_last[s] ? closed_run[s] + 1 : 1;
+
+      // a fall this early belongs to the request before
+      if (pending[s] && !closed_now[s] && closed_last[s] && cycle > close_due[s]) begin
+        check(cycle == open_due[s] && closed_run[s] == expected_width[s],
+              $sformatf("%s closed for %0d clocks up to cycle %0d, expected %0d up to %0d",
+                        switch_names[s], closed_run[s], cycle, expected_width[s], open_due[s]));
+        pending[s] = 0;
+        width_checks++;
+      end else if (pending[s] && cycle >= open_due[s]) begin
+        check(0, $sformatf("%s did not open at cycle %0d", switch_names[s], open_due[s]));
+        pending[s] = 0;
+      end
+    end
+
+    quiet_run = asked_now == 0 && !now.conn ? quiet_run + 1 : 0;
+  endtask
+
+  // stimulus
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+    #(PERIOD / 5);
+  endtask
+
+  task automatic request(input logic cathodic, input logic anodic, input logic shorting);
+    cath_req  = cathodic;
+    anod_req  = anodic;
+    short_req = shorting;
+  endtask
+
+  task automatic hold(input logic cathodic, input logic anodic, input logic shorting,
+                      input int count);
+    request(cathodic, anodic, shorting);
+    clocks(count);
+  endtask
+
+  task automatic search(input real untrimmed);
+    int waited = 0;
+    int wanted;
+    real residual, bound;
+
+    mismatch = untrimmed;
+    wanted = expected_trim(untrimmed);
+    trim_start = 1'b1;
+    clocks(2);
+    trim_start = 1'b0;
+    while (!trim_done && waited < 40) begin
+      clocks(1);
+      waited++;
+    end
+    check(trim_done, "search did not finish");
+    check(trim_code == wanted,
+          $sformatf("mismatch %+.4f gave trim %0d, expected %0d", untrimmed, trim_code, wanted));
+    check(trim == trim_code && trim_half && !test_conn && !test_rst, "state after the search");
+
+    residual = source_ratio(trim, 1'b1) - 1.0;
+    bound = 0.004 * (1.0 + untrimmed) + 1e-9;
+    if (wanted > 0 && wanted < 15)
+      check(residual < bound && residual >= -bound,
+            $sformatf("mismatch %+.4f left %+.4f after trim", untrimmed, residual));
+  endtask
+
+  task automatic go_idle(input int count);
+    request(0, 0, 0);
+    clocks(4);
+    expect_idle = 1;
+    idle_gated_edges = 0;
+    clocks(count);
+    check(idle_gated_edges == 0, "gated clock ran in idle");
+    expect_idle = 0;
+  endtask
+
+  real trial_mismatches [12] = '{-0.0800, -0.0500, -0.0312, -0.0120, -0.0047, -0.0015,
+                                  0.0009, 0.0023, 0.0071, 0.0170, 0.0430, 0.0800};
+
+  initial begin
+    $timeformat(-6, 1, " us", 0);
+
+    // reset values
+    #(3 * PERIOD + PERIOD / 5);
+    check(therm == 0 && !feed_en && !sw_cath && !sw_anod && !sw_short, "outputs during reset");
+    check(trim == 4'b1000 && trim_half && !trim_done && !test_conn && !test_rst && !comp_clk,
+          "trim outputs during reset");
+    rst_n = 1'b1;
+    go_idle(10);
+
+    // search from idle, then repeated searches while shorting
+    search(0.0123);
+    request(0, 0, 1);
+    clocks(4);
+    foreach (trial_mismatches[i]) begin
+      search(trial_mismatches[i]);
+      clocks(3);
+    end
+    search(-0.0021);
+    check(sw_short, "shorting not restored after the search");
+
+    // cathodic first, code written in the gap
+    code = 5'd31;
+    expected_code = 31;
+    request(1, 0, 0);
+    clocks(2);
+    code = 5'd17;
+    clocks(6);
+    check(last_gap == 1, "short to cathodic did not take exactly one all-off clock");
+    request(0, 0, 0);
+    clocks(3);
+    code = 5'd10;
+    clocks(4);
+    request(0, 1, 0);
+    clocks(8);
+    request(0, 0, 1);
+    clocks(5);
+    check(last_gap == 1, "anodic to short did not take exactly one all-off clock");
+
+    // anodic first, code written in the gap
+    expected_code = 10;
+    request(0, 1, 0);
+    clocks(6);
+    request(0, 0, 0);
+    code = 5'd3;
+    clocks(5);
+    request(1, 0, 0);
+    clocks(6);
+    request(0, 0, 1);
+    clocks(4);
+
+    // back to back without a gap
+    expected_code = 3;
+    request(1, 0, 0);
+    clocks(5);
+    code = 5'd20;
+    request(0, 1, 0);
+    clocks(6);
+    check(last_gap == 1, "cathodic to anodic did not take exactly one all-off clock");
+    request(1, 0, 0);
+    clocks(6);
+    check(last_gap == 1, "anodic to cathodic did not take exactly one all-off clock");
+
+    // a search request inside a phase is dropped
+    trim_start = 1'b1;
+    clocks(3);
+    trim_start = 1'b0;
+    check(!test_conn && trim_done, "search started inside a phase");
+
+    // the code stays held through idle until a shorting phase
+    go_idle(8);
+    code = 5'd1;
+    request(0, 1, 0);
+    clocks(5);
+    check(sw_anod && therm == thermometer(3), "code not held through idle");
+    request(0, 0, 1);
+    clocks(4);
+    expected_code = 1;
+    request(1, 0, 0);
+    clocks(4);
+
+    // two requests at once open every switch
+    request(1, 1, 0);
+    clocks(4);
+    check(!sw_cath && !sw_anod && !sw_short && therm == 0, "switch closed under two requests");
+    request(0, 0, 1);
+    clocks(4);
+    search(0.0004);
+    go_idle(12);
+
+    // phase widths, with gaps of two or more clocks, of one clock and of none
+    begin
+      int checked_before;
+
+      checked_before = width_checks;
+      code = 5'd25;
+      expected_code = 25;
+      hold(1, 0, 0, 3);
+      hold(0, 0, 0, 2);
+      hold(0, 1, 0, 5);
+      hold(0, 0, 0, 3);
+      hold(0, 0, 1, 2);
+      hold(0, 0, 0, 2);
+      hold(1, 0, 0, 1);
+      hold(0, 0, 0, 2);
+      hold(0, 1, 0, 4);
+      hold(0, 0, 0, 1);
+      hold(1, 0, 0, 6);
+      hold(0, 0, 0, 1);
+      hold(0, 0, 1, 3);
+      hold(0, 0, 0, 1);
+      hold(0, 1, 0, 2);
+      hold(0, 0, 1, 4);
+      hold(1, 0, 0, 5);
+      hold(0, 1, 0, 5);
+      hold(1, 0, 0, 4);
+      hold(0, 0, 1, 3);
+      hold(0, 1, 0, 3);
+      hold(0, 0, 0, 2);
+      hold(1, 0, 0, 1);
+      hold(0, 0, 1, 2);
+      hold(1, 0, 0, 2);
+      hold(0, 0, 1, 4);
+      check(width_checks == checked_before + 16,
+            $sformatf("%0d of 16 phase widths checked", width_checks - checked_before));
+    end
+    go_idle(6);
+
+    // asynchronous reset in a phase
+    code = 5'd31;
+    expected_code = 31;
+    request(1, 0, 0);
+    clocks(5);
+    rst_n = 1'b0;
+    #(PERIOD / 10);
+    check(therm == 0 && !sw_cath && !feed_en && trim == 4'b1000 && !trim_done,
+          "reset did not clear the outputs");
+    request(0, 0, 0);
+    clocks(2);
+    rst_n = 1'b1;
+    go_idle(5);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,25 @@
+# Design notes
+
+Each note records a design failure met while building the channel, its cause and its fix, with the run that showed it. Runs are `signoff sim signoff/simtrode.toml BENCH --corner tt` on the schematic unless a note says otherwise.
+
+## Low-voltage cascode input of the sink mirror
+
+The planned input of the 1:10 sink mirror was a low-voltage cascode: the DAC current enters the drain of an HV replica cascode on VCN, and N1's gate is tied to that drain. The sg13_lv_nmos threshold is only about 0.2 V, so N1's gate sits at 0.14 V at code 1 and 0.29 V at code 31 (W 20u, L 1.1u, tt). With N1's drain held at 0.25 V the input cascode cannot stay in saturation at low codes, and a DC sweep of the probe mirror gave ratio errors from +20% to +300% at codes 1 to 11 for any fixed VCN between 0.6 and 1.0 V.
+
+Fix: N1, N2 and N10 are self-cascoded pairs (a long bottom device, 10u/2.2u in 2 fingers for N1, under a wide top device, 40u/1u in 8 fingers, on one gate). N1 is diode connected at its top drain, so the DAC node stays at 0.2 to 0.45 V, and the HV cascode is kept on the outputs alone. The pair's output resistance makes the mirror insensitive to the different top-drain voltages of N1 and N10. The source side uses the same structure in the VSTIM well. DC probe at tt: INL 0.19 LSB (sink) and 0.23 LSB (source) with no mismatch, sink Rout 175 Mohm at a 3.3 V rail. This replaces the one-tenth replica cascodes on the input side that the architecture names.
+
+## Finger width in the kit's MOS models
+
+A single 200 um finger of sg13_lv_nmos carried 3.3 times the current of a 20 um finger at the same bias (Vgs 0.15 V, Vds 0.04 V), while ten 20 um fingers carried exactly ten times. Current per micron rises with finger width across the whole range (1.35 uA/um at 5 um to 3.44 uA/um at 80 um, Vgs 0.3 V). Every ratioed device in circuits/ is therefore drawn as whole fingers of one width, with w and ng scaled together.
+
+## Operating point of the whole channel
+
+ngspice found no operating point for the full channel (every node NaN after gmin and source stepping), although each block converged alone. Fix: `rshunt=1e12` in the [spice] options of signoff/simtrode.toml, which puts 1 Tohm from every node to ground. Its largest current is 3.6 pA at the rail, against a 100 nA keep-alive.
+
+## ngspice control language
+
+In a .control block `>` is output redirection, so `let x = a > b` wrote files named after the right-hand side, `compose v values 0.1 -0.5` parses as one subtraction, and the conditional operator gave wrong values with `>`. The benches use `gt` and `ge`, and fill result vectors by index.
+
+## DAC turn-on kick on the shared gate
+
+Turning on all 31 DAC cells (sources 2u/8u, 16 um2 each) pulled the shared gate VBP down by 100 mV. VBP recovers only through the 1 uA reference diode, so the output current was still 10% high 200 ns after the switch closed, and settling took 694 ns (cathodic) and 628 ns (anodic). A 5 pF capacitor from VBP to VDD made it worse, 1452 ns, since the same charge then leaves through the same diode more slowly. Fix: unit source 1u/4u (4 um2, gm/ID 6.5, 0.7% current sigma from the kit's 2.2 mV um), with the reference diode and cascode scaled alike. Settling is now 140 ns.
