@@ -84,8 +84,9 @@ let low_codes[1] = balance_5_pct
 let low_codes[2] = balance_2_pct
 let low_codes[3] = balance_1_pct
 let largest = vecmax(abs(low_codes))
-let balance_low_pct = vecmax(low_codes) ge largest ? largest : -largest
+let positive = vecmax(low_codes) ge largest
+let balance_low_pct = positive*largest - (1 - positive)*largest
 let trim_code = (code0 gt 0.55) + 2*(code1 gt 0.55) + 4*(code2 gt 0.55) + 8*(code3 gt 0.55)
-print untrimmed_pct mismatch_pct balance_10_pct balance_5_pct balance_2_pct balance_1_pct trim_code
+print untrimmed_pct mismatch_pct balance_10_pct balance_5_pct balance_2_pct balance_1_pct balance_low_pct trim_code
 .endc
 .end

@@ -1,12 +1,16 @@
 .subckt mirror_source PRG S VCP OUT_ENB TEST_ENB TRIM0 TRIM0B TRIM1 TRIM1B TRIM2 TRIM2B TRIM3 TRIM3B HALF HALFB VSTIM VSS
 
 * rail switches, the output ones open except in the anodic phase and the search
+* rail switch replica, one tenth of the output switch, same drop at 31 uA
 XS1 ps1 VSS VSTIM VSTIM sg13_hv_pmos w=2u l=0.45u ng=1
+* hv_pmos L 0.45u at 3 V of gate drive, about 20 mV at 310 uA
 XS10 ps10 OUT_ENB VSTIM VSTIM sg13_hv_pmos w=20u l=0.45u ng=10
 XS10T ps10 TEST_ENB VSTIM VSTIM sg13_hv_pmos w=20u l=0.45u ng=10
 
 * pr1 input, 25 units
+* unit 1u/2u at 1.24 uA, gm/ID 7.6, Vdsat 0.23 (lv_pmos tt L 2u); 50 um2 for PR1
 XPR1B p1i PRG ps1 VSTIM sg13_lv_pmos w=25u l=2u ng=25
+* 8x the unit's W/L, 0.16 uA/um at code 31, gm/ID 17 (lv_pmos tt L 2u)
 XPR1T PRG PRG p1i VSTIM sg13_lv_pmos w=200u l=2u ng=25
 
 * pr10 fixed part, 234 units
@@ -14,6 +18,7 @@ XPRB pbi PRG ps10 VSTIM sg13_lv_pmos w=234u l=2u ng=234
 XPRT pd PRG pbi VSTIM sg13_lv_pmos w=1872u l=2u ng=234
 
 * trim units, 2 4 8 16 units and the 1-unit half step
+* a 0.8% step is two units of 1.24 uA
 XT0B t0i g0 ps10 VSTIM sg13_lv_pmos w=2u l=2u ng=2
 XT0T pd g0 t0i VSTIM sg13_lv_pmos w=16u l=2u ng=2
 XT1B t1i g1 ps10 VSTIM sg13_lv_pmos w=4u l=2u ng=4
@@ -22,10 +27,12 @@ XT2B t2i g2 ps10 VSTIM sg13_lv_pmos w=8u l=2u ng=8
 XT2T pd g2 t2i VSTIM sg13_lv_pmos w=64u l=2u ng=8
 XT3B t3i g3 ps10 VSTIM sg13_lv_pmos w=16u l=2u ng=16
 XT3T pd g3 t3i VSTIM sg13_lv_pmos w=128u l=2u ng=16
+* half step, one unit, off only during the search
 XTHB thi gh ps10 VSTIM sg13_lv_pmos w=1u l=2u ng=1
 XTHT pd gh thi VSTIM sg13_lv_pmos w=8u l=2u ng=1
 
 * trim gate switches, to pr gate when set, to the rail when clear
+* gate switches carry no dc current, minimum width at L 0.45u
 XG0ON g0 TRIM0B PRG VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 XG0OFF g0 TRIM0 VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 XG1ON g1 TRIM1B PRG VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
@@ -38,9 +45,11 @@ XGHON gh HALFB PRG VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 XGHOFF gh HALF VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 
 * output cascode
+* 1.03 uA/um at 310 uA, Vdsat 0.16 at slow (hv_pmos L 0.45u)
 XC10 S VCP pd VSTIM sg13_hv_pmos w=300u l=0.5u ng=60
 
 * pr gate clamp, two diodes from the rail
+* two diodes, off below 0.8 V of gate drive on PR1, conduct before 1.3 V
 XCL1 cl cl VSTIM VSTIM sg13_lv_pmos w=0.5u l=1u ng=1
 XCL2 PRG PRG cl VSTIM sg13_lv_pmos w=0.5u l=1u ng=1
 
