@@ -65,6 +65,9 @@ Vhigh dhigh 0 {vdd}
 XRIG d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30
 + dfeed dcath danod dlow dlow dlow dlow dlow dlow dlow dhigh dhigh vdd vstim vmid iref elec comp_out bench_channel
 
+* the operating point otherwise leaves the comparator's latches balanced, drawing 90 uA
+.ic v(xrig.xch.xcomp.hold_p)=0 v(xrig.xch.xcomp.hold_n)={vstim} v(xrig.xch.xcomp.core_p)=0 v(xrig.xch.xcomp.core_n)={vdd}
+
 .control
 save i(vmeas)
 tran 10n 102u

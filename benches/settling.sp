@@ -31,6 +31,9 @@ XRIG dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dco
 + dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
 + dfeed dcath danod dlow dlow dlow dlow dlow dlow dlow dhigh dhigh vdd vstim vmid iref elec comp_out bench_channel
 
+* the operating point otherwise leaves the comparator's latches balanced, drawing 90 uA
+.ic v(xrig.xch.xcomp.hold_p)=0 v(xrig.xch.xcomp.hold_n)={vstim} v(xrig.xch.xcomp.core_p)=0 v(xrig.xch.xcomp.core_n)={vdd}
+
 .control
 save i(vmeas) v(dcath) v(danod)
 tran 2n 18u

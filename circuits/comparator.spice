@@ -29,7 +29,8 @@ Xhold_pn2 hold_p hold_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 Xhold_np1 stack_n set_p VSTIM VSTIM sg13_hv_pmos w=1u l=0.4u ng=1
 Xhold_np2 hold_n hold_p stack_n VSTIM sg13_hv_pmos w=1u l=0.4u ng=1
 Xhold_nn1 hold_n set_p VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xhold_nn2 hold_n hold_p VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* a little stronger than its twin, so the latch has one power-up state instead of a balanced one
+Xhold_nn2 hold_n hold_p VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * down-shifter
 Xshift_p core_n hold_p VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
@@ -37,7 +38,8 @@ Xshift_n core_p hold_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 Xload_p core_p core_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xload_n core_n core_p VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xkeep_p core_p core_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xkeep_n core_n core_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* a little stronger than its twin, for the same reason
+Xkeep_n core_n core_p VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 
 * output
 Xout_n OUT core_n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1

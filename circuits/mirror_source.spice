@@ -2,10 +2,17 @@
 
 * rail switches, the output ones open except in the anodic phase and the search
 * rail switch replica, one tenth of the output switch, same drop at 31 uA
-XS1 ps1 VSS VSTIM VSTIM sg13_hv_pmos w=2u l=0.45u ng=1
-* hv_pmos L 0.45u at 3 V of gate drive, about 20 mV at 310 uA
-XS10 ps10 OUT_ENB VSTIM VSTIM sg13_hv_pmos w=20u l=0.45u ng=10
-XS10T ps10 TEST_ENB VSTIM VSTIM sg13_hv_pmos w=20u l=0.45u ng=10
+XS1 ps1 VSS VSTIM VSTIM sg13_hv_pmos w=8u l=0.45u ng=4
+* one switch for both uses, hv_pmos L 0.45u at 3 V of gate drive, about 5 mV at 310 uA
+XS10 ps10 off VSTIM VSTIM sg13_hv_pmos w=80u l=0.45u ng=40
+
+* output enable, anodic or test, both inputs low-active
+XNDP1 nd OUT_ENB VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
+XNDP2 nd TEST_ENB VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
+XNDN1 nd OUT_ENB ndm VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XNDN2 ndm TEST_ENB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XOFP off nd VSTIM VSTIM sg13_hv_pmos w=2u l=0.45u ng=1
+XOFN off nd VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * pr1 input, 25 units
 * unit 1u/2u at 1.24 uA, gm/ID 7.6, Vdsat 0.23 (lv_pmos tt L 2u); 50 um2 for PR1

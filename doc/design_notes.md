@@ -23,3 +23,21 @@ In a .control block `>` is output redirection, so `let x = a > b` wrote files na
 ## DAC turn-on kick on the shared gate
 
 Turning on all 31 DAC cells (sources 2u/8u, 16 um2 each) pulled the shared gate VBP down by 100 mV. VBP recovers only through the 1 uA reference diode, so the output current was still 10% high 200 ns after the switch closed, and settling took 694 ns (cathodic) and 628 ns (anodic). A 5 pF capacitor from VBP to VDD made it worse, 1452 ns, since the same charge then leaves through the same diode more slowly. Fix: unit source 1u/4u (4 um2, gm/ID 6.5, 0.7% current sigma from the kit's 2.2 mV um), with the reference diode and cascode scaled alike. Settling is now 140 ns.
+
+## Outputs pulled to the rails during the pre-enable clock
+
+The logic turns the DAC (and for the anodic phase the feed) on one clock before the electrode switch closes. With nowhere to go in that clock, the sink output K fell to ground and the source output S rose to the rail. When the switch closed, both nodes and the mirrors' inner nodes recharged from the electrode, and the kicks through the large mirror gates left the current 10% high for about a microsecond. The settling bench printed edge charges of 0.12% (cathodic) and 0.18% (anodic) of a 100 us phase. Fix: the N10 pair conducts only through source switches driven by sw_cath or test_conn, and the PR10 pair and trim units only through rail switches (HV PMOS) driven by the anodic or test_conn shifter outputs. PR1 and N1 carry replica switches that are always on, so the switch drop cancels in the ratio. Settling bench at tt, schematic: rise 30 ns and edge charge 0.0001% (cathodic), rise 154 ns and -0.038% (anodic).
+
+Parking K and S at VMID through two series HV NMOS while their switches are open was tried next (attempt 2 on the edge-charge row). It made both edges slower (anodic rise 380 ns, edge charge -0.107%), because the mirrors' inner nodes then start far from their operating points, and it was taken out.
+
+## Sink output resistance
+
+The first sink output had the HV cascode at 200u/0.5u over a self-cascoded N10 with a 1u top device. The compliance bench at a 3.0 V rail gave 1.40 Mohm over the pulse swing, under the 3 Mohm of the review, and a DC probe gave 1.43 Mohm at fast. Fix: top devices at L 2u and the HV cascode at 600u/1.5u (one tenth of it for N2). DC probe at a 3.0 V rail: 8.45 Mohm at tt and 4.51 Mohm at fast.
+
+## Phase one clock short
+
+The switch closed two clocks after the request's rising edge was sampled (one clock to arm the DAC, one to close) but opened one clock after its falling edge, so a 100 us request gave a 99 us phase and the function bench read -1.3% (cathodic) and -2.0% (anodic) charge errors. Fix: the opening is decided on the request delayed by one more register, so both edges lag by two clocks. The logic bench checks each phase width against its request.
+
+## Operating point in hand runs
+
+Without `rshunt`, ngspice fell back to a transient operating point in which the 5 pF MIM capacitors on VCN and VCP had not charged from their 0.25 uA chains, so a probe showed VCN at 0.64 V instead of 1.16 V. The benches carry `rshunt=1e12` and reach a true operating point.
