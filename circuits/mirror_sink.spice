@@ -28,8 +28,8 @@ XNRP1 nr1 OUT_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XNRP2 off TEST_EN nr1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XNRN1 off OUT_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XNRN2 off TEST_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XENP on off VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XENN on off VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XENP on off VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XENN on off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * dummies
 XDB1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=2.2u ng=2

@@ -11,8 +11,8 @@ XNDP1 nd OUT_ENB VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 XNDP2 nd TEST_ENB VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 XNDN1 nd OUT_ENB ndm VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XNDN2 ndm TEST_ENB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XOFP off nd VSTIM VSTIM sg13_hv_pmos w=2u l=0.45u ng=1
-XOFN off nd VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XOFP off nd VSTIM VSTIM sg13_hv_pmos w=6u l=0.45u ng=2
+XOFN off nd VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 
 * pr1 input, 25 units
 * unit 1u/2u at 1.24 uA, gm/ID 7.6, Vdsat 0.23 (lv_pmos tt L 2u); 50 um2 for PR1
