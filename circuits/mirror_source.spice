@@ -17,26 +17,26 @@ XOFN off nd VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 * pr1 input, 25 units
 * unit 1u/2u at 1.24 uA, gm/ID 7.6, Vdsat 0.23 (lv_pmos tt L 2u); 50 um2 for PR1
 XPR1B p1i PRG ps1 VSTIM sg13_lv_pmos w=25u l=2u ng=25
-* 8x the unit's W/L, 0.16 uA/um at code 31, gm/ID 17 (lv_pmos tt L 2u)
-XPR1T PRG PRG p1i VSTIM sg13_lv_pmos w=200u l=2u ng=25
+* 8x the unit's W/L at L 1u, 0.31 uA/um at code 31; a short top keeps the pr gate small for low-code settling
+XPR1T PRG PRG p1i VSTIM sg13_lv_pmos w=100u l=1u ng=25
 
 * pr10 fixed part, 234 units
 XPRB pbi PRG ps10 VSTIM sg13_lv_pmos w=234u l=2u ng=234
-XPRT pd PRG pbi VSTIM sg13_lv_pmos w=1872u l=2u ng=234
+XPRT pd PRG pbi VSTIM sg13_lv_pmos w=936u l=1u ng=234
 
 * trim units, 2 4 8 16 units and the 1-unit half step
 * a 0.8% step is two units of 1.24 uA
 XT0B t0i g0 ps10 VSTIM sg13_lv_pmos w=2u l=2u ng=2
-XT0T pd g0 t0i VSTIM sg13_lv_pmos w=16u l=2u ng=2
+XT0T pd g0 t0i VSTIM sg13_lv_pmos w=8u l=1u ng=2
 XT1B t1i g1 ps10 VSTIM sg13_lv_pmos w=4u l=2u ng=4
-XT1T pd g1 t1i VSTIM sg13_lv_pmos w=32u l=2u ng=4
+XT1T pd g1 t1i VSTIM sg13_lv_pmos w=16u l=1u ng=4
 XT2B t2i g2 ps10 VSTIM sg13_lv_pmos w=8u l=2u ng=8
-XT2T pd g2 t2i VSTIM sg13_lv_pmos w=64u l=2u ng=8
+XT2T pd g2 t2i VSTIM sg13_lv_pmos w=32u l=1u ng=8
 XT3B t3i g3 ps10 VSTIM sg13_lv_pmos w=16u l=2u ng=16
-XT3T pd g3 t3i VSTIM sg13_lv_pmos w=128u l=2u ng=16
+XT3T pd g3 t3i VSTIM sg13_lv_pmos w=64u l=1u ng=16
 * half step, one unit, off only during the search
 XTHB thi gh ps10 VSTIM sg13_lv_pmos w=1u l=2u ng=1
-XTHT pd gh thi VSTIM sg13_lv_pmos w=8u l=2u ng=1
+XTHT pd gh thi VSTIM sg13_lv_pmos w=4u l=1u ng=1
 
 * trim gate switches, to pr gate when set, to the rail when clear
 * gate switches carry no dc current, minimum width at L 0.45u

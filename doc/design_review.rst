@@ -21,17 +21,17 @@ The plan of the channel was reviewed once before design work, by reviewers who h
      - Mirror offsets times the change of gm/ID with code bend the transfer curve. With 6 um2 units a 2-sigma sample reaches 0.26 LSB on top of 0.30 LSB.
      - Serious
      - N1 and N2 at least 22 um2 each, N10 ten times that, PR1 at least 10 um2, and a 0.15 LSB budget line.
-     - N1 and N2 bottoms are 22 um2 (10u/2.2u), N10 220 um2, PR1 50 um2. Linearity bench (rows inl, dnl) with 8 mismatch samples. The run with one hand-set 3 mV offset on N2 is not yet made.
+     - N1 and N2 bottoms are 22 um2 (10u/2.2u), N10 220 um2, PR1 50 um2, each under a self-cascoding top device. Linearity bench (rows inl, dnl) with 8 mismatch samples at each corner. The run with one hand-set 3 mV offset on N2 is not yet made (signoff/pending, n2_offset_run).
    * - R3
      - The electrode averages VMID - 0.465 V in the cathodic phase and VMID + 0.155 V in the anodic phase, so finite output resistance unbalances a pulse that was trimmed at VMID.
      - Serious
-     - N10 and PR10 drains near 0.25 V from their rails, HV cascodes with Vdsat at most 0.17 V, and Rout at least 3 Mohm per side over the pulse swing.
+     - HV cascodes with Vdsat at most 0.17 V, and Rout at least 3 Mohm per side over the pulse swing. As built, the N10 pair's drain sits near 0.4 V and the PR10 pair's about 0.6 V under the rail, and the sink cascode is 600u/1.5u.
      - Compliance bench printing rout_sink_mohm and rout_source_mohm (rows rout_sink, rout_source). Function bench at fast (row function).
    * - R4
      - Binary trim units in the N2 feed are 0.25 uA devices with 6 to 15% sigma, so the 7-to-8 carry misses the 0.08% step budget.
      - Serious
      - Trim units move into the source output array and are built from the same unit device as PR1 and PR10, switched at the gate by HV PMOS switches.
-     - ``circuits/mirror_source.spice`` (1.24 uA unit, 0.8% step of two units). Trim bench (rows mismatch_trimmed, mismatch_untrimmed) prints the untrimmed mismatch and the searched code. The table of every code's ratio for each sample is not yet printed; it stands in signoff/pending as trim_step_table.
+     - ``circuits/mirror_source.spice`` (1.24 uA unit, 0.8% step of two units). Trim bench (rows mismatch_trimmed, mismatch_untrimmed) prints the untrimmed mismatch and the searched code for each sample. The table of every code's ratio for each sample is not yet printed (signoff/pending, trim_step_table).
    * - R5
      - With a bias missing, the keep-alive or N2 pulls the PR gate to ground and PR1 and PR10 see the whole rail across their thin oxide. A rail step during a search does the same.
      - Serious
@@ -41,7 +41,7 @@ The plan of the channel was reviewed once before design work, by reviewers who h
      - N2 copies N1's 100 nA keep-alive and PR1 adds its own, so the source carries twice the sink's offset, and the pulse is unbalanced by 8.8% at code 1 after a code-31 trim.
      - Serious
      - PR1's keep-alive sink is off while feed_en is high.
-     - ``circuits/bias.spice`` gates the PR1 keep-alive with feed_en. Trim bench measures both sides at codes 1, 2, 5 and 10 after the search (row balance_low_codes). The model test with zero mismatch is not yet written, since the model is not built.
+     - ``circuits/bias.spice`` gates the PR1 keep-alive with feed_en. Trim bench measures both sides at codes 1, 2, 5 and 10 after the search (row balance_low_codes). That row is not met under mismatch and stands in signoff/pending with its best figure. The model test with zero mismatch is not yet written, since the model is not built.
    * - R7
      - A code written in the gap unbalances the pulse when the code is latched at every phase.
      - Serious
@@ -51,12 +51,12 @@ The plan of the channel was reviewed once before design work, by reviewers who h
      - The source settles through two mirror gates and the sink through one, so the source loses 22 pC more per pulse, 0.07%, which the static search cannot see.
      - Serious
      - DAC and feed turn on one clock before the switch closes and stay on one clock after it opens, and a 0.02% edge-charge line.
-     - Logic bench checks the order. Settling bench prints each phase's edge charge (row edge_charge).
+     - Logic bench checks the order and that each phase is as long as its request. Settling bench prints each phase's edge charge (row edge_charge), which is not met and stands in signoff/pending with its best figure.
    * - R9
      - At a 10 MHz clock the linearity and function runs alone took 150 to 170 CPU minutes.
      - Serious
      - 1 MHz clock, and a linearity staircase driven by bench sources with no clock and no cosim.
-     - Linearity bench uses bench sources. The CPU time of each bench on this machine is in the README. The whole run on 2 cores is not yet timed.
+     - Linearity bench uses bench sources. The CPU time of each bench on this machine is in the README. The whole run on 2 cores is not yet timed (signoff/pending, two_core_time).
    * - R10
      - The level shifter's pull-down sees 1.08 V at slow while its latch PMOS is strongest at a 3.6 V rail.
      - Minor

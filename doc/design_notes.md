@@ -41,3 +41,23 @@ The switch closed two clocks after the request's rising edge was sampled (one cl
 ## Operating point in hand runs
 
 Without `rshunt`, ngspice fell back to a transient operating point in which the 5 pF MIM capacitors on VCN and VCP had not charged from their 0.25 uA chains, so a probe showed VCN at 0.64 V instead of 1.16 V. The benches carry `rshunt=1e12` and reach a true operating point.
+
+## Source top devices and low-code settling
+
+The source pair's top devices were lengthened to 2u (8u per unit) to raise its output resistance, which cut the source-to-sink ratio drift from 0.68% to 0.52% across the codes in a DC probe. The PR gate then carried about 40 pF, charged at code 1 by a 1.1 uA feed, so the linearity staircase read 6.7 uA instead of 11.5 uA at code 1 after 1 to 1.5 us, and the full sign-off run gave DNL up to 0.52 LSB at tt (8 samples, first source step). Fix: the source top devices are back at 4u/1u a unit. Linearity bench at tt, schematic, no mismatch: INL 0.15 LSB and DNL 0.11 LSB.
+
+## Two output switches in parallel
+
+The first gating gave each output two switches in parallel, one for its drive phase and one for the search. The search then trimmed the source through one switch and the pulse ran through the other, so their mismatch in drop (about 20 mV each) moved the source's gate drive between search and pulse. The trim bench at tt with 8 mismatch samples missed the trimmed mismatch in two samples (worst -0.80%), and the source-to-sink ratio drifted 0.52% from code 1 to code 31. Fix: one switch a side, four times wider, driven through a NOR (sink, VDD domain) or a NAND (source, rail domain) of the two enables. The DC probe's ratio drift fell to 0.35%.
+
+## Comparator latches at the operating point
+
+The power bench read 342 uW idle. The comparator's SR latch (45 uA in each half) and its down-shifter latch (24 uA) sat at their balanced points, which the operating point finds and a noiseless transient never leaves. Making one device of each latch 20% stronger and a `.nodeset` inside the subcircuit did not move the solution. Fix: every channel bench that starts from an operating point sets the two latches' state with `.ic`, which is released for the transient. The power bench then read 5.39 uW idle at tt, logic left out. The start-up bench ramps the supplies from zero and needs no `.ic`.
+
+## Edge charge of the anodic phase
+
+After the output gating and the single rail switch, the source pair still turns on from its rail switch in 130 to 150 ns, and an anodic phase delivers about 12 pC less than its switch-timed rectangle. The full sign-off run gave -0.030% to -0.044% of a 100 us phase across the corners against the review's 0.02% (attempt 3; attempts 1 and 2 are in the notes above). The row stays open in signoff/pending.
+
+## Trimmed mismatch at the fast corner
+
+In the full sign-off run the trimmed mismatch met 0.6% at tt and slow in all 16 samples, but the fast samples sit about 0.3% lower than the others after the search, and sample 5 ended at -0.61%. The search compares source and sink at VMID on the test node, while the pulse drives the electrode 0.31 V either side of it. The output resistances (3.4 and 17.5 Mohm at fast) account for only 0.03% of that shift, so its cause is not yet found (attempt 1).
