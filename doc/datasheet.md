@@ -34,4 +34,34 @@ A search runs at code 31 with the electrode shorted. For each trim bit from the 
 
 ## Performance
 
-PERFORMANCE_TABLE
+The figures come from one `signoff run signoff/simtrode.toml` on the schematic at commit ae047fa. Rows marked (review) are the project's own rows for findings of the design review. No figure comes from the model or from an extracted layout yet, since neither exists.
+
+| Figure | Limit | Result | Status | Run |
+|---|---|---|---|---|
+| INL, sink and source | at most 0.5 LSB | 0.2711 LSB at fast sample 4; 24 values from 0.0933 to 0.2711 | pass | linearity, 8 samples at each corner, schematic, ae047fa |
+| DNL, sink and source | at most 0.5 LSB | 0.1206 LSB at tt sample 4; 24 values from 0.0637 to 0.1206 | pass | linearity, 8 samples at each corner, schematic, ae047fa |
+| Source against sink at code 31, trimmed | within 0.6% | -0.6135511 % at fast sample 5; 24 values from -0.61355 to 0.37153, 1 outside | open, in signoff/pending | trim, 8 samples at each corner, schematic, ae047fa |
+| Source against sink at code 31, untrimmed (reported only) | none | -0.300847 % at tt sample 1; 24 values from -1.5508 to 1.0484 | stretch | trim, 8 samples at each corner, schematic, ae047fa |
+| Sink current at 0.6 V against mid-rail, 3.0 V rail | within 1% | -0.1192347 % at slow vstim=3.0; 3 values from -0.11923 to -0.094441 | pass | compliance, each corner, schematic, ae047fa |
+| Source current at rail - 0.7 V against mid-rail, 3.0 V rail | within 1% | -0.0219722 % at fast vstim=3.0; 3 values from -0.021972 to -0.017076 | pass | compliance, each corner, schematic, ae047fa |
+| Settling to 5% after each phase edge, code 31 | at most 500 ns | 142 ns at slow; 3 values from 132 to 142 | pass | settling, each corner, schematic, ae047fa |
+| Electrode switch on-resistance, 3.0 V rail | at most 250 ohm | 165.505 ohm at slow vstim=3.0; 3 values from 129.5 to 165.5 | pass | ron, each corner, schematic, ae047fa |
+| Idle power, keep-alive on, logic left out | at most 10 uW | 5.387987 uW at tt | pass | power, tt, schematic, ae047fa |
+| Overhead power at code 31 (stretch) | at most 300 uW | 144.387 uW at tt | stretch | power, tt, schematic, ae047fa |
+| Model against transistors | within 0.2 LSB | there is no [[bench]] named model yet | open, in signoff/pending | not built, schematic, ae047fa |
+| Phase charge against 310 uA x 100 us, after the search | within 2% | -0.1718387 % at tt | pass | function, tt, schematic, ae047fa |
+| Net charge of the pulse after the search, 3.0 and 3.6 V rails | within 0.6% | 0.3334487 % at tt vstim=3.6; 6 values from -0.079963 to 0.33345 | pass | function, each corner, schematic, ae047fa |
+| Electrode current after start-up, either supply order | at most 0.1 uA | 2.891947e-05 uA at fast; 3 values from 1.51e-06 to 2.8919e-05 | pass | startup, each corner, schematic, ae047fa |
+| Logic bench failures | 0 | 0 at tt | pass | logic, Icarus, schematic, ae047fa |
+| Logic outputs unknown after reset | 0 | 0 at tt | pass | logic, Icarus, schematic, ae047fa |
+| Sink output resistance over the pulse swing (review) | at least 3 Mohm | 3.406593 Mohm at fast vstim=3.0; 3 values from 3.4066 to 4.1704 | pass | compliance, each corner, schematic, ae047fa |
+| Source output resistance over the pulse swing (review) | at least 3 Mohm | 17.54717 Mohm at fast vstim=3.0; 3 values from 17.547 to 30 | pass | compliance, each corner, schematic, ae047fa |
+| Balance at codes 10, 5, 2, 1 after the search (review) | within 0.6% | 2.769487 % at tt sample 4; 8 values from -1.0626 to 2.7695, 7 outside | open, in signoff/pending | trim, 8 samples at tt, schematic, ae047fa |
+| Edge charge of a code-31 phase (review) | within 0.02% | -0.04434 % at slow; 3 values from -0.04434 to -0.03016, 3 outside | open, in signoff/pending | settling, each corner, schematic, ae047fa |
+| Worst steady LV device voltage, start-up cases (review) | at most 1.32 V | 0.832004 V at fast; 3 values from 0.72157 to 0.832 | pass | startup, each corner, schematic, ae047fa |
+| Worst transient LV device voltage, start-up cases (review) | at most 1.5 V | 0.8392362 V at fast; 3 values from 0.78258 to 0.83924 | pass | startup, each corner, schematic, ae047fa |
+| Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.57018 ns at slow vstim=3.6; 6 values from 2.4932 to 3.5702 | pass | level_shifter, each corner, schematic, ae047fa |
+| Comparator wrong decisions (review) | 0 | 0 at tt; 3 values from 0 to 0 | pass | comparator, each corner, schematic, ae047fa |
+
+![Trim search and full-scale pulse, function bench at tt, schematic](pulse.png)
+
