@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed once before design work, by reviewers who had no part in it and read only the specification and the plan. They worked concrete cases by hand and ran no simulation. Each finding below changed the plan as stated, and each has the test or run that covers it. A run named here is a bench of ``signoff/simtrode.toml``. Where the run does not exist yet, the entry says so and why.
+The findings below come from a review of the plan against the specification, made before design work by hand calculation with no simulation. Each changed the plan as stated, and each has the test or run that covers it. A run named here is a bench of ``signoff/simtrode.toml``. Where the run does not exist yet, the entry says so and why.
 
 .. list-table::
    :header-rows: 1
