@@ -39,8 +39,8 @@ pulse: rtl
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
-	cat signoff/pending
+	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
+	cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build/rtl build/tables build/signoff

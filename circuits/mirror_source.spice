@@ -52,7 +52,7 @@ XGHON gh HALFB PRG VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 XGHOFF gh HALF VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 
 * output cascode
-* 1.03 uA/um at 310 uA, Vdsat 0.16 at slow (hv_pmos L 0.45u)
+* 1.03 uA/um at 310 uA, Vdsat 0.16 at slow (hv_pmos table at L 0.45u, drawn at 0.5u)
 XC10 S VCP pd VSTIM sg13_hv_pmos w=300u l=0.5u ng=60
 
 * pr gate clamp, two diodes from the rail

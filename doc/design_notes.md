@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a design failure met while building the channel, its cause and its fix, with the run that showed it. Runs are `signoff sim signoff/simtrode.toml BENCH --corner tt` on the schematic unless a note says otherwise.
+Each note records a design failure met while building the channel, its cause and its fix, with the run that showed it. Runs are `signoff sim signoff/simtrode.toml BENCH --corner tt` on the schematic unless a note says otherwise. A DC probe is a hand deck of bias, DAC and mirrors with the outputs held by sources, which was not kept. The notes up to the DAC turn-on kick come from the working tree before commit 315d56c; the next three (outputs, sink output resistance, phase width, operating point) from the tree between 315d56c and b8cf7e2; the two after them (output switches, comparator latches) from the tree between b8cf7e2 and 83c138c; the rest, and every full sign-off figure, from commit ae047fa. Notes marked as a helper's block bench come from that block's own bench at the committed or stated circuit.
 
 ## Low-voltage cascode input of the sink mirror
 
@@ -61,3 +61,19 @@ After the output gating and the single rail switch, the source pair still turns 
 ## Trimmed mismatch at the fast corner
 
 In the full sign-off run the trimmed mismatch met 0.6% at tt and slow in all 16 samples, but the fast samples sit about 0.3% lower than the others after the search, and sample 5 ended at -0.61%. The search compares source and sink at VMID on the test node, while the pulse drives the electrode 0.31 V either side of it. The output resistances (3.4 and 17.5 Mohm at fast) account for only 0.03% of that shift, so its cause is not yet found (attempt 1).
+
+## Level shifter power-up
+
+The first level shifter came up with OUT at 0.76 V when the rail rose with VDD at zero, leaving its transmission gate half on. Fix: a weak HV NMOS keeper on OUT gated by OUTB, and the OUTB pull-up twice as strong as the OUT pull-up. Level-shifter block bench at every corner with 3.0 and 3.6 V rails: OUT settles at 0 V for rail ramps of 100 ns to 1 ms.
+
+## Width of a d_cosim port
+
+A single 48-bit output vector of the logic stalled the function run at about 7 us, because ivlng passes at most 32 bits a port. Fix: the wrapper has two output vectors, 31 and 17 bits. The logic smoke deck runs through.
+
+## Shorting held against a drive request
+
+A random-request Icarus bench found that a shorting phase already armed could still close after a drive request arrived, delaying and shortening the drive phase. Fix: an armed or closed shorting phase gives way at once to a drive request. The logic bench holds a case for it.
+
+## Comparator rework (block bench only)
+
+While the committed comparator was in use in the channel, its block bench showed decisions biased by the previous one (a NAND latch loading the StrongARM outputs by its held state), 4 to 5 mV of kickback on T, a 6.9 mV offset sigma and, in one step, 1.64 V across an LV PMOS of the down-shifter. A reworked comparator fixes each (skewed inverters into a NOR latch, input dummies, 1u latch devices, minimum-width pull-downs with keepers, start-state capacitors) and passes its own bench at nine corner crossings, but it is not yet run in the channel and is not committed; it stands in signoff/pending as comparator_rework.
