@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a design failure met while building the channel, its cause and its fix, with the run that showed it. Runs are `signoff sim signoff/simtrode.toml BENCH --corner tt` on the schematic unless a note says otherwise. A DC probe is a hand deck of bias, DAC and mirrors with the outputs held by sources, which was not kept. The notes up to the DAC turn-on kick come from the working tree before commit 315d56c; the next three (outputs, sink output resistance, phase width, operating point) from the tree between 315d56c and b8cf7e2; the two after them (output switches, comparator latches) from the tree between b8cf7e2 and 83c138c; the rest, and every full sign-off figure, from commit ae047fa. Notes marked as a helper's block bench come from that block's own bench at the committed or stated circuit.
+Each note records a design failure met while building the channel, its cause and its fix, with the run that showed it. Runs are `signoff sim signoff/simtrode.toml BENCH --corner tt` on the schematic unless a note says otherwise. A DC probe is a hand deck of bias, DAC and mirrors with the outputs held by sources, which was not kept. The notes up to the DAC turn-on kick come from the working tree before commit 315d56c; the next three (outputs, sink output resistance, phase width, operating point) from the tree between 315d56c and b8cf7e2; the two after them (output switches, comparator latches) from the tree between b8cf7e2 and 83c138c; the rest, and every full sign-off figure, from commit ae047fa. Notes that name a block bench come from that block's own deck.
 
 ## Low-voltage cascode input of the sink mirror
 
@@ -76,4 +76,4 @@ A random-request Icarus bench found that a shorting phase already armed could st
 
 ## Comparator rework (block bench only)
 
-While the committed comparator was in use in the channel, its block bench showed decisions biased by the previous one (a NAND latch loading the StrongARM outputs by its held state), 4 to 5 mV of kickback on T, a 6.9 mV offset sigma and, in one step, 1.64 V across an LV PMOS of the down-shifter. A reworked comparator fixes each (skewed inverters into a NOR latch, input dummies, 1u latch devices, minimum-width pull-downs with keepers, start-state capacitors) and passes its own bench at nine corner crossings, but it is not yet run in the channel and is not committed; it stands in signoff/pending as comparator_rework.
+Later iterations of the comparator on its block bench met decisions biased by the previous one (a NAND latch loading the StrongARM outputs by its held state), 4 to 5 mV of kickback on T, a 6.9 mV offset sigma and, in one step, 1.64 V across an LV PMOS of the down-shifter. A reworked comparator fixes each (skewed inverters into a NOR latch, input dummies, 1u latch devices, minimum-width pull-downs with keepers, start-state capacitors) and passes its own bench at nine corner crossings, but it is not yet run in the channel and is not committed; it stands in signoff/pending as comparator_rework.
