@@ -37,6 +37,8 @@ XCOMP T VMID CCLK CCLKB COMP_OUT VDD VSTIM VSS comparator
 * wire load
 CWE ELEC VSS 200f
 CWT T VSS 100f
-CWK K VSS 150f
-CWS S VSS 150f
+CWK K VSS 250f
+CWS S VSS 250f
+CWD DIN VSS 50f
+CWG PRG VSTIM 150f
 .ends

@@ -34,9 +34,4 @@ XENN on off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * dummies
 XDB1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=2.2u ng=2
 XDB2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=2.2u ng=2
-
-* wire load
-CWD DIN VSS 50f
-CWK K VSS 100f
-CWF FEED VSS 50f
 .ends

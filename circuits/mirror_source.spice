@@ -51,6 +51,13 @@ XG3OFF g3 TRIM3 VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 XGHON gh HALFB PRG VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 XGHOFF gh HALF VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
 
+* inner node of each off trim unit held at the rail, since leakage alone leaves it 1.5 V down
+XK0 t0i TRIM0 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+XK1 t1i TRIM1 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+XK2 t2i TRIM2 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+XK3 t3i TRIM3 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+XKH thi HALF VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+
 * output cascode
 * 1.03 uA/um at 310 uA, Vdsat 0.16 at slow (hv_pmos table at L 0.45u, drawn at 0.5u)
 XC10 S VCP pd VSTIM sg13_hv_pmos w=300u l=0.5u ng=60
@@ -63,8 +70,4 @@ XCL2 PRG PRG cl VSTIM sg13_lv_pmos w=0.5u l=1u ng=1
 * dummies
 XD1 VSTIM VSTIM VSTIM VSTIM sg13_lv_pmos w=4u l=2u ng=4
 XD2 VSTIM VSTIM VSTIM VSTIM sg13_lv_pmos w=4u l=2u ng=4
-
-* wire load
-CWG PRG VSTIM 100f
-CWS S VSTIM 100f
 .ends
