@@ -5,8 +5,9 @@ RTL_CELLS = build/rtl/sg13g2_slgcp_1.v $(KIT_VERILOG)/sg13g2_udp.v
 IVERILOG = iverilog -g2012
 CONFIGS = $(wildcard signoff/*.toml)
 RUNS = $(filter-out %.limits.toml,$(CONFIGS))
+CORE_CELLS = mirror_sink mirror_source
 
-.PHONY: all tables rtl pulse logic test clean
+.PHONY: all tables rtl pulse logic layout extracted crossings test clean
 
 all: tables rtl
 
@@ -29,6 +30,14 @@ build/rtl/simtrode_ctrl_tb.vvp: tb/simtrode_ctrl_tb.sv rtl/simtrode_ctrl.sv buil
 build/rtl/simtrode_ctrl_reset_tb.vvp: tb/simtrode_ctrl_reset_tb.sv rtl/simtrode_ctrl.sv build/rtl/sg13g2_slgcp_1.v
 	$(IVERILOG) -s simtrode_ctrl_reset_tb -o $@ tb/simtrode_ctrl_reset_tb.sv rtl/simtrode_ctrl.sv $(RTL_CELLS)
 
+layout:
+	$(PYTHON) -m layout.core
+
+# Magic's netlists with their parallel fingers merged, which the sign-off configurations simulate
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml $(CORE_CELLS)
+	for cell in $(CORE_CELLS); do $(PYTHON) -m layout.merge_fingers build/extracted/$$cell.spice || exit 1; done
+
 logic: rtl
 	vvp -n build/rtl/simtrode_ctrl_tb.vvp
 	vvp -n build/rtl/simtrode_ctrl_reset_tb.vvp
@@ -37,10 +46,10 @@ pulse: rtl
 	$(SIGNOFF) sim signoff/simtrode.toml function --corner tt
 	$(PYTHON) -m simtrode.plot pulse build/signoff/simtrode.sim.function/spec/function doc/pulse.png
 
-test: rtl
+test: rtl extracted
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
 	cat signoff/pending; exit $$status
 
 clean:
-	rm -rf build/rtl build/tables build/signoff
+	rm -rf build/rtl build/tables build/signoff build/layout build/extracted

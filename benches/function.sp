@@ -47,9 +47,13 @@ XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 
 .control
 save i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_done)
-tran 20n 352u
+tran 200n 352u
 meas tran qcath integ i(vmeas) from=40u to=146u
 meas tran qanod integ i(vmeas) from=146u to=253u
+meas tran cathodic_phase avg i(vmeas) from=44u to=141.5u
+meas tran cathodic_settled avg i(vmeas) from=131.5u to=141.5u
+meas tran anodic_phase avg i(vmeas) from=154u to=251.5u
+meas tran anodic_settled avg i(vmeas) from=241.5u to=251.5u
 meas tran code0 find v(trim_code0) at=350u
 meas tran code1 find v(trim_code1) at=350u
 meas tran code2 find v(trim_code2) at=350u
@@ -59,9 +63,12 @@ let balance_pct = (qanod + qcath)/abs(qcath)*100
 let cathodic_error_pct = (abs(qcath)/31n - 1)*100
 let anodic_error_pct = (abs(qanod)/31n - 1)*100
 let phase_error_pct = abs(cathodic_error_pct) gt abs(anodic_error_pct) ? cathodic_error_pct : anodic_error_pct
+let cathodic_recovery_pct = (cathodic_phase/cathodic_settled - 1)*100
+let anodic_recovery_pct = (anodic_phase/anodic_settled - 1)*100
+let recovery_pct = abs(cathodic_recovery_pct) gt abs(anodic_recovery_pct) ? cathodic_recovery_pct : anodic_recovery_pct
 let trim_code = (code0 gt 0.55) + 2*(code1 gt 0.55) + 4*(code2 gt 0.55) + 8*(code3 gt 0.55)
 let trim_done = done gt 0.55
-print balance_pct cathodic_error_pct anodic_error_pct phase_error_pct trim_code trim_done
+print balance_pct cathodic_error_pct anodic_error_pct phase_error_pct cathodic_recovery_pct anodic_recovery_pct recovery_pct trim_code trim_done
 wrdata pulse.txt i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3)
 .endc
 .end

@@ -13,11 +13,13 @@ Vmid vmid 0 pwl(0 0 {rail_on} 0 {rail_on+10u} {rail/2} 70u {rail/2} 71u {(rail+s
 Iref iref 0 pwl(0 0 {iref_on} 0 {iref_on+1u} 1u)
 Riref iref 0 1g
 
-* electrode load
+* electrode load, charged 0.3 V away from mid-rail before the supplies rise so that a switch
+* stuck on draws current; an .ic on the load stalled the rail ramp at slow
 Vmeas elec e1 0
 Rser e1 e2 1k
 Cdl e2 vmid 100n
 Rpar e2 vmid 10meg
+Icharge vmid e2 pwl(0 0 10n 60m 0.5u 60m 0.51u 0)
 
 * no request, or the search state from 60 us with test_rst and comp_clk running
 Vsearch dsearch 0 pwl(0 0 60u 0 {60u+tr} {vdd*search})
@@ -25,21 +27,22 @@ Vrst drst 0 pulse(0 {vdd*search} 60u {tr} {tr} 2u 6u)
 Vcclk dcclk 0 pulse(0 {vdd*search} 64u {tr} {tr} 1u 6u)
 Vlow dlow 0 0
 
+* trim bits stepping through the search, so the trim units' inner nodes are kicked
+Vtr0 dtr0 0 pulse(0 {vdd*search} 61u {tr} {tr} 3u 6u)
+Vtr1 dtr1 0 pulse(0 {vdd*search} 61u {tr} {tr} 6u 12u)
+Vtr2 dtr2 0 pulse(0 {vdd*search} 61u {tr} {tr} 12u 24u)
+
 XRIG dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch
 + dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch
-+ dsearch dlow dlow dsearch dsearch drst dcclk dlow dlow dlow dsearch dlow vdd vstim vmid iref elec comp_out bench_channel
++ dsearch dlow dlow dsearch dsearch drst dcclk dtr0 dtr1 dtr2 dsearch dlow vdd vstim vmid iref elec comp_out bench_channel
 
 .control
-save i(vmeas) v(vstim) v(xrig.xch.prg) v(xrig.xch.xsource.pd) v(xrig.xch.xsource.cl) v(xrig.xch.xsource.g0)
-+ v(xrig.xch.xsource.g1) v(xrig.xch.xsource.g2) v(xrig.xch.xsource.g3) v(xrig.xch.xsource.gh) v(xrig.xch.xbias.cpl)
-+ v(xrig.xch.din) v(xrig.xch.xsink.d10) v(xrig.xch.xsink.d2) v(xrig.xch.xbias.hs) v(xrig.xch.xbias.cps)
-+ v(xrig.xch.xbias.kah) v(xrig.xch.xbias.cnl) v(xrig.xch.xbias.nb)
+save all
+set filetype=binary
 compose rail_on_list values 1u 30u 1u 1u
 compose core_on_list values 30u 1u 5u 5u
 compose iref_on_list values 50u 50u 1 10u
 compose search_list values 0 0 0 1
-let peak = vector(4)
-let steady = vector(4)
 let electrode = vector(4)
 let k = 0
 while k < 4
@@ -57,30 +60,16 @@ while k < 4
   end
   reset
   tran 20n 100u 0 200n
-  let stress = v(vstim) - v(xrig.xch.prg)
-  foreach node xsource.pd xsource.cl xsource.g0 xsource.g1 xsource.g2 xsource.g3 xsource.gh xbias.cpl
-    let across = v(vstim) - v(xrig.xch.$node)
-    let stress = stress + (across - stress)*(across gt stress)
-  end
-  foreach node din xsink.d10 xsink.d2 xbias.hs xbias.cps xbias.kah xbias.cnl xbias.nb
-    let across = v(xrig.xch.$node)
-    let stress = stress + (across - stress)*(across gt stress)
-  end
-  meas tran peak_stress max stress
-  meas tran steady_stress max stress from=90u to=100u
   meas tran electrode_current avg i(vmeas) from=90u to=100u
-  let peak[k] = peak_stress
-  let steady[k] = steady_stress
   let electrode[k] = abs(electrode_current)*1e6
+  write stress$&k
   let k = k + 1
 end
-print peak steady electrode
+print electrode
 let both_orders = vector(2)
 let both_orders[0] = electrode[0]
 let both_orders[1] = electrode[1]
 let electrode_ua = vecmax(both_orders)
-let lv_stress_v = vecmax(steady)
-let lv_stress_peak_v = vecmax(peak)
-print electrode_ua lv_stress_v lv_stress_peak_v
+print electrode_ua
 .endc
 .end

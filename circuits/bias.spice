@@ -23,11 +23,12 @@ XMHPROT hp VDD hs VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMHSNK hs nb VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 * vcn, hv diode over lv diode
-XMCNP VCN hp VSTIM VSTIM sg13_hv_pmos w=0.5u l=2u ng=1
+* 1 uA, four times the other chains, so VCN recovers from the cascode's channel charge within a few us
+XMCNP VCN hp VSTIM VSTIM sg13_hv_pmos w=2u l=2u ng=1
 * 0.83 uA/um like the sink cascode at 310 uA (hv_nmos tt L 1u)
-XMCNH VCN VCN cnl VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XMCNH VCN VCN cnl VSS sg13_hv_nmos w=1.2u l=1u ng=1
 * lv diode adds about 0.45 V so d10 sits near 0.4 V
-XMCNL cnl cnl VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
+XMCNL cnl cnl VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1
 * 5 pF holds VCN against the cascode's gate-drain kick
 XCCN VCN VSS cap_cmim w=57.7u l=57.7u
 

@@ -3,7 +3,7 @@
 * n1 input, self-cascoded diode
 * 22 um2 for a 0.83 mV offset; 3.1 uA/um at code 31, gm/ID 9.5, Vdsat 0.20 (lv_nmos tt L 2u)
 XN1B n1i DIN n1s VSS sg13_lv_nmos w=10u l=2.2u ng=2
-* 8x the bottom's W/L, 0.39 uA/um at code 31, gm/ID 19.6 (lv_nmos tt L 2u)
+* 8.8x the bottom's W/L, 0.39 uA/um at code 31, gm/ID 19.6 (lv_nmos tt L 2u)
 XN1T DIN DIN n1i VSS sg13_lv_nmos w=80u l=2u ng=16
 * replica of the output switch, 314 uA/um at 1.2 V (lv_nmos tt L 0.13u), about 2 mV at 31 uA
 XS1 n1s VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4

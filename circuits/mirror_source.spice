@@ -1,10 +1,16 @@
 .subckt mirror_source PRG S VCP OUT_ENB TEST_ENB TRIM0 TRIM0B TRIM1 TRIM1B TRIM2 TRIM2B TRIM3 TRIM3B HALF HALFB VSTIM VSS
 
 * rail switches, the output ones open except in the anodic phase and the search
-* rail switch replica, one tenth of the output switch, same drop at 31 uA
-XS1 ps1 VSS VSTIM VSTIM sg13_hv_pmos w=8u l=0.45u ng=4
-* one switch for both uses, hv_pmos L 0.45u at 3 V of gate drive, about 5 mV at 310 uA
-XS10 ps10 off VSTIM VSTIM sg13_hv_pmos w=80u l=0.45u ng=40
+* one 0.4u finger for every unit device, so every group sees the same drop; a shared switch
+* degenerated the whole array and shrank each trim step from 0.8% to 0.69%
+XS1 ps1 VSS VSTIM VSTIM sg13_hv_pmos w=10u l=0.45u ng=25
+* one switch for both uses, hv_pmos L 0.45u at 3 V of gate drive, about 17 mV at 310 uA
+XS10 ps10 off VSTIM VSTIM sg13_hv_pmos w=93.6u l=0.45u ng=234
+XST0 pt0 off VSTIM VSTIM sg13_hv_pmos w=0.8u l=0.45u ng=2
+XST1 pt1 off VSTIM VSTIM sg13_hv_pmos w=1.6u l=0.45u ng=4
+XST2 pt2 off VSTIM VSTIM sg13_hv_pmos w=3.2u l=0.45u ng=8
+XST3 pt3 off VSTIM VSTIM sg13_hv_pmos w=6.4u l=0.45u ng=16
+XSTH pth off VSTIM VSTIM sg13_hv_pmos w=0.4u l=0.45u ng=1
 
 * output enable, anodic or test, both inputs low-active
 XNDP1 nd OUT_ENB VSTIM VSTIM sg13_hv_pmos w=0.6u l=0.45u ng=1
@@ -26,16 +32,16 @@ XPRT pd PRG pbi VSTIM sg13_lv_pmos w=936u l=1u ng=234
 
 * trim units, 2 4 8 16 units and the 1-unit half step
 * a 0.8% step is two units of 1.24 uA
-XT0B t0i g0 ps10 VSTIM sg13_lv_pmos w=2u l=2u ng=2
+XT0B t0i g0 pt0 VSTIM sg13_lv_pmos w=2u l=2u ng=2
 XT0T pd g0 t0i VSTIM sg13_lv_pmos w=8u l=1u ng=2
-XT1B t1i g1 ps10 VSTIM sg13_lv_pmos w=4u l=2u ng=4
+XT1B t1i g1 pt1 VSTIM sg13_lv_pmos w=4u l=2u ng=4
 XT1T pd g1 t1i VSTIM sg13_lv_pmos w=16u l=1u ng=4
-XT2B t2i g2 ps10 VSTIM sg13_lv_pmos w=8u l=2u ng=8
+XT2B t2i g2 pt2 VSTIM sg13_lv_pmos w=8u l=2u ng=8
 XT2T pd g2 t2i VSTIM sg13_lv_pmos w=32u l=1u ng=8
-XT3B t3i g3 ps10 VSTIM sg13_lv_pmos w=16u l=2u ng=16
+XT3B t3i g3 pt3 VSTIM sg13_lv_pmos w=16u l=2u ng=16
 XT3T pd g3 t3i VSTIM sg13_lv_pmos w=64u l=1u ng=16
 * half step, one unit, off only during the search
-XTHB thi gh ps10 VSTIM sg13_lv_pmos w=1u l=2u ng=1
+XTHB thi gh pth VSTIM sg13_lv_pmos w=1u l=2u ng=1
 XTHT pd gh thi VSTIM sg13_lv_pmos w=4u l=1u ng=1
 
 * trim gate switches, to pr gate when set, to the rail when clear
