@@ -63,6 +63,12 @@ XK1 t1i TRIM1 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
 XK2 t2i TRIM2 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
 XK3 t3i TRIM3 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
 XKH thi HALF VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+* and its rail node, which otherwise hangs between two off devices whenever the output is off
+XKR0 pt0 TRIM0 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+XKR1 pt1 TRIM1 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+XKR2 pt2 TRIM2 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+XKR3 pt3 TRIM3 VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
+XKRH pth HALF VSTIM VSTIM sg13_hv_pmos w=0.3u l=0.45u ng=1
 
 * output cascode
 * 1.03 uA/um at 310 uA, Vdsat 0.16 at slow (hv_pmos table at L 0.45u, drawn at 0.5u)
