@@ -39,6 +39,10 @@ module simtrode_ctrl (
 
   localparam logic [3:0] TRIM_RESET = 4'b1000;
 
+  // VCN and VCP settle to within 5 mV 42 us after the supplies at ss, 1.08 V, 0 C with a
+  // 3.0 V rail (2 mV at 46 us), so 64 clocks at 1 MHz leave half as much again
+  localparam int HOLDOFF_CLOCKS = 64;
+
   function automatic logic [30:0] thermometer(input logic [4:0] value);
     for (int i = 0; i < 31; i++)
       thermometer[i] = i < value;
@@ -48,21 +52,31 @@ module simtrode_ctrl (
     return phase == CATHODIC || phase == ANODIC;
   endfunction
 
-  // request sampling on the free clock
+  // A drive request seen high while the bias is still rising or a search runs is refused
+  // until it falls, so it is delivered whole at its next rising edge or not at all.
   logic cath_sample, anod_sample, short_sample;
+  logic cath_refused, anod_refused;
   logic start_sample, start_last;
+  logic ready, searching, start_search;
+  logic refusing;
+
+  assign refusing = !ready || searching || start_search;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cath_sample  <= 1'b0;
       anod_sample  <= 1'b0;
       short_sample <= 1'b0;
+      cath_refused <= 1'b0;
+      anod_refused <= 1'b0;
       start_sample <= 1'b0;
       start_last   <= 1'b0;
     end else begin
       cath_sample  <= cath_req;
       anod_sample  <= anod_req;
       short_sample <= short_req;
+      cath_refused <= cath_req && (cath_refused || refusing);
+      anod_refused <= anod_req && (anod_refused || refusing);
       start_sample <= trim_start;
       start_last   <= start_sample;
     end
@@ -72,7 +86,7 @@ module simtrode_ctrl (
   phase_t requested;
 
   always_comb begin
-    case ({cath_sample, anod_sample, short_sample})
+    case ({cath_sample && !cath_refused, anod_sample && !anod_refused, short_sample})
       3'b100:  requested = CATHODIC;
       3'b010:  requested = ANODIC;
       3'b001:  requested = SHORTING;
@@ -82,7 +96,7 @@ module simtrode_ctrl (
 
   // phase sequencing
   phase_t closed, armed, next_closed, next_armed, requested_delayed;
-  logic   dac_on, searching, code_held;
+  logic   dac_on, code_held, driven;
   logic   [4:0] code_latched;
 
   always_comb begin
@@ -127,17 +141,37 @@ module simtrode_ctrl (
   assign feed_next = next_closed == ANODIC || next_armed == ANODIC
                   || (closed == ANODIC && next_closed == NONE);
 
-  // trim_start is taken on its rising edge only while the dac is off, so a
-  // search never overlaps a phase
-  logic start_search;
+  // trim_start is taken on its rising edge only after a shorting phase or reset with no drive
+  // phase since, and with no drive request pending, so a search never overlaps a pulse. A
+  // rising edge in the hold-off waits for its end, since drive requests are refused until then.
+  logic start_edge, start_waiting;
 
-  assign start_search = start_sample && !start_last && !dac_on;
+  assign start_edge   = start_sample && !start_last;
+  assign start_search = (start_edge || start_waiting) && ready && !driven && !dac_on
+                     && !drives(requested) && !drives(armed);
 
-  // clock gate
+  // clock gate, open through the hold-off after reset
   logic clock_enable, gated_clk;
 
-  assign clock_enable = start_search || requested != NONE
+  assign clock_enable = !ready || start_search || requested != NONE
                      || closed != NONE || armed != NONE || dac_on;
+
+  // hold-off after reset while VCN and VCP rise
+  logic [$clog2(HOLDOFF_CLOCKS)-1:0] holdoff_count;
+
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      holdoff_count <= '0;
+      ready         <= 1'b0;
+      start_waiting <= 1'b0;
+    end else if (!ready) begin
+      holdoff_count <= holdoff_count + 1'b1;
+      ready         <= holdoff_count == $bits(holdoff_count)'(HOLDOFF_CLOCKS - 1);
+      start_waiting <= start_waiting || start_edge;
+    end else begin
+      start_waiting <= 1'b0;
+    end
+  end
 
   sg13g2_slgcp_1 clock_gate (
       .GCLK (gated_clk),
@@ -179,6 +213,7 @@ module simtrode_ctrl (
       dac_on       <= 1'b0;
       code_held    <= 1'b0;
       code_latched <= '0;
+      driven       <= 1'b0;
       searching    <= 1'b0;
       bit_index    <= '0;
       step         <= '0;
@@ -240,6 +275,12 @@ module simtrode_ctrl (
         therm <= thermometer(code_latched);
       else
         therm <= thermometer(code);
+
+      // a drive phase since the last shorting phase bars a search
+      if (next_closed == SHORTING)
+        driven <= 1'b0;
+      else if (drives(next_closed))
+        driven <= 1'b1;
 
       if (next_closed == SHORTING) begin
         code_held <= 1'b0;

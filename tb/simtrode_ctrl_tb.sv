@@ -91,6 +91,13 @@ module simtrode_ctrl_tb;
   bit        previous_known = 0;
   int        width_checks = 0;
 
+  // drive requests refused during the hold-off or a search, each checked to close nothing
+  int        edges_since_reset = 0;
+  bit        refused [2];
+  int        refused_end [2];
+  int        refused_checks = 0;
+  bit        search_seen = 0;
+
   function automatic logic drive(input snapshot_t s);
     return s.cath || s.anod;
   endfunction
@@ -102,6 +109,9 @@ module simtrode_ctrl_tb;
   function automatic logic [2:0] switches(input snapshot_t s);
     return {s.shorting, s.anod, s.cath};
   endfunction
+
+  always @(posedge clk)
+    edges_since_reset = rst_n ? edges_since_reset + 1 : 0;
 
   always @(posedge dut.gated_clk)
     if (expect_idle)
@@ -128,6 +138,10 @@ module simtrode_ctrl_tb;
       foreach (tracked[s]) begin
         tracked[s] = 0;
         pending[s] = 0;
+      end
+      foreach (refused[s]) begin
+        refused[s]     = 0;
+        refused_end[s] = 0;
       end
     end
   end
@@ -204,19 +218,28 @@ module simtrode_ctrl_tb;
     if (expect_idle)
       check(dut.clock_enable === 1'b0, "clock gate enabled in idle");
 
-    check_widths(now, last);
+    // the hold-off ends at the clock edge that follows the release of reset by its count
+    check(dut.ready === (edges_since_reset >= dut.HOLDOFF_CLOCKS),
+          $sformatf("hold-off %s after %0d clocks", dut.ready ? "over" : "still on",
+                    edges_since_reset));
+    if (now.conn)
+      search_seen = 1;
+
+    check_widths(now, last, earlier);
   endtask
 
   // A switch must stay closed for as many clocks as its request, less the all-off clock of
   // a swap with no gap, which comes out of the later phase or out of shorting. A request
   // after a gap of one clock or none is checked only when the phase before it was, because
   // a late phase can delay the next one.
-  task automatic check_widths(input snapshot_t now, input snapshot_t last);
-    logic [2:0] closed_now, closed_last, asked_now, asked_last;
-    closed_now  = switches(now);
-    closed_last = switches(last);
-    asked_now   = now.requests;
-    asked_last  = last.requests;
+  task automatic check_widths(input snapshot_t now, input snapshot_t last,
+                              input snapshot_t earlier);
+    logic [2:0] closed_now, closed_last, asked_now, asked_last, earlier_asked;
+    closed_now    = switches(now);
+    closed_last   = switches(last);
+    asked_now     = now.requests;
+    asked_last    = last.requests;
+    earlier_asked = earlier.requests;
 
     // request falls first, so that a swap sees the phase before it
     for (int s = 0; s < 3; s++) begin
@@ -243,6 +266,27 @@ module simtrode_ctrl_tb;
       others_now  = asked_now & ~(3'b001 << s);
       others_last = asked_last & ~(3'b001 << s);
 
+      // A drive request first sampled during the hold-off or a search, or at the edge that
+      // starts a search, is refused until it falls, and then for the two stages behind it.
+      if (s != SHORTING_INDEX) begin
+        if (asked_now[s] && !asked_last[s]) begin
+          refused[s]     = now.conn || !dut.ready;
+          refused_end[s] = 0;
+        end
+        if (asked_last[s] && !earlier_asked[s] && now.conn && !last.conn)
+          refused[s] = 1;
+        if (refused[s] && !asked_now[s]) begin
+          refused[s]     = 0;
+          refused_end[s] = cycle + 3;
+        end
+        if (refused[s] || cycle <= refused_end[s]) begin
+          check(!closed_now[s], $sformatf("%s closed for a refused request", switch_names[s]));
+          refused_checks++;
+          tracked[s] = 0;
+          continue;
+        end
+      end
+
       // request rises
       if (asked_now[s] && !asked_last[s]) begin
         request_start[s] = cycle;
@@ -262,10 +306,13 @@ module simtrode_ctrl_tb;
         tracked[s] = 0;
       end
 
-      // searches force the short switch
+      // Searches force the short switch, so only shorting requests lose their check; a
+      // drive phase keeps its check, which fails if a search cuts it short.
       if (now.conn) begin
-        tracked[s]     = 0;
-        pending[s]     = 0;
+        if (s == SHORTING_INDEX) begin
+          tracked[s] = 0;
+          pending[s] = 0;
+        end
         previous_known = 0;
       end
 
@@ -314,6 +361,7 @@ module simtrode_ctrl_tb;
 
     mismatch = untrimmed;
     wanted = expected_trim(untrimmed);
+    search_seen = 0;
     trim_start = 1'b1;
     clocks(2);
     trim_start = 1'b0;
@@ -321,7 +369,7 @@ module simtrode_ctrl_tb;
       clocks(1);
       waited++;
     end
-    check(trim_done, "search did not finish");
+    check(trim_done && search_seen, "search did not run");
     check(trim_code == wanted,
           $sformatf("mismatch %+.4f gave trim %0d, expected %0d", untrimmed, trim_code, wanted));
     check(trim == trim_code && trim_half && !test_conn && !test_rst, "state after the search");
@@ -355,6 +403,27 @@ module simtrode_ctrl_tb;
     check(trim == 4'b1000 && trim_half && !trim_done && !test_conn && !test_rst && !comp_clk,
           "trim outputs during reset");
     rst_n = 1'b1;
+
+    // A search asked for in the hold-off starts at its end, and a drive request held past
+    // its end is refused whole.
+    clocks(5);
+    mismatch = 0.0123;
+    search_seen = 0;
+    trim_start = 1'b1;
+    clocks(2);
+    trim_start = 1'b0;
+    clocks(3);
+    check(!search_seen, "search started in the hold-off");
+    code = 5'd31;
+    request(1, 0, 0);
+    clocks(dut.HOLDOFF_CLOCKS - 11);
+    check(!search_seen && !trim_done, "search started before the hold-off ended");
+    clocks(4);
+    check(search_seen, "search asked for in the hold-off did not start at its end");
+    request(0, 0, 0);
+    clocks(dut.SEARCH_CLOCKS);
+    check(trim_done && trim_code == expected_trim(0.0123), "search after the hold-off");
+    check(!sw_cath && therm == 0, "drive request held over the hold-off delivered in part");
     go_idle(10);
 
     // search from idle, then repeated searches while shorting
@@ -475,6 +544,91 @@ module simtrode_ctrl_tb;
     end
     go_idle(6);
 
+    // a search asked for in the gap of a pulse, or after it with no shorting phase, is refused
+    begin
+      int checked_before;
+
+      checked_before = width_checks;
+      search_seen = 0;
+      code = 5'd31;
+      expected_code = 31;
+      hold(0, 0, 1, 4);
+      hold(0, 0, 0, 3);
+      hold(1, 0, 0, 8);
+      request(0, 0, 0);
+      clocks(4);
+      trim_start = 1'b1;
+      clocks(2);
+      trim_start = 1'b0;
+      clocks(4);
+      hold(0, 1, 0, 8);
+      hold(0, 0, 0, 4);
+      trim_start = 1'b1;
+      clocks(2);
+      trim_start = 1'b0;
+      clocks(4);
+      check(!search_seen, "search started in a pulse's gap or before its shorting phase");
+      check(width_checks == checked_before + 3,
+            $sformatf("%0d of 3 phase widths checked around the refused searches",
+                      width_checks - checked_before));
+    end
+
+    // a cathodic request rising three clocks before a search ends is refused whole, then
+    // delivered whole at its next rising edge
+    begin
+      int checked_before, refused_before, waited;
+
+      hold(0, 0, 1, 4);
+      hold(0, 0, 0, 3);
+      checked_before = width_checks;
+      refused_before = refused_checks;
+      search_seen = 0;
+      mismatch = 0.0031;
+      trim_start = 1'b1;
+      waited = 0;
+      while (!test_conn && waited < 4) begin
+        clocks(1);
+        waited++;
+      end
+      trim_start = 1'b0;
+      clocks(dut.SEARCH_CLOCKS - 3);
+      check(test_conn, "search ended early");
+      request(1, 0, 0);
+      clocks(10);
+      check(!test_conn && !sw_cath && therm == 0, "request raised in a search delivered in part");
+      check(trim_code == expected_trim(0.0031), "search under a refused request");
+      hold(0, 0, 0, 3);
+      expected_code = 31;
+      hold(1, 0, 0, 6);
+      hold(0, 0, 0, 3);
+      hold(0, 1, 0, 6);
+      hold(0, 0, 1, 4);
+      check(refused_checks > refused_before + 10, "refused request not followed");
+      check(width_checks == checked_before + 3,
+            $sformatf("%0d of 3 phase widths checked after the search",
+                      width_checks - checked_before));
+    end
+
+    // A pulse with no gap: the anodic phase closes one clock late for the all-off clock and
+    // opens on time, so it is one clock short, and the datasheet asks for a one-clock gap.
+    begin
+      int checked_before;
+
+      checked_before = width_checks;
+      hold(0, 0, 0, 3);
+      hold(1, 0, 0, 100);
+      hold(0, 1, 0, 100);
+      hold(0, 0, 0, 4);
+      hold(1, 0, 0, 100);
+      hold(0, 0, 0, 1);
+      hold(0, 1, 0, 100);
+      hold(0, 0, 1, 4);
+      check(width_checks == checked_before + 5,
+            $sformatf("%0d of 5 phase widths checked with no gap and a one-clock gap",
+                      width_checks - checked_before));
+    end
+    go_idle(6);
+
     // asynchronous reset in a phase
     code = 5'd31;
     expected_code = 31;
@@ -487,6 +641,7 @@ module simtrode_ctrl_tb;
     request(0, 0, 0);
     clocks(2);
     rst_n = 1'b1;
+    clocks(dut.HOLDOFF_CLOCKS);
     go_idle(5);
 
     $display("checks = %0d", checks);
