@@ -31,7 +31,7 @@ XSW_CONNS S T CONN CONNB VSTIM VSS tg
 XSW_RST T VMID RST RSTB VSTIM VSS tg
 
 * test node, 5 pF
-XCT T VSS cap_cmim w=57.7u l=57.7u
+XCT T VMID cap_cmim w=57.7u l=57.7u
 XCOMP T VMID CCLK CCLKB COMP_OUT VDD VSTIM VSS comparator
 
 * wire load
