@@ -1,5 +1,5 @@
 level_shifter block bench: delay, pull-down margin, LV stress, static current and VSTIM-first power-up
-* DUT xls is driven by an sg13g2_buf_2 from a bench pulse source (1 ns edges, 100 ohm) and loaded by
+* DUT xls is driven by an sg13g2_buf_2 from a bench pulse source (1 ns edges, 1 kohm) and loaded by
 * a real tg (OUT on its NMOS gate, OUTB on its PMOS gate, 1 kohm from each channel terminal to
 * mid-rail) plus 20 fF of wire on each output.
 * Timeline (tramp = 10 us): VSTIM ramps 0 to {vstim} from 1 us to 1 us + tramp with VDD at 0 (IN at 0);
@@ -30,9 +30,9 @@ vstd vstim_d 0 pwl(0 0 1u 0 {1u+tramp} {vstim})
 vdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+1u} {vdd})
 vmid mid 0 pwl(0 0 1u 0 {1u+tramp} {vstim/2})
 
-* input: pulse source through 100 ohm into a kit buffer
+* input: pulse source through 1 kohm into a kit buffer
 va a_s 0 pwl(0 0 {tin} 0 {tin+1n} {vdd} {tin+5u} {vdd} {tin+5u+1n} 0)
-ra a_s a 100
+ra a_s a 1k
 xbuf in a vdd 0 sg13g2_buf_2
 
 xls in out outb vdd vstim_d 0 level_shifter
@@ -44,13 +44,13 @@ rch2 ch2 mid 1k
 
 * pull-down margin, rising edge: OUT forced 0, OUTB forced at VSTIM/2, IN low then high at tm
 vina ina_s 0 pwl(0 0 {tm} 0 {tm+1n} {vdd})
-rina ina_s ina 100
+rina ina_s ina 1k
 vfoa foa 0 0
 vfoba foba 0 pwl(0 0 1u 0 {1u+tramp} {vstim/2})
 xma ina foa foba vdd vstim 0 level_shifter
 * pull-down margin, falling edge: OUTB forced 0, OUT forced at VSTIM/2, IN high then low at tm
 vinb inb_s 0 pwl(0 0 {tvdd} 0 {tvdd+1u} {vdd} {tm} {vdd} {tm+1n} 0)
-rinb inb_s inb 100
+rinb inb_s inb 1k
 vfob fob 0 pwl(0 0 1u 0 {1u+tramp} {vstim/2})
 vfobb fobb 0 0
 xmb inb fob fobb vdd vstim 0 level_shifter

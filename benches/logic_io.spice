@@ -62,14 +62,59 @@ Abridge_status [ d_trim_done d_trim_code0 d_trim_code1 d_trim_code2 d_trim_code3
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=1n t_fall=1n
 
+* 1 kohm between each bridge output and its kit buffer
+Rtherm0 therm0_drive therm0_in 1k
+Rtherm1 therm1_drive therm1_in 1k
+Rtherm2 therm2_drive therm2_in 1k
+Rtherm3 therm3_drive therm3_in 1k
+Rtherm4 therm4_drive therm4_in 1k
+Rtherm5 therm5_drive therm5_in 1k
+Rtherm6 therm6_drive therm6_in 1k
+Rtherm7 therm7_drive therm7_in 1k
+Rtherm8 therm8_drive therm8_in 1k
+Rtherm9 therm9_drive therm9_in 1k
+Rtherm10 therm10_drive therm10_in 1k
+Rtherm11 therm11_drive therm11_in 1k
+Rtherm12 therm12_drive therm12_in 1k
+Rtherm13 therm13_drive therm13_in 1k
+Rtherm14 therm14_drive therm14_in 1k
+Rtherm15 therm15_drive therm15_in 1k
+Rtherm16 therm16_drive therm16_in 1k
+Rtherm17 therm17_drive therm17_in 1k
+Rtherm18 therm18_drive therm18_in 1k
+Rtherm19 therm19_drive therm19_in 1k
+Rtherm20 therm20_drive therm20_in 1k
+Rtherm21 therm21_drive therm21_in 1k
+Rtherm22 therm22_drive therm22_in 1k
+Rtherm23 therm23_drive therm23_in 1k
+Rtherm24 therm24_drive therm24_in 1k
+Rtherm25 therm25_drive therm25_in 1k
+Rtherm26 therm26_drive therm26_in 1k
+Rtherm27 therm27_drive therm27_in 1k
+Rtherm28 therm28_drive therm28_in 1k
+Rtherm29 therm29_drive therm29_in 1k
+Rtherm30 therm30_drive therm30_in 1k
+Rfeed_en feed_en_drive feed_en_in 1k
+Rsw_cath sw_cath_drive sw_cath_in 1k
+Rsw_anod sw_anod_drive sw_anod_in 1k
+Rsw_short sw_short_drive sw_short_in 1k
+Rtest_conn test_conn_drive test_conn_in 1k
+Rtest_rst test_rst_drive test_rst_in 1k
+Rcomp_clk comp_clk_drive comp_clk_in 1k
+Rtrim0 trim0_drive trim0_in 1k
+Rtrim1 trim1_drive trim1_in 1k
+Rtrim2 trim2_drive trim2_in 1k
+Rtrim3 trim3_drive trim3_in 1k
+Rtrim_half trim_half_drive trim_half_in 1k
+
 * kit buffers on every analog-facing output
-XBUF therm0_drive therm1_drive therm2_drive therm3_drive therm4_drive therm5_drive therm6_drive
-+ therm7_drive therm8_drive therm9_drive therm10_drive therm11_drive therm12_drive therm13_drive
-+ therm14_drive therm15_drive therm16_drive therm17_drive therm18_drive therm19_drive
-+ therm20_drive therm21_drive therm22_drive therm23_drive therm24_drive therm25_drive
-+ therm26_drive therm27_drive therm28_drive therm29_drive therm30_drive feed_en_drive
-+ sw_cath_drive sw_anod_drive sw_short_drive test_conn_drive test_rst_drive comp_clk_drive
-+ trim0_drive trim1_drive trim2_drive trim3_drive trim_half_drive
+XBUF therm0_in therm1_in therm2_in therm3_in therm4_in therm5_in therm6_in
++ therm7_in therm8_in therm9_in therm10_in therm11_in therm12_in therm13_in
++ therm14_in therm15_in therm16_in therm17_in therm18_in therm19_in
++ therm20_in therm21_in therm22_in therm23_in therm24_in therm25_in
++ therm26_in therm27_in therm28_in therm29_in therm30_in feed_en_in
++ sw_cath_in sw_anod_in sw_short_in test_conn_in test_rst_in comp_clk_in
++ trim0_in trim1_in trim2_in trim3_in trim_half_in
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12
 + THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24
 + THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 FEED_EN SW_CATH SW_ANOD SW_SHORT TEST_CONN

@@ -2,9 +2,9 @@ tg block bench: on-resistance at 310 uA either way over the electrode swing, and
 * Two tg instances carry 310 uA from bench current sources, one into B (sink direction) and one out
 * of B (source direction), while a voltage source ramps B from 0.6 V to {vstim}-0.7 V in 10 us
 * (quasi-static: a few nA into the node capacitance against 310 uA). EN and ENB
-* come from bench sources at {vstim} and 0 through 100 ohm. A third tg, its channel held at
-* {vstim}/2, gives the effective gate capacitance on EN and on ENB, the charge drawn by a full
-* 0 to {vstim} swing of each gate (tg turning on) over {vstim}.
+* come from bench sources at {vstim} and 0 through 1 kohm. A third tg, its channel held at
+* {vstim}/2, gives the effective gate capacitance on EN and on ENB, the charge drawn through
+* 1 kohm by a full 0 to {vstim} swing of each gate (tg turning on) over {vstim}.
 * Prints ron_ohm (worst of both directions over the sweep), ron_sink_ohm, ron_source_ohm,
 * cgate_en_ff, cgate_enb_ff and cgate_ff (their sum).
 .param vdd=1.2 vstim=3.3
@@ -14,8 +14,8 @@ vdd vdd 0 {vdd}
 vst vstim 0 {vstim}
 ven en_s 0 {vstim}
 venb enb_s 0 0
-ren en_s en 100
-renb enb_s enb 100
+ren en_s en 1k
+renb enb_s enb 1k
 vb b 0 pwl(0 0.6 10u {vstim-0.7})
 
 xsink a1 b en enb vstim 0 tg
@@ -25,8 +25,10 @@ isource a2 0 {itest}
 
 * gate capacitance: channel at mid-rail, the gates ramped in 100 ns to turn the tg on
 vmid c 0 {vstim/2}
-venc enc 0 pwl(0 0 1u 0 1.1u {vstim})
-venbc enbc 0 pwl(0 {vstim} 1u {vstim} 1.1u 0)
+venc enc_s 0 pwl(0 0 1u 0 1.1u {vstim})
+venbc enbc_s 0 pwl(0 {vstim} 1u {vstim} 1.1u 0)
+renc enc_s enc 1k
+renbc enbc_s enbc 1k
 xcap c c enc enbc vstim 0 tg
 
 .tran 5n 10u
