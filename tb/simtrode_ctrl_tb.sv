@@ -561,7 +561,7 @@ module simtrode_ctrl_tb;
       clocks(2);
       trim_start = 1'b0;
       clocks(4);
-      hold(0, 1, 0, 8);
+      hold(0, 1, 0, 30);
       hold(0, 0, 0, 4);
       trim_start = 1'b1;
       clocks(2);
