@@ -3,8 +3,9 @@ simtrode trim search started 2 us after reset from a cold start, against a searc
 * at 12.2 us. trim_start rises 2 us later, inside the 64-clock hold-off, so the first search
 * runs from 76.5 to 100.5 us. A shorting phase follows (requested 103.2 to 109.2 us), then a
 * second search from the settled bias runs from 114.5 to 138.5 us. Prints both searched codes,
-* search_code_difference (absolute), whether each search ran, and bias_step_mv, the largest
-* move of VCN or of VSTIM - VCP between the starts of the two searches.
+* whether each search ran, search_code_difference (absolute, or 16 when either search did not
+* run) and bias_step_mv, the largest move of VCN or of VSTIM - VCP between the starts of the
+* two searches.
 .param vdd=1.2 vstim=3.3
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/channel.spice
@@ -71,9 +72,10 @@ meas tran vcp_first find vcp_drop at=76.4u
 meas tran vcp_second find vcp_drop at=114.4u
 let first_code = (first0 gt 0.6) + 2*(first1 gt 0.6) + 4*(first2 gt 0.6) + 8*(first3 gt 0.6)
 let second_code = (second0 gt 0.6) + 2*(second1 gt 0.6) + 4*(second2 gt 0.6) + 8*(second3 gt 0.6)
-let search_code_difference = abs(first_code - second_code)
 let first_search_ran = (first_conn gt 0.6) * (first_done gt 0.6)
 let second_search_ran = (second_conn gt 0.6) * (second_conn_before lt 0.6)
+let both_ran = first_search_ran * second_search_ran
+let search_code_difference = both_ran*abs(first_code - second_code) + (1 - both_ran)*16
 let bias_step_mv = max(abs(vcn_second - vcn_first), abs(vcp_second - vcp_first))*1000
 print first_code second_code search_code_difference first_search_ran second_search_ran bias_step_mv
 .endc
