@@ -6,7 +6,7 @@ IVERILOG = iverilog -g2012
 CONFIGS = $(wildcard signoff/*.toml)
 RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl pulse logic test clean
+.PHONY: all tables rtl pulse logic test crossings clean
 
 all: tables rtl
 
@@ -41,6 +41,10 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
 	cat signoff/pending; exit $$status
+
+# each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
+crossings:
+	$(PYTHON) -m simtrode.crossings
 
 clean:
 	rm -rf build/rtl build/tables build/signoff
