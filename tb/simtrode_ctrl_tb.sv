@@ -610,7 +610,7 @@ module simtrode_ctrl_tb;
     end
 
     // A pulse with no gap: the anodic phase closes one clock late for the all-off clock and
-    // opens on time, so it is one clock short, and the datasheet asks for a one-clock gap.
+    // opens on time, so it is one clock short; with a gap of one clock it is whole.
     begin
       int checked_before;
 
