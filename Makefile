@@ -52,5 +52,9 @@ test: rtl extracted
 	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
 	cat signoff/pending; exit $$status
 
+# each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
+crossings:
+	$(PYTHON) -m simtrode.crossings
+
 clean:
 	rm -rf build/rtl build/tables build/signoff build/layout build/extracted
