@@ -35,8 +35,7 @@ layout:
 
 # Magic's netlists with their parallel fingers merged, which the sign-off configurations simulate
 extracted: layout
-	rm -f $(CORE_CELLS:%=build/extracted/%.merged.spice)
-	$(SIGNOFF) extract signoff/core.toml $(CORE_CELLS)
+	$(SIGNOFF) extract -D merged= signoff/core.toml $(CORE_CELLS)
 	for cell in $(CORE_CELLS); do $(PYTHON) -m layout.merge_fingers build/extracted/$$cell.spice || exit 1; done
 
 logic: rtl

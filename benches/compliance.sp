@@ -4,13 +4,15 @@ simtrode compliance at code 31, load capacitor precharged
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/buffers.spice
 .include $ROOT/benches/rig.spice
+.include $ROOT/benches/reference.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vstim vstim 0 {vstim}
 Vmid vmid 0 {vstim/2}
-Iref iref 0 1u
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in 1u
+XREF iref iref_in 0 bench_reference
 
 * electrode load, precharged so that the electrode sits at the wanted level while driven
 .param sink=1 base=0.5 offset=0.31

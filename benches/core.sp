@@ -3,12 +3,14 @@ simtrode sink and source mirrors alone at code 31
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/mirror_sink.spice
 .include $ROOT/circuits/mirror_source.spice
+.include $ROOT/benches/reference.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vstim vstim 0 {vstim}
-Iref iref 0 1u
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in 1u
+XREF iref iref_in 0 bench_reference
 Vfeed_en feed_en 0 {vdd}
 XBIAS iref vbpc vcn vcp din prg feed_en vdd vstim 0 bias
 

@@ -4,13 +4,15 @@ simtrode full-scale biphasic pulse after the trim search
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/buffers.spice
 .include $ROOT/benches/logic_io.spice
+.include $ROOT/benches/reference.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vstim vstim 0 {vstim}
 Vmid vmid 0 {vstim/2}
-Iref iref 0 1u
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in 1u
+XREF iref iref_in 0 bench_reference
 
 * electrode load
 Vmeas elec e1 0
@@ -27,11 +29,11 @@ Vcode code_source 0 {vdd}
 Rcode code_source code 1k
 Vtrim trim_source 0 pwl(0 0 6.2u 0 6.205u {vdd} 8.2u {vdd} 8.205u 0)
 Rtrim trim_source trim_start 1k
-Vshort short_source 0 pwl(0 0 3.2u 0 3.205u {vdd} 40.2u {vdd} 40.205u 0 250.2u 0 250.205u {vdd})
+Vshort short_source 0 pwl(0 0 3.2u 0 3.205u {vdd} 104.2u {vdd} 104.205u 0 314.2u 0 314.205u {vdd})
 Rshort short_source short_req 1k
-Vcath cath_source 0 pwl(0 0 40.2u 0 40.205u {vdd} 140.2u {vdd} 140.205u 0)
+Vcath cath_source 0 pwl(0 0 104.2u 0 104.205u {vdd} 204.2u {vdd} 204.205u 0)
 Rcath cath_source cath_req 1k
-Vanod anod_source 0 pwl(0 0 150.2u 0 150.205u {vdd} 250.2u {vdd} 250.205u 0)
+Vanod anod_source 0 pwl(0 0 214.2u 0 214.205u {vdd} 314.2u {vdd} 314.205u 0)
 Ranod anod_source anod_req 1k
 
 XLOGIC clk rst_n code code code code code cath_req anod_req short_req trim_start comp_out
@@ -47,18 +49,18 @@ XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 
 .control
 save i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_done)
-tran 200n 352u
-meas tran qcath integ i(vmeas) from=40u to=146u
-meas tran qanod integ i(vmeas) from=146u to=253u
-meas tran cathodic_phase avg i(vmeas) from=44u to=141.5u
-meas tran cathodic_settled avg i(vmeas) from=131.5u to=141.5u
-meas tran anodic_phase avg i(vmeas) from=154u to=251.5u
-meas tran anodic_settled avg i(vmeas) from=241.5u to=251.5u
-meas tran code0 find v(trim_code0) at=350u
-meas tran code1 find v(trim_code1) at=350u
-meas tran code2 find v(trim_code2) at=350u
-meas tran code3 find v(trim_code3) at=350u
-meas tran done find v(trim_done) at=350u
+tran 200n 416u
+meas tran qcath integ i(vmeas) from=104u to=210u
+meas tran qanod integ i(vmeas) from=210u to=317u
+meas tran cathodic_phase avg i(vmeas) from=108u to=205.5u
+meas tran cathodic_settled avg i(vmeas) from=195.5u to=205.5u
+meas tran anodic_phase avg i(vmeas) from=218u to=315.5u
+meas tran anodic_settled avg i(vmeas) from=305.5u to=315.5u
+meas tran code0 find v(trim_code0) at=414u
+meas tran code1 find v(trim_code1) at=414u
+meas tran code2 find v(trim_code2) at=414u
+meas tran code3 find v(trim_code3) at=414u
+meas tran done find v(trim_done) at=414u
 let balance_pct = (qanod + qcath)/abs(qcath)*100
 let cathodic_error_pct = (abs(qcath)/31n - 1)*100
 let anodic_error_pct = (abs(qanod)/31n - 1)*100

@@ -4,13 +4,15 @@ simtrode linearity staircase, sink then source
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/buffers.spice
 .include $ROOT/benches/rig.spice
+.include $ROOT/benches/reference.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vstim vstim 0 {vstim}
 Vmid vmid 0 {vstim/2}
-Iref iref 0 1u
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in 1u
+XREF iref iref_in 0 bench_reference
 
 * electrode load
 Vmeas elec e1 0
@@ -70,7 +72,7 @@ XRIG d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d
 
 .control
 save i(vmeas)
-tran 10n 102u
+tran 100n 102u
 let k = 0
 while k < 32
   let sink_from = 3.0u + k*1.5u

@@ -4,14 +4,16 @@ simtrode start-up in either supply order, reference missing, rail stepped during
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/buffers.spice
 .include $ROOT/benches/rig.spice
+.include $ROOT/benches/reference.spice
 
 * supplies, each scenario sets its own order
 .param rail={vstim} rail_on=1u core_on=30u iref_on=50u search=0 step=0 tr=5n
 Vdd vdd 0 pwl(0 0 {core_on} 0 {core_on+1u} {vdd})
 Vstim vstim 0 pwl(0 0 {rail_on} 0 {rail_on+10u} {rail} 70u {rail} 71u {rail+step*(3.6-rail)})
 Vmid vmid 0 pwl(0 0 {rail_on} 0 {rail_on+10u} {rail/2} 70u {rail/2} 71u {(rail+step*(3.6-rail))/2})
-Iref iref 0 pwl(0 0 {iref_on} 0 {iref_on+1u} 1u)
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in pwl(0 0 {iref_on} 0 {iref_on+1u} 1u)
+XREF iref iref_in 0 bench_reference
 
 * electrode load, charged 0.3 V away from mid-rail before the supplies rise so that a switch
 * stuck on draws current; an .ic on the load stalled the rail ramp at slow
@@ -23,14 +25,15 @@ Icharge vmid e2 pwl(0 0 10n 60m 0.5u 60m 0.51u 0)
 
 * no request, or the search state from 60 us with test_rst and comp_clk running
 Vsearch dsearch 0 pwl(0 0 60u 0 {60u+tr} {vdd*search})
-Vrst drst 0 pulse(0 {vdd*search} 60u {tr} {tr} 2u 6u)
-Vcclk dcclk 0 pulse(0 {vdd*search} 64u {tr} {tr} 1u 6u)
+Vrst drst 0 pulse(0 {vdd*search} 60u {tr} {tr} 2u 6u 5)
+Vcclk dcclk 0 pulse(0 {vdd*search} 64u {tr} {tr} 1u 6u 4)
 Vlow dlow 0 0
 
-* trim bits stepping through the search, so the trim units' inner nodes are kicked
-Vtr0 dtr0 0 pulse(0 {vdd*search} 61u {tr} {tr} 3u 6u)
-Vtr1 dtr1 0 pulse(0 {vdd*search} 61u {tr} {tr} 6u 12u)
-Vtr2 dtr2 0 pulse(0 {vdd*search} 61u {tr} {tr} 12u 24u)
+* trim bits stepping through the search, so the trim units' inner nodes are kicked; every
+* search signal stops by 86 us, so the steady reading from 90 us is not taken on an edge
+Vtr0 dtr0 0 pulse(0 {vdd*search} 61u {tr} {tr} 3u 6u 4)
+Vtr1 dtr1 0 pulse(0 {vdd*search} 61u {tr} {tr} 6u 12u 2)
+Vtr2 dtr2 0 pulse(0 {vdd*search} 61u {tr} {tr} 12u 24u 1)
 
 XRIG dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch
 + dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch

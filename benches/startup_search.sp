@@ -1,23 +1,18 @@
 simtrode trim search started 2 us after reset from a cold start, against a search from the settled bias
-* The supplies, reference and mid-rail ramp from zero over 1 to 11 us and rst_n is released
-* at 12.2 us. trim_start rises 2 us later, inside the 64-clock hold-off, so the first search
-* runs from 76.5 to 100.5 us. A shorting phase follows (requested 103.2 to 109.2 us), then a
-* second search from the settled bias runs from 114.5 to 138.5 us. Prints both searched codes,
-* whether each search ran, search_code_difference (absolute, or 16 when either search did not
-* run) and bias_step_mv, the largest move of VCN or of VSTIM - VCP between the starts of the
-* two searches.
 .param vdd=1.2 vstim=3.3
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/buffers.spice
 .include $ROOT/benches/logic_io.spice
+.include $ROOT/benches/reference.spice
 
 * supplies and reference, ramped together
 Vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
 Vstim vstim 0 pwl(0 0 1u 0 11u {vstim})
 Vmid vmid 0 pwl(0 0 1u 0 11u {vstim/2})
-Iref iref 0 pwl(0 0 1u 0 11u 1u)
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in pwl(0 0 1u 0 11u 1u)
+XREF iref iref_in 0 bench_reference
 
 * electrode load
 Vmeas elec e1 0
@@ -28,6 +23,7 @@ Rpar e2 vmid 10meg
 * clock and requests, 1 kohm sources with 5 ns edges, changing between clock edges
 Vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
+* reset released at 12.2 us; the first search is asked for in the hold-off, the second after shorting
 Vrst rst_source 0 pwl(0 0 12.2u 0 12.205u {vdd})
 Rrst rst_source rst_n 1k
 Vcode code_source 0 {vdd}

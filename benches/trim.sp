@@ -4,13 +4,15 @@ simtrode trim search at code 31, both sides before and after it
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/buffers.spice
 .include $ROOT/benches/logic_io.spice
+.include $ROOT/benches/reference.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vstim vstim 0 {vstim}
 Vmid vmid 0 {vstim/2}
-Iref iref 0 1u
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in 1u
+XREF iref iref_in 0 bench_reference
 
 * electrode load
 Vmeas elec e1 0
@@ -18,8 +20,8 @@ Rser e1 e2 1k
 Cdl e2 vmid 100n
 Rpar e2 vmid 10meg
 
-* first request after the logic's start-up hold-off, phases of length phase
-.param start=6.2u phase=8u tr=5n
+* first request after the logic's 64-clock hold-off, phases of length phase
+.param start=68.2u phase=8u tr=5n
 .param cath_untrimmed={start+3u} anod_untrimmed={start+5u+phase} search={start+10u+2*phase}
 .param cath_trimmed={search+31u} anod_trimmed={search+33u+phase}
 
@@ -60,7 +62,7 @@ XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 .control
 save i(vmeas) v(sw_cath) v(sw_anod) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_done)
 * stop, written out: start + 47 us + 4 phases, since the last switch opens 2.3 us after its request
-tran 200n 85.2u
+tran 200n 147.2u
 
 * each reading is the last 3 us before its switch opens
 meas tran cath_open_untrimmed when v(sw_cath)=0.6 fall=1

@@ -4,13 +4,15 @@ simtrode balance at codes 31, 10, 5, 2 and 1 after the code-31 trim search
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/buffers.spice
 .include $ROOT/benches/logic_io.spice
+.include $ROOT/benches/reference.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vstim vstim 0 {vstim}
 Vmid vmid 0 {vstim/2}
-Iref iref 0 1u
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in 1u
+XREF iref iref_in 0 bench_reference
 
 * electrode load
 Vmeas elec e1 0
@@ -18,8 +20,8 @@ Rser e1 e2 1k
 Cdl e2 vmid 100n
 Rpar e2 vmid 10meg
 
-* search at code 31 after the logic's start-up hold-off, then one pulse at each code
-.param start=6.2u phase=8u tr=5n
+* search at code 31 after the logic's 64-clock hold-off, then one pulse at each code
+.param start=68.2u phase=8u tr=5n
 .param search={start+5u} first={search+30u} block={5u+2*phase}
 
 * clock and requests, 1 kohm sources with 5 ns edges, changing between clock edges
@@ -82,7 +84,7 @@ XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 .control
 save i(vmeas) v(sw_cath) v(sw_anod)
 * stop, written out: start + 35 us + 5 blocks of (5 us + 2 phases) + 3 us
-tran 200n 149.2u
+tran 200n 211.2u
 
 * each reading is the last 3 us before its switch opens
 let balance = vector(5)

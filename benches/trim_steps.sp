@@ -2,12 +2,14 @@ simtrode trim steps of the source array at code 31
 .param vdd=1.2 vstim=3.3
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/mirror_source.spice
+.include $ROOT/benches/reference.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vstim vstim 0 {vstim}
-Iref iref 0 1u
-Riref iref 0 1g
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in 1u
+XREF iref iref_in 0 bench_reference
 
 * bias for VCP, with the feed on so the pr gate keep-alive is off
 Vdin din 0 0.3

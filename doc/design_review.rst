@@ -72,3 +72,63 @@ The findings below come from a review of the plan against the specification, mad
      - Minor
      - test_rst stays low from the strobe until the decision is read two clocks later.
      - Logic bench checks the order. Trim and function benches run the search near balance.
+   * - R13
+     - VCN and VCP slew at about 43 mV/us, so a search started soon after power-up ends at a wrong code, up to 6% from the right one.
+     - Serious
+     - The logic accepts no search or drive request for 64 clocks after reset. A probe at slow found VCN and VCP within 5 mV of their final values 42 us after the supplies are up. A trim_start raised in the hold-off is kept and starts the search when it ends.
+     - Logic bench holds the hold-off cases. Start-up search bench (row search_after_reset): a search asked for 2 us after reset against a search from the settled bias, at every corner.
+   * - R14
+     - A search taken in the interphase gap truncates the next phase, and a drive request raised during a search is delivered in part.
+     - Serious
+     - trim_start is taken only when no drive phase has run since the last shorting phase or reset and no drive request is pending. A drive request seen high during a search is refused until it falls.
+     - Logic bench cases with trim_start inside a 10-clock gap and a cathodic request rising three clocks before a search ends, with the width checks kept on.
+   * - R15
+     - A clean-clone run took 37 minutes against the 30-minute aim, before the core was extracted.
+     - Serious
+     - The low codes move to the trim_low deck at tt, the trim deck keeps code 31 only with 8 us phases, the long decks use a 200 ns TSTEP and linearity 100 ns, and the extracted mirrors are simulated with parallel fingers merged (435 to 21 and 1,025 to 53 instances).
+     - The whole clean-clone run, timed with each bench's CPU minutes in the README.
+   * - R16
+     - A code-31 trim cannot hold 0.6% at the low codes, even with no mismatch.
+     - Serious
+     - None yet. A search at the working code is the answer, and it is a new mode. The row stays in signoff/pending with the analysis in the design notes.
+     - trim_low bench at tt, with no mismatch and with 8 samples (row balance_low_codes).
+   * - R17
+     - With no gap between two phases the later phase is one clock short.
+     - Minor
+     - The datasheet states a minimum gap of one clock, with which every phase is whole. Shifting the later phase instead lets delay pile up without bound over back-to-back phases.
+     - Logic bench checks zero-gap pulses, one clock short, and one-clock-gap pulses, whole.
+   * - R18
+     - The on-resistance bench sampled only three electrode levels.
+     - Minor
+     - The electrode is swept from 0.6 V to the rail minus 0.7 V.
+     - ron bench at every corner (row ron).
+   * - R19
+     - The test capacitor returned to VSS while the comparator reads T against VMID, so a rail step moves the decision.
+     - Minor
+     - The test capacitor returns to VMID.
+     - Start-up bench case with the rail stepped during a search; start-up search bench.
+   * - R20
+     - The untrimmed figure carried the reset code's 0.4% offset.
+     - Minor
+     - The trim bench divides the reset code's ratio of 1.004 out of the untrimmed reading.
+     - Trim bench (row mismatch_untrimmed).
+   * - R21
+     - The start-up load followed VMID, so a switch stuck on carried no current.
+     - Minor
+     - The load is charged 0.3 V away from VMID by a bench current pulse before the supplies rise, so a stuck switch draws about 200 uA.
+     - Start-up bench (row startup).
+   * - R22
+     - Some benches drove the kit buffers from ideal sources.
+     - Minor
+     - Every bench drives the buffers through 1 kohm, in the bench rig and in the logic's output wrapper.
+     - Every channel bench.
+   * - R23
+     - VCN is kicked 0.15 to 0.22 V by the sink cascode's channel charge at each phase edge and recovers in 10 to 15 us, which shifted the fast samples 0.3% after the search.
+     - Minor
+     - The VCN chain runs at 1 uA, four times its old current at the same density, for about 2.5 uW. At fast with no mismatch, the trim readings of 8 us phases agree with those of 30 us phases within 0.02%.
+     - Function bench prints each side's phase average against its settled value (row phase_recovery). Trim bench with 8 samples at every corner (row mismatch_trimmed).
+   * - R24
+     - The inner nodes of the off trim units float and are kicked past the LV limits.
+     - Minor
+     - Each trim group's inner node and rail node are held at the rail by small HV PMOS keepers while the group is off. LV stress is taken over every terminal pair of every sg13_lv device, found from the run's netlist.
+     - Start-up bench with the trim bits stepping through a search and the rail stepped to 3.6 V (rows lv_stress, lv_stress_transient). A run with rshunt a thousand times larger gave the same figures.
