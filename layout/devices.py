@@ -87,23 +87,22 @@ STRAP_PAD = (0.21, 0.30)
 GATE_PAD_METAL = (0.29, 0.26)
 
 
+def contact_centres(low, high):
+    """Centres of 0.16 um contacts filling low..high at a 0.36 um pitch."""
+    count = max(1, int((high - low - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
+    start = (low + high) / 2 - (count - 1) * CONT_PITCH / 2
+    return [start + i * CONT_PITCH for i in range(count)]
+
+
 def contact_column(cell, x, y0, y1):
-    """Draw a column of 0.16 um contacts centred on x, filling y0..y1 at a 0.36 um pitch."""
-    count = max(1, int((y1 - y0 - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
-    span = (count - 1) * CONT_PITCH
-    start = (y0 + y1) / 2 - span / 2
-    for i in range(count):
-        cy = start + i * CONT_PITCH
+    """Draw a column of contacts centred on x, filling y0..y1."""
+    for cy in contact_centres(y0, y1):
         rect(cell, CONT, x - CONT_SIZE / 2, cy - CONT_SIZE / 2, x + CONT_SIZE / 2, cy + CONT_SIZE / 2)
 
 
 def contact_row(cell, y, x0, x1):
-    """Draw a row of 0.16 um contacts centred on y, filling x0..x1 at a 0.36 um pitch."""
-    count = max(1, int((x1 - x0 - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
-    span = (count - 1) * CONT_PITCH
-    start = (x0 + x1) / 2 - span / 2
-    for i in range(count):
-        cx = start + i * CONT_PITCH
+    """Draw a row of contacts centred on y, filling x0..x1."""
+    for cx in contact_centres(x0, x1):
         rect(cell, CONT, cx - CONT_SIZE / 2, y - CONT_SIZE / 2, cx + CONT_SIZE / 2, y + CONT_SIZE / 2)
 
 

@@ -1,14 +1,3 @@
-"""Merge the parallel gate fingers of a Magic netlist into multi-finger instances.
-
-    build/venv/bin/python -m layout.merge_fingers build/extracted/mirror_sink.spice
-                                        writes build/extracted/mirror_sink.merged.spice
-
-Magic writes every gate finger as its own instance. MOS instances of one model, length and
-finger width on the same gate, body and pair of drain and source nets (in either order) become
-one instance with ng the number of fingers, w their summed width and the junction areas and
-perimeters summed on each side. Every other line is written as it was.
-"""
-
 import argparse
 import re
 import sys
@@ -75,7 +64,9 @@ def parse_mos(tokens, where):
 
 
 def merge(text, name="netlist"):
-    """Return (merged text, MOS instances before, after)."""
+    """Return (merged text, MOS instances before, after). Instances of one model, length and finger
+    width on the same gate, body and drain-source pair (in either order) become one, with ng
+    fingers, the summed width and the junction areas summed on each side."""
     lines = logical_lines(text, name)
     out = []
     groups = {}

@@ -1,31 +1,3 @@
-"""The drawn source mirror (circuits/mirror_source.spice).
-
-The LV PMOS array holds PR1 (25 units), PR10 (234 units) and the trim units (2, 4, 8, 16 and
-the 1-unit half step), all built from one unit: a 1u/2u bottom finger under a 4u/1u top finger,
-fed through its own 0.4u HV PMOS rail switch finger. The array is 6 row pairs of 25 slots, a
-slot being two units of one device that share their inner diffusion. Slot (k, p) and slot
-(5 - k, 24 - p) hold the same two devices in the opposite order, so that every device but the
-two with odd counts (PR1 and the half step, which share the slot nearest the centre) has its
-centroid at the array's centre: the devices are interleaved along x, and the row pairs are
-mirrored about the centre on y. Every slot is an island of its own, so that no slot's geometry
-hangs on its neighbours, and every row pair is drawn alike.
-
-A row pair is, from the bottom: the switch row (gates down), a channel, the bottom row, a gate
-channel, the top row (gates down) and its strip channel, whose first buses run over the row.
-Each switch finger lies under the rail diffusion of its unit's bottom finger and meets it on
-one straight metal 1 line, and each top finger's gate lies over its bottom finger's gate and
-meets it the same way. Dummy fingers, tied to VSTIM, close both ends of every array row and
-fill the spare slots. An n-well tap line on VSTIM runs under the first row pair, between each
-two and over the last, so that no P+ Activ is 20 um from a tap (LU.a).
-
-The HV cascode, the trim gate switches, the keepers, the NAND and inverter and the gate clamp
-sit in two bands under the array, all in the one n-well on VSTIM but for the HV NMOS band.
-
-Every channel holds one straight metal 2 bus for each of its nets, reached by metal 1 stubs.
-Vertical metal 3 trunks over the left part of the block join the buses of one net, and carry
-the port labels.
-"""
-
 from collections import Counter
 
 import gdstk

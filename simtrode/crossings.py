@@ -1,17 +1,3 @@
-"""Each block's shortest bench at the corner crossings of benches/crossings.toml, into doc/crossings.md.
-
-    build/venv/bin/python -m simtrode.crossings          (or `make crossings`)
-    build/venv/bin/python -m simtrode.crossings judge    the table again from the last runs' output
-
-Run from the project's root. Each bench runs once at each crossing through `signoff sim`, one run at
-a time, with its logs in build/signoff/crossings_BENCH_CROSSING and its printed output beside them in
-build/signoff/crossings_BENCH_CROSSING.txt. Each printed figure that feeds a row
-of signoff/simtrode.limits.toml or signoff/simtrode.toml is judged against that row's limit at the
-crossing's own rail. The block benches feed no row, so STAND_INS names the row whose quantity each
-of their figures measures on the block alone. A run that prints no figures counts as failed. The
-exit status is non-zero when any run failed or any limit is missed.
-"""
-
 from __future__ import annotations
 
 import re

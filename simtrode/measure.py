@@ -166,16 +166,21 @@ def settling_report(path, phase_time=100e-6):
 REPORTS = {"linearity": linearity_report, "settling": settling_report}
 
 
-def main(argv):
-    if len(argv) != 3 or argv[1] not in REPORTS:
-        print("usage: python -m simtrode.measure linearity|settling FILE", file=sys.stderr)
-        return 2
+def run(report, path):
+    """Print a report's figures, or the error and a non-zero status."""
     try:
-        print(REPORTS[argv[1]](argv[2]))
+        print(report(path))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in REPORTS:
+        print("usage: python -m simtrode.measure linearity|settling FILE", file=sys.stderr)
+        return 2
+    return run(REPORTS[argv[1]], argv[2])
 
 
 if __name__ == "__main__":

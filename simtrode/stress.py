@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simtrode.measure import MeasureError
+from simtrode.measure import MeasureError, run
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = ("0", "gnd")
@@ -194,12 +194,7 @@ def main(argv):
     if len(argv) != 2:
         print("usage: python -m simtrode.stress RUN_FOLDER", file=sys.stderr)
         return 2
-    try:
-        print(stress_report(argv[1]))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(stress_report, argv[1])
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@ simtrode is one biphasic current-stimulator channel for a retinal implant on IHP
 
 Precision sits in thin-oxide sg13_lv mirrors, and thick-oxide sg13_hv cascodes take the high drain voltage only at the outputs. The source-side LV PMOS mirror sits in an n-well tied to the stimulus rail, fed from the sink side through an HV cascode. The core runs from 1.08 to 1.32 V and the stimulus rail from 3.0 to 3.6 V, over 0 to 70 C.
 
+The sink and source mirrors (the core) are drawn by a gdstk script, common-centroid with dummies, and every channel bench simulates them from Magic's extracted netlist, with parallel fingers merged. The DAC, bias, level shifters, switches and comparator are simulated from their schematics.
+
 ## Block diagram
 
 ```
@@ -75,9 +77,18 @@ The main job, the full-scale pulse after a trim search at the typical corner, wh
 
     make pulse
 
-The tests, which run pytest, then `signoff run` on every configuration in signoff/, then print the open items:
+The drawn core, written to build/layout/ with its picture in doc/core.png, and its extracted netlists with parallel fingers merged, in build/extracted/:
+
+    make layout
+    make extracted
+
+The tests, which draw and extract the core, run pytest, then `signoff run` on every configuration in signoff/, then print the open items:
 
     make test
+
+Each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.md:
+
+    make crossings
 
 `.ci/run` installs the Python packages into a venv under build/ and then builds and tests everything from source.
 
@@ -86,11 +97,13 @@ The tests, which run pytest, then `signoff run` on every configuration in signof
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in signoff/pending |
+| Magic, Netgen and KLayout | extraction, LVS and the kit's DRC deck, run by signoff |
+| gdstk | the layout script of the core |
 | ngspice 45 with the kit's OSDI models | every bench, with d_cosim for the logic |
 | Icarus Verilog 13 | the logic's benches and the d_cosim model (ivlng) |
 | Yosys with read_slang | synthesis check of the logic |
 | IHP SG13G2 0.3.0 under $PDK_ROOT | devices, kit cells and models |
-| Python 3.11 with numpy, scipy, matplotlib and pytest | measurements, tables, plots and tests |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | measurements, tables, plots, layout and tests |
 
 ## Layout of the project
 
@@ -100,6 +113,7 @@ The tests, which run pytest, then `signoff run` on every configuration in signof
 | benches | ngspice decks, the gm/ID table decks, the cosim wrapper and bench rig |
 | rtl, tb | SystemVerilog logic and its Icarus benches |
 | simtrode | Python measurements, tables and plots |
-| tests | pytest, with the cases it reads in tests/cases |
-| signoff | the configuration, the locked limits and the open items |
+| tests | pytest, with the cases it reads in tests/cases and the planted faults in tests/faults |
+| layout | the gdstk script of the core, its device functions and the finger merge of the extracted netlists |
+| signoff | the configurations, the locked limits and the open items |
 | doc | datasheet, design review, design notes and plots |

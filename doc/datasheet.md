@@ -14,14 +14,16 @@ simtrode is one biphasic current-stimulator channel for a retinal implant on IHP
 | clk, rst_n | input | VDD | 1 MHz clock, active-low reset |
 | code[4:0] | input | VDD | stimulus amplitude, 10 uA a step, synchronous to clk |
 | cath_req, anod_req, short_req | input | VDD | phase requests, one at a time |
-| trim_start | input | VDD | starts a trim search on its rising edge, while no drive phase runs |
+| trim_start | input | VDD | starts a trim search on its rising edge, after a shorting phase or reset with no drive request pending |
 | trim_done, trim_code[3:0] | output | VDD | search finished, searched code |
 
 ## Operation
 
-Requests are sampled on the rising clock edge. A drive phase arms the DAC (and for the anodic phase the N2 feed) one clock before its switch closes, and each switch opens two clocks after its request falls, so the delivered phase is as long as the request. Every change of switch passes through one clock with all switches open. The code is latched at the first drive phase after shorting or reset, so a code written in the gap applies to the next pulse.
+Release rst_n once both supplies and IREF are up. For 64 clocks after reset the logic takes no request, since VCN and VCP need about 42 us to settle within 5 mV at the slow corner. A trim_start raised in that time is kept, and its search starts when the hold-off ends. A drive request raised in that time is refused until it falls.
 
-A search runs at code 31 with the electrode shorted. For each trim bit from the MSB, the test node T is held at VMID for two clocks, released for two clocks while source and sink drive it together, and then strobed. The bit is cleared when T rose. The search takes 24 clocks, and the half-step unit is off while it runs.
+Requests are sampled on the rising clock edge. A drive phase arms the DAC (and for the anodic phase the N2 feed) one clock before its switch closes, and each switch opens two clocks after its request falls, so the delivered phase is as long as the request. Every change of switch passes through one clock with all switches open. The code is latched at the first drive phase after shorting or reset, so a code written in the gap applies to the next pulse. Two drive phases need a gap of at least one clock between their requests. With no gap the later phase loses its first clock to the all-off clock.
+
+A search runs at code 31 with the electrode shorted. For each trim bit from the MSB, the test node T is held at VMID for two clocks, released for two clocks while source and sink drive it together, and then strobed. The bit is cleared when T rose. The search takes 24 clocks, and the half-step unit is off while it runs. A search is taken only when no drive phase has run since the last shorting phase or reset, no drive request is pending and the DAC is off. A drive request that is high at any time during a search is refused until it falls, so it is delivered whole at its next rising edge.
 
 | State | DAC cells | feed_en | sw_cath | sw_anod | sw_short | test_conn | test_rst |
 |---|---|---|---|---|---|---|---|
@@ -31,6 +33,12 @@ A search runs at code 31 with the electrode shorted. For each trim bit from the 
 | shorting | off | 0 | 0 | 0 | 1 | 0 | 0 |
 | trim, reset | all 31 | 1 | 0 | 0 | 1 | 1 | 1 |
 | trim, integrate and read | all 31 | 1 | 0 | 0 | 1 | 1 | 0 |
+
+## Layout
+
+The sink and source mirrors are drawn by layout/core.py. In the sink cell (157 by 67 um) the top devices of N1, N2 and N10 fill four rows of 48 fingers of 5u/2u in two-finger units, and their bottom devices one row of 24 fingers of 5u/2.2u. Each row's pattern is mirrored about the cell's centre line, and the rows above and below the bottom row are mirrored in y, so every device has its centroid on the centre. The switches, the HV cascodes and the enable gate sit below the array. The source cell (147 by 225 um) builds PR1, PR10 and the trim units from one unit device, a 1u/2u bottom finger under a 4u/1u top finger on its own 0.4u HV PMOS rail switch finger. It holds 6 row pairs of 25 slots of two units, and slot (k, p) and slot (5 - k, 24 - p) hold the same devices, so every device but PR1 and the half step, which share the slot nearest the centre, has its centroid at the centre. The whole LV array sits in one n-well on VSTIM with tap lines between the row pairs, and the HV cascode, gate switches, keepers, enable gate and clamp sit in two bands below it. In both cells dummy fingers close every row, and every port is labelled on metal 3.
+
+![Drawn sink and source mirrors](core.png)
 
 ## Performance
 
