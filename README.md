@@ -53,6 +53,25 @@ Every figure below comes from one `signoff run signoff/simtrode.toml` on this ma
 | Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.57018 ns at slow vstim=3.6; 6 values from 2.4932 to 3.5702 | pass | level_shifter, each corner, schematic, ae047fa |
 | Comparator wrong decisions (review) | 0 | 0 at tt; 3 values from 0 to 0 | pass | comparator, each corner, schematic, ae047fa |
 
+### Against the first cut
+
+The figures below come from runs at tt without mismatch (`signoff sim ... --corner tt --samples 0`): the first cut at commit b0b9fdf on the schematic, and this design in the working tree between commits 15ec764 and 2a25059 on the extracted core, with the bench reference of commit 15ec764 (no pin capacitance). Each difference is a design change, not noise, and the design notes give its cause.
+
+| Figure | First cut | Now | Cause of the difference |
+|---|---|---|---|
+| INL, worst side | 0.1531 LSB | 0.1457 LSB | mirrors extracted, per-group rail switches |
+| DNL, worst side | 0.1099 LSB | 0.1500 LSB | the code-1 source step reads 10.2 to 10.3 uA against 10.75 uA; with the old 10 ns TSTEP it is 0.1618, so the step is not the cause |
+| Sink at 0.6 V against mid-rail, 3.0 V rail | -0.0944% | -0.0534% | VCN chain, extraction |
+| Sink output resistance, 3.0 V rail | 3.86 Mohm | 6.94 Mohm | VCN chain |
+| Source output resistance, 3.0 V rail | 25.1 Mohm | 31.0 Mohm | per-group rail switches |
+| Settling, code 31 | 140 ns | 128 ns | |
+| Edge charge, code 31 | -0.0394% | -0.0276% | |
+| Phase charge against 310 uA x 100 us | -0.17% | -0.47% | bench reference through a mirror, extraction |
+| Net charge of the pulse, 3.0 / 3.3 / 3.6 V rails | 0.147 / 0.193 / 0.333% | 0.217 / 0.258 / 0.416% | reset-code ratio moved by the per-group switches |
+| Untrimmed source against sink, reset ratio divided out | -0.60% | -0.18% | PR1's rail switch now has the same width per unit as PR10's |
+| Trimmed source against sink, code | 0.167%, 8 | 0.222%, 8 | |
+| Idle power, logic left out | 5.39 uW | 7.98 uW | VCN chain at 1 uA |
+
 ### CPU time
 
 Measured in the same run on this machine (8 cores, one ngspice thread a run). The whole run took 35 minutes of wall time and 211 CPU minutes.
