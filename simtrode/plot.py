@@ -26,7 +26,7 @@ def pulse(folder, out):
     figure, (search, drive, voltage) = plt.subplots(3, 1, figsize=(8, 7), dpi=80)
     search.plot(us, test_node, label="V(T)")
     search.plot(us, strobe, label="comp_clk", linewidth=0.8)
-    search.set_xlim(0, 40)
+    search.set_xlim(60, 100)
     search.set_ylabel("V")
     code_axis = search.twinx()
     code_axis.step(us, code, color="black", where="post", label="trim[3:0]")
@@ -43,7 +43,7 @@ def pulse(folder, out):
     voltage.set_ylabel("V(ELEC)")
     voltage.set_xlabel("time (us)")
 
-    figure.suptitle(f"function bench, tt, schematic, commit {commit()}", fontsize=10)
+    figure.suptitle(f"function bench, tt, extracted core, commit {commit()}", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -55,22 +55,22 @@ Every figure below comes from one `signoff run signoff/simtrode.toml` on this ma
 
 ### Against the first cut
 
-The figures below come from runs at tt without mismatch (`signoff sim ... --corner tt --samples 0`): the first cut at commit b0b9fdf on the schematic, and this design in the working tree between commits 15ec764 and 2a25059 on the extracted core, with the bench reference of commit 15ec764 (no pin capacitance). Each difference is a design change, not noise, and the design notes give its cause.
+Both columns come from runs at tt without mismatch (`signoff sim signoff/simtrode.toml BENCH --corner tt --samples 0`): the first cut at commit b0b9fdf on the schematic, and this design at commit 811d180 with the core extracted. Each difference is a design change rather than noise, and the design notes give its cause.
 
 | Figure | First cut | Now | Cause of the difference |
 |---|---|---|---|
-| INL, worst side | 0.1531 LSB | 0.1457 LSB | mirrors extracted, per-group rail switches |
-| DNL, worst side | 0.1099 LSB | 0.1500 LSB | the code-1 source step reads 10.2 to 10.3 uA against 10.75 uA; with the old 10 ns TSTEP it is 0.1618, so the step is not the cause |
-| Sink at 0.6 V against mid-rail, 3.0 V rail | -0.0944% | -0.0534% | VCN chain, extraction |
-| Sink output resistance, 3.0 V rail | 3.86 Mohm | 6.94 Mohm | VCN chain |
+| INL, worst side | 0.1531 LSB | 0.1470 LSB | |
+| DNL, worst side | 0.1099 LSB | 0.1483 LSB | the code-1 source step reads 10.35 uA against 10.75 uA; with the old 10 ns TSTEP the DNL is 0.1618, so the time step is not the cause |
+| Sink at 0.6 V against mid-rail, 3.0 V rail | -0.0944% | -0.0534% | VCN chain |
+| Sink output resistance, 3.0 V rail | 3.86 Mohm | 6.99 Mohm | VCN chain |
 | Source output resistance, 3.0 V rail | 25.1 Mohm | 31.0 Mohm | per-group rail switches |
-| Settling, code 31 | 140 ns | 128 ns | |
-| Edge charge, code 31 | -0.0394% | -0.0276% | |
-| Phase charge against 310 uA x 100 us | -0.17% | -0.47% | bench reference through a mirror, extraction |
-| Net charge of the pulse, 3.0 / 3.3 / 3.6 V rails | 0.147 / 0.193 / 0.333% | 0.217 / 0.258 / 0.416% | reset-code ratio moved by the per-group switches |
-| Untrimmed source against sink, reset ratio divided out | -0.60% | -0.18% | PR1's rail switch now has the same width per unit as PR10's |
-| Trimmed source against sink, code | 0.167%, 8 | 0.222%, 8 | |
-| Idle power, logic left out | 5.39 uW | 7.98 uW | VCN chain at 1 uA |
+| Settling, code 31 | 140 ns | 112 ns | |
+| Edge charge, code 31, worst phase | -0.0394% | +0.0308% (cathodic), -0.0143% (anodic) | the IREF pin's 2 pF holds the DAC gate against its turn-on kick |
+| Phase charge against 310 uA x 100 us | -0.17% | -0.45% | bench reference through a mirror |
+| Net charge of the pulse, 3.0, 3.3 and 3.6 V rails | 0.147, 0.193, 0.333% | 0.219, 0.266, 0.420% | reset-code ratio moved by the per-group rail switches |
+| Untrimmed source against sink, reset ratio divided out | -0.60% | -0.17% | PR1's rail switch now has the same width per unit as PR10's |
+| Trimmed source against sink, searched code | 0.167%, 8 | 0.231%, 8 | |
+| Idle power, logic left out | 5.39 uW | 7.71 uW | VCN chain at 1 uA |
 
 ### CPU time
 
