@@ -71,5 +71,5 @@ The figures come from one `signoff run signoff/simtrode.toml` on the schematic a
 | Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.57018 ns at slow vstim=3.6; 6 values from 2.4932 to 3.5702 | pass | level_shifter, each corner, schematic, ae047fa |
 | Comparator wrong decisions (review) | 0 | 0 at tt; 3 values from 0 to 0 | pass | comparator, each corner, schematic, ae047fa |
 
-![Trim search and full-scale pulse, function bench at tt, schematic](pulse.png)
+![Trim search and full-scale pulse, function bench at tt, extracted core, commit 577ef3b](pulse.png)
 

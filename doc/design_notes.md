@@ -68,7 +68,7 @@ The first level shifter came up with OUT at 0.76 V when the rail rose with VDD a
 
 ## Width of a d_cosim port
 
-A single 48-bit output vector of the logic stalled the function run at about 7 us, because ivlng passes at most 32 bits a port. Fix: the wrapper has two output vectors, 31 and 17 bits. The logic smoke deck runs through.
+A single 48-bit output vector of the logic stalled the function run at about 7 us, because ivlng passes at most 32 bits a port. Fix: the wrapper has two output vectors, 31 and 17 bits, and the function bench runs through.
 
 ## Shorting held against a drive request
 
