@@ -29,14 +29,15 @@ Vfeed dfeed 0 pwl(0 0 0.5u 0 {0.5u+tr} {vdd*(1-sink)})
 Vcath dcath 0 pwl(0 0 1.5u 0 {1.5u+tr} {vdd*sink})
 Vanod danod 0 pwl(0 0 1.5u 0 {1.5u+tr} {vdd*(1-sink)})
 Vlow dlow 0 0
+* one comparator strobe before the channel starts, which sets its latches out of the balanced
+* state that the operating point finds; clamping them with .ic left some operating points unsolved
+Vcclk dcclk 0 pwl(0 0 0.1u 0 {0.1u+tr} {vdd} 0.3u {vdd} {0.3u+tr} 0)
 Vhigh dhigh 0 {vdd}
 
 XRIG dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
 + dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
-+ dfeed dcath danod dlow dlow dlow dlow dlow dlow dlow dhigh dhigh vdd vstim vmid iref elec comp_out bench_channel
++ dfeed dcath danod dlow dlow dlow dcclk dlow dlow dlow dhigh dhigh vdd vstim vmid iref elec comp_out bench_channel
 
-* the operating point otherwise leaves the comparator's latches balanced, drawing 90 uA
-.ic v(xrig.xch.xcomp.hold_p)=0 v(xrig.xch.xcomp.hold_n)={vstim} v(xrig.xch.xcomp.core_p)=0 v(xrig.xch.xcomp.core_n)={vdd}
 
 .control
 save i(vmeas) v(elec)

@@ -61,14 +61,15 @@ Vcath dcath 0 pwl(0 0 1u 0 {1u+tr} {vdd} 50.5u {vdd} {50.5u+tr} 0)
 Vfeed dfeed 0 pwl(0 0 51u 0 {51u+tr} {vdd})
 Vanod danod 0 pwl(0 0 52u 0 {52u+tr} {vdd})
 Vlow dlow 0 0
+* one comparator strobe before the channel starts, which sets its latches out of the balanced
+* state that the operating point finds; clamping them with .ic left some operating points unsolved
+Vcclk dcclk 0 pwl(0 0 0.1u 0 {0.1u+tr} {vdd} 0.3u {vdd} {0.3u+tr} 0)
 Vhigh dhigh 0 {vdd}
 
 * channel behind kit buffers
 XRIG d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30
-+ dfeed dcath danod dlow dlow dlow dlow dlow dlow dlow dhigh dhigh vdd vstim vmid iref elec comp_out bench_channel
++ dfeed dcath danod dlow dlow dlow dcclk dlow dlow dlow dhigh dhigh vdd vstim vmid iref elec comp_out bench_channel
 
-* the operating point otherwise leaves the comparator's latches balanced, drawing 90 uA
-.ic v(xrig.xch.xcomp.hold_p)=0 v(xrig.xch.xcomp.hold_n)={vstim} v(xrig.xch.xcomp.core_p)=0 v(xrig.xch.xcomp.core_n)={vdd}
 
 .control
 save i(vmeas)

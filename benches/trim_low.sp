@@ -78,9 +78,6 @@ XLOGIC clk rst_n code0 code1 code2 code3 code4 cath_req anod_req short_req trim_
 XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half comp_out channel
 
-* the operating point otherwise leaves the comparator's latches balanced, drawing 90 uA
-.ic v(xch.xcomp.hold_p)=0 v(xch.xcomp.hold_n)={vstim} v(xch.xcomp.core_p)=0 v(xch.xcomp.core_n)={vdd}
-
 .control
 save i(vmeas) v(sw_cath) v(sw_anod)
 * stop, written out: start + 35 us + 5 blocks of (5 us + 2 phases) + 3 us

@@ -100,7 +100,7 @@ With the trim groups on their own rail switches and their inner nodes held at th
 
 ## Operating point and the bench reference
 
-The compliance bench at tt with a 3.0 V rail still found no operating point, with ngspice blaming IREF. IREF drives a self-biased loop (the reference diode's cascode gate VBPC is derived from IREF through nb), and the bench pulled it with an ideal 1 uA source shunted by 1 Gohm, which lets a Newton step drive the pin far below ground. Convergence options (itl1, gminsteps, srcsteps, pivrel, KLU, method=trap), nodesets on the bias nodes, a diode clamp on the pin and a few pF on the pin did not help. Fix: every bench feeds its 1 uA into an NMOS diode on the bench and mirrors it out of the pin, so the pin current falls as the pin approaches ground, as a real reference's does. A 4u/20u mirror delivered 1.035 uA at the pin's 0.56 V and put function_tt at +3.4%, so the mirror is 1.5u/40u, whose diode sits at 0.575 V: -0.1% at 0.55 V, +0.5% at 0.65 V, -2.2% at 0.35 V. The operating point remains sensitive to small changes of the netlist: with the schematic mirrors in place of the extracted ones, the linearity bench at tt stopped at the bench diode (iref_in). This stands in signoff/pending as operating_point. The first clean-clone run of these benches (commit 15ec764) then stopped the start-up bench at slow in its search case, at the first comparator clock edge (64 us, "timestep too small" at IREF), and the same run without the pin's capacitance stopped alike. The bench reference now carries 2 pF for the pad and wiring of the IREF pin, and the same start-up run at slow completes.
+The compliance bench at tt with a 3.0 V rail still found no operating point, with ngspice blaming IREF. IREF drives a self-biased loop (the reference diode's cascode gate VBPC is derived from IREF through nb), and the bench pulled it with an ideal 1 uA source shunted by 1 Gohm, which lets a Newton step drive the pin far below ground. Convergence options (itl1, gminsteps, srcsteps, pivrel, KLU, method=trap), nodesets on the bias nodes, a diode clamp on the pin and a few pF on the pin did not help. Fix: every bench feeds its 1 uA into an NMOS diode on the bench and mirrors it out of the pin, so the pin current falls as the pin approaches ground, as a real reference's does. A 4u/20u mirror delivered 1.035 uA at the pin's 0.56 V and put function_tt at +3.4%, so the mirror is 1.5u/40u, whose diode sits at 0.575 V: -0.1% at 0.55 V, +0.5% at 0.65 V, -2.2% at 0.35 V. The operating point remains sensitive to small changes of the netlist: with the schematic mirrors in place of the extracted ones, the linearity bench at tt stopped at the bench diode (iref_in). This stands in signoff/pending as operating_point. The first clean-clone run of these benches (commit 15ec764) then stopped the start-up bench at slow in its search case, at the first comparator clock edge (64 us, "timestep too small" at IREF), and the same run without the pin's capacitance stopped alike. The bench reference now carries 2 pF for the pad and wiring of the IREF pin, and the same start-up run at slow completes. The second clean-clone run (commit e7d84cf) then lost one linearity sample (tt, sample 8) to an unsolved operating point. Its deck found the operating point in a plain `op`, and its transient start found it with either half of the comparator's `.ic` alone, but not with both: the four clamped latch nodes made the initial solution fail. The benches now set no latch by `.ic`. The benches that drive the channel from bench sources give the comparator one strobe at 0.1 us, before anything else moves, which sets both latches as the circuit itself would, and the benches that run the logic leave them to the search's first strobe. Linearity at tt with 8 samples then ran in full: INL 0.265 LSB and DNL 0.161 LSB, against 0.274 and 0.160 in the first clean-clone run.
 
 ## Planted circuit fault
 
