@@ -24,34 +24,42 @@ The sink and source mirrors (the core) are drawn by a gdstk script, common-centr
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/simtrode.toml` on this machine, on the schematic (no block is drawn yet), at commit ae047fa. The corners are tt (1.2 V, 27 C, 3.3 V rail), slow (ss, 1.08 V, 0 C, 3.0 V rail) and fast (ff, 1.32 V, 70 C, 3.6 V rail). Rows marked (review) are the project's own rows for findings of the design review. Every item that fails in that run stands in signoff/pending with its best figure.
+Every figure below comes from one clean-clone `.ci/run` on this machine at commit 2e6b226, which ran `signoff run` on signoff/core.toml and signoff/simtrode.toml. The sink and source mirrors are simulated from their extracted layout (Magic's netlist with parallel fingers merged), and the DAC, bias, level shifters, switches and comparator from their schematics; signoff marks such rows "on the schematic", since not every cell of a bench is drawn. The corners are tt (1.2 V, 27 C, 3.3 V rail), slow (ss, 1.08 V, 0 C, 3.0 V rail) and fast (ff, 1.32 V, 70 C, 3.6 V rail). Rows marked (review) are the project's own rows for findings of the design review. Every item that fails in that run stands in signoff/pending with its best figure.
+
+signoff/core.toml, the drawn core alone, ended SIGNOFF PASS: zero DRC errors and an LVS match for both cells, both block rows met (sink output against the feed, source output against its input, at every corner on the extracted cells), and the planted layout fault (the source well tied to VDD) caught by LVS. signoff/simtrode.toml ended SIGNOFF OPEN, with the planted circuit fault (the switch PMOS body on VSS) caught by compliance_sink.
 
 | Figure | Limit | Result | Status | Run |
 |---|---|---|---|---|
-| INL, sink and source | at most 0.5 LSB | 0.2711 LSB at fast sample 4; 24 values from 0.0933 to 0.2711 | pass | linearity, 8 samples at each corner, schematic, ae047fa |
-| DNL, sink and source | at most 0.5 LSB | 0.1206 LSB at tt sample 4; 24 values from 0.0637 to 0.1206 | pass | linearity, 8 samples at each corner, schematic, ae047fa |
-| Source against sink at code 31, trimmed | within 0.6% | -0.6135511 % at fast sample 5; 24 values from -0.61355 to 0.37153, 1 outside | open, in signoff/pending | trim, 8 samples at each corner, schematic, ae047fa |
-| Source against sink at code 31, untrimmed (reported only) | none | -0.300847 % at tt sample 1; 24 values from -1.5508 to 1.0484 | stretch | trim, 8 samples at each corner, schematic, ae047fa |
-| Sink current at 0.6 V against mid-rail, 3.0 V rail | within 1% | -0.1192347 % at slow vstim=3.0; 3 values from -0.11923 to -0.094441 | pass | compliance, each corner, schematic, ae047fa |
-| Source current at rail - 0.7 V against mid-rail, 3.0 V rail | within 1% | -0.0219722 % at fast vstim=3.0; 3 values from -0.021972 to -0.017076 | pass | compliance, each corner, schematic, ae047fa |
-| Settling to 5% after each phase edge, code 31 | at most 500 ns | 142 ns at slow; 3 values from 132 to 142 | pass | settling, each corner, schematic, ae047fa |
-| Electrode switch on-resistance, 3.0 V rail | at most 250 ohm | 165.505 ohm at slow vstim=3.0; 3 values from 129.5 to 165.5 | pass | ron, each corner, schematic, ae047fa |
-| Idle power, keep-alive on, logic left out | at most 10 uW | 5.387987 uW at tt | pass | power, tt, schematic, ae047fa |
-| Overhead power at code 31 (stretch) | at most 300 uW | 144.387 uW at tt | stretch | power, tt, schematic, ae047fa |
-| Model against transistors | within 0.2 LSB | there is no [[bench]] named model yet | open, in signoff/pending | not built, schematic, ae047fa |
-| Phase charge against 310 uA x 100 us, after the search | within 2% | -0.1718387 % at tt | pass | function, tt, schematic, ae047fa |
-| Net charge of the pulse after the search, 3.0 and 3.6 V rails | within 0.6% | 0.3334487 % at tt vstim=3.6; 6 values from -0.079963 to 0.33345 | pass | function, each corner, schematic, ae047fa |
-| Electrode current after start-up, either supply order | at most 0.1 uA | 2.891947e-05 uA at fast; 3 values from 1.51e-06 to 2.8919e-05 | pass | startup, each corner, schematic, ae047fa |
-| Logic bench failures | 0 | 0 at tt | pass | logic, Icarus, schematic, ae047fa |
-| Logic outputs unknown after reset | 0 | 0 at tt | pass | logic, Icarus, schematic, ae047fa |
-| Sink output resistance over the pulse swing (review) | at least 3 Mohm | 3.406593 Mohm at fast vstim=3.0; 3 values from 3.4066 to 4.1704 | pass | compliance, each corner, schematic, ae047fa |
-| Source output resistance over the pulse swing (review) | at least 3 Mohm | 17.54717 Mohm at fast vstim=3.0; 3 values from 17.547 to 30 | pass | compliance, each corner, schematic, ae047fa |
-| Balance at codes 10, 5, 2, 1 after the search (review) | within 0.6% | 2.769487 % at tt sample 4; 8 values from -1.0626 to 2.7695, 7 outside | open, in signoff/pending | trim, 8 samples at tt, schematic, ae047fa |
-| Edge charge of a code-31 phase (review) | within 0.02% | -0.04434 % at slow; 3 values from -0.04434 to -0.03016, 3 outside | open, in signoff/pending | settling, each corner, schematic, ae047fa |
-| Worst steady LV device voltage, start-up cases (review) | at most 1.32 V | 0.832004 V at fast; 3 values from 0.72157 to 0.832 | pass | startup, each corner, schematic, ae047fa |
-| Worst transient LV device voltage, start-up cases (review) | at most 1.5 V | 0.8392362 V at fast; 3 values from 0.78258 to 0.83924 | pass | startup, each corner, schematic, ae047fa |
-| Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.57018 ns at slow vstim=3.6; 6 values from 2.4932 to 3.5702 | pass | level_shifter, each corner, schematic, ae047fa |
-| Comparator wrong decisions (review) | 0 | 0 at tt; 3 values from 0 to 0 | pass | comparator, each corner, schematic, ae047fa |
+| INL, sink and source | at most 0.5 LSB | 0.2766 LSB at slow sample 6; from 0.0919 to 0.2766 | pass | linearity, 8 samples at each corner, extracted core, 2e6b226 |
+| DNL, sink and source | at most 0.5 LSB | 0.1614 LSB at tt sample 7; from 0.1006 to 0.1614 | pass | linearity, 8 samples at each corner, extracted core, 2e6b226 |
+| Source against sink at code 31, trimmed | at least -0.6, at most 0.6 % | -0.42037 % at fast sample 2; from -0.42037 to 0.4154 | pass | trim, 8 samples at each corner, extracted core, 2e6b226 |
+| Source against sink at code 31, untrimmed, reset ratio divided out (reported only) | none | -0.51022 % at tt sample 1; from -1.1468 to 1.7994 | stretch | trim, 8 samples at each corner, extracted core, 2e6b226 |
+| Sink current at 0.6 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.070833 % at fast vstim=3.0; from -0.070833 to -0.053393 | pass | compliance, each corner, extracted core, 2e6b226 |
+| Source current at rail - 0.7 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.018609 % at fast vstim=3.0; from -0.018609 to -0.015193 | pass | compliance, each corner, extracted core, 2e6b226 |
+| Settling to 5% after each phase edge, code 31 | at most 500 ns | 136 ns at slow; from 92 to 136 | pass | settling, each corner, extracted core, 2e6b226 |
+| Electrode switch on-resistance over the swing, 3.0 V rail | at most 250 ohm | 172.31 ohm at slow vstim=3.0; from 135.81 to 172.31 | pass | ron, each corner, extracted core, 2e6b226 |
+| Idle power, keep-alive on, logic left out | at most 10 uW | 7.7144 uW at tt | pass | power, tt, extracted core, 2e6b226 |
+| Overhead power at code 31 (stretch) | at most 300 uW | 146.38 uW at tt | stretch | power, tt, extracted core, 2e6b226 |
+| Model against transistors | at most 0.2 LSB | not measured | open, in signoff/pending | not built, 2e6b226 |
+| Phase charge against 310 uA x 100 us, after the search | at least -2, at most 2 % | -0.45455 % at tt | pass | function, tt, extracted core, 2e6b226 |
+| Net charge of the pulse after the search, 3.0 and 3.6 V rails | at least -0.6, at most 0.6 % | 0.41679 % at tt vstim=3.6; from -0.016345 to 0.41679 | pass | function, each corner, extracted core, 2e6b226 |
+| Electrode current after start-up, either supply order | at most 0.1 uA | 1.1169e-05 uA at fast; from 1.7253e-06 to 1.1169e-05 | pass | startup, each corner, extracted core, 2e6b226 |
+| Logic bench failures | at most 0 | 0 at tt | pass | logic, tt, Icarus, 2e6b226 |
+| Logic outputs unknown after reset | at most 0 | 0 at tt | pass | logic, tt, Icarus, 2e6b226 |
+| Setup slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, 2e6b226 |
+| Hold slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, 2e6b226 |
+| Routing violations of the routed logic | at most 0 | not measured | open, in signoff/pending | not built, 2e6b226 |
+| Sink output resistance over the pulse swing (review) | at least 3 Mohm | 5.2841 Mohm at fast vstim=3.0; from 5.2841 to 6.9925 | pass | compliance, each corner, extracted core, 2e6b226 |
+| Source output resistance over the pulse swing (review) | at least 3 Mohm | 21.628 Mohm at fast vstim=3.0; from 21.628 to 35.769 | pass | compliance, each corner, extracted core, 2e6b226 |
+| Balance at codes 10, 5, 2, 1 after the search (review) | at least -0.6, at most 0.6 % | 4.8776 % at tt sample 6; from -1.0221 to 4.8776 | open, in signoff/pending | trim_low, 8 samples at tt, extracted core, 2e6b226 |
+| Edge charge of a code-31 phase (review) | at least -0.02, at most 0.02 % | 0.03467 % at fast; from -0.0345 to 0.03467 | open, in signoff/pending | settling, each corner, extracted core, 2e6b226 |
+| Worst steady voltage across any LV device, start-up cases (review) | at most 1.32 V | 1.32 V at fast; from 1.08 to 1.32 | pass | startup, each corner, extracted core, 2e6b226 |
+| Worst transient voltage across any LV device, start-up cases (review) | at most 1.5 V | 1.4863 V at fast; from 1.2312 to 1.4863 | pass | startup, each corner, extracted core, 2e6b226 |
+| Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.5709 ns at slow vstim=3.6; from 2.4928 to 3.5709 | pass | level_shifter, each corner, schematic, 2e6b226 |
+| Comparator wrong decisions (review) | at most 0 | 0 at tt | pass | comparator, each corner, schematic, 2e6b226 |
+| Each trim step against 0.8% (review) | at least -0.08, at most 0.08 % | 0.029692 % at tt sample 5; from -0.024932 to 0.029692 | pass | trim_steps, 8 samples at each corner, extracted core, 2e6b226 |
+| Phase average against settled current (review) | at least -0.05, at most 0.05 % | 0.010629 % at fast vstim=3.0; from 0.0052015 to 0.010629 | pass | function, each corner, extracted core, 2e6b226 |
+| Search code after reset against a settled search (review) | at most 0 | 0 at tt | pass | startup_search, each corner, extracted core, 2e6b226 |
 
 ### Against the first cut
 
@@ -74,21 +82,26 @@ Both columns come from runs at tt without mismatch (`signoff sim signoff/simtrod
 
 ### CPU time
 
-Measured in the same run on this machine (8 cores, one ngspice thread a run). The whole run took 35 minutes of wall time and 211 CPU minutes.
+Measured in the same run on this machine (8 cores, one ngspice thread a run). The whole `.ci/run` took 27.7 minutes of wall time and 194 CPU minutes. Each bench's figure is the sum of its runs' times, from the start and end of each run's files, which is its CPU time since every run is one thread and no more runs than cores go at once.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| trim | 24 | 133 |
-| linearity | 24 | 51 |
-| function | 7 | 43 |
-| startup | 3 | 5 |
-| compliance | 3 | 4 |
-| ron | 3 | 4 |
-| settling | 3 | 3 |
-| comparator | 3 | 1 |
-| power | 1 | 0.5 |
-| level_shifter, logic | 7 | under 0.5 |
-
+| trim | 24 | 63.3 |
+| function | 7 | 34.3 |
+| trim_low | 8 | 33.0 |
+| linearity | 24 | 32.1 |
+| startup_search | 3 | 8.0 |
+| compliance | 3 | 6.5 |
+| startup | 3 | 5.1 |
+| fault switch_body_to_vss | 3 | 4.9 |
+| settling | 3 | 3.2 |
+| trim_steps | 24 | 0.8 |
+| comparator | 3 | 0.7 |
+| ron | 3 | 0.6 |
+| power | 1 | 0.6 |
+| level_shifter | 6 | 0.1 |
+| core | 3 | 0.0 |
+| all benches | | 193.2 |
 
 ## Set-up
 

@@ -92,7 +92,7 @@ An `.ic` of 0.3 V on the load capacitor, meant to show a switch stuck on, stoppe
 
 ## LV stress on every device
 
-The start-up bench now takes LV stress from every terminal pair of each of the 411 sg13_lv devices found in the run's netlist, from a binary record of every node. At slow with a 3.6 V rail it gave 1.111 V steady and 1.219 V peak, where the first cut's node list gave 0.846 and 0.905 V. The steady figure came from a level shifter's LV inverter kicked above VDD by a trim bit toggling inside the steady window, so the search signals of that case now stop by 86 us. At fast the peak is 1.471 V, across XMREFC's gate and body: VBPC is kicked about 0.15 V below ground when all 31 DAC cells turn on at the start of a search, 29 mV under the 1.5 V limit. The same run with rshunt raised from 1e12 to 1e15 gave identical figures (1.1112 and 1.2193 V), so no level rests on the shunt.
+The start-up bench now takes LV stress from every terminal pair of each of the 411 sg13_lv devices found in the run's netlist, from a binary record of every node. At slow with a 3.6 V rail it gave 1.111 V steady and 1.219 V peak, where the first cut's node list gave 0.846 and 0.905 V. The steady figure came from a level shifter's LV inverter kicked above VDD by a trim bit toggling inside the steady window, so the search signals of that case now stop by 86 us. At fast the peak is 1.471 V, across XMREFC's gate and body: VBPC is kicked about 0.15 V below ground when all 31 DAC cells turn on at the start of a search, 29 mV under the 1.5 V limit. In the clean-clone run at commit 2e6b226 it is 1.486 V at fast, 14 mV under the limit, which is the smallest margin of any met row. The same run with rshunt raised from 1e12 to 1e15 gave identical figures (1.1112 and 1.2193 V), so no level rests on the shunt.
 
 ## Floating rail nodes of the trim groups
 
