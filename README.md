@@ -24,42 +24,42 @@ The sink and source mirrors (the core) are drawn by a gdstk script, common-centr
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` on this machine at commit 2e6b226, which ran `signoff run` on signoff/core.toml and signoff/simtrode.toml. The sink and source mirrors are simulated from their extracted layout (Magic's netlist with parallel fingers merged), and the DAC, bias, level shifters, switches and comparator from their schematics; signoff marks such rows "on the schematic", since not every cell of a bench is drawn. The corners are tt (1.2 V, 27 C, 3.3 V rail), slow (ss, 1.08 V, 0 C, 3.0 V rail) and fast (ff, 1.32 V, 70 C, 3.6 V rail). Rows marked (review) are the project's own rows for findings of the design review. Every item that fails in that run stands in signoff/pending with its best figure.
+Every figure below comes from one clean-clone `.ci/run` on this machine at commit bed69da, which ran `signoff run` on signoff/core.toml and signoff/simtrode.toml. The sink and source mirrors are simulated from their extracted layout (Magic's netlist with parallel fingers merged), and the DAC, bias, level shifters, switches and comparator from their schematics; signoff marks such rows "on the schematic", since not every cell of a bench is drawn. The corners are tt (1.2 V, 27 C, 3.3 V rail), slow (ss, 1.08 V, 0 C, 3.0 V rail) and fast (ff, 1.32 V, 70 C, 3.6 V rail). Rows marked (review) are the project's own rows for findings of the design review. Every item that fails in that run stands in signoff/pending with its best figure.
 
 signoff/core.toml, the drawn core alone, ended SIGNOFF PASS: zero DRC errors and an LVS match for both cells, both block rows met (sink output against the feed, source output against its input, at every corner on the extracted cells), and the planted layout fault (the source well tied to VDD) caught by LVS. signoff/simtrode.toml ended SIGNOFF OPEN, with the planted circuit fault (the switch PMOS body on VSS) caught by compliance_sink.
 
 | Figure | Limit | Result | Status | Run |
 |---|---|---|---|---|
-| INL, sink and source | at most 0.5 LSB | 0.2766 LSB at slow sample 6; from 0.0919 to 0.2766 | pass | linearity, 8 samples at each corner, extracted core, 2e6b226 |
-| DNL, sink and source | at most 0.5 LSB | 0.1614 LSB at tt sample 7; from 0.1006 to 0.1614 | pass | linearity, 8 samples at each corner, extracted core, 2e6b226 |
-| Source against sink at code 31, trimmed | at least -0.6, at most 0.6 % | -0.42037 % at fast sample 2; from -0.42037 to 0.4154 | pass | trim, 8 samples at each corner, extracted core, 2e6b226 |
-| Source against sink at code 31, untrimmed, reset ratio divided out (reported only) | none | -0.51022 % at tt sample 1; from -1.1468 to 1.7994 | stretch | trim, 8 samples at each corner, extracted core, 2e6b226 |
-| Sink current at 0.6 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.070833 % at fast vstim=3.0; from -0.070833 to -0.053393 | pass | compliance, each corner, extracted core, 2e6b226 |
-| Source current at rail - 0.7 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.018609 % at fast vstim=3.0; from -0.018609 to -0.015193 | pass | compliance, each corner, extracted core, 2e6b226 |
-| Settling to 5% after each phase edge, code 31 | at most 500 ns | 136 ns at slow; from 92 to 136 | pass | settling, each corner, extracted core, 2e6b226 |
-| Electrode switch on-resistance over the swing, 3.0 V rail | at most 250 ohm | 172.31 ohm at slow vstim=3.0; from 135.81 to 172.31 | pass | ron, each corner, extracted core, 2e6b226 |
-| Idle power, keep-alive on, logic left out | at most 10 uW | 7.7144 uW at tt | pass | power, tt, extracted core, 2e6b226 |
-| Overhead power at code 31 (stretch) | at most 300 uW | 146.38 uW at tt | stretch | power, tt, extracted core, 2e6b226 |
-| Model against transistors | at most 0.2 LSB | not measured | open, in signoff/pending | not built, 2e6b226 |
-| Phase charge against 310 uA x 100 us, after the search | at least -2, at most 2 % | -0.45455 % at tt | pass | function, tt, extracted core, 2e6b226 |
-| Net charge of the pulse after the search, 3.0 and 3.6 V rails | at least -0.6, at most 0.6 % | 0.41679 % at tt vstim=3.6; from -0.016345 to 0.41679 | pass | function, each corner, extracted core, 2e6b226 |
-| Electrode current after start-up, either supply order | at most 0.1 uA | 1.1169e-05 uA at fast; from 1.7253e-06 to 1.1169e-05 | pass | startup, each corner, extracted core, 2e6b226 |
-| Logic bench failures | at most 0 | 0 at tt | pass | logic, tt, Icarus, 2e6b226 |
-| Logic outputs unknown after reset | at most 0 | 0 at tt | pass | logic, tt, Icarus, 2e6b226 |
-| Setup slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, 2e6b226 |
-| Hold slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, 2e6b226 |
-| Routing violations of the routed logic | at most 0 | not measured | open, in signoff/pending | not built, 2e6b226 |
-| Sink output resistance over the pulse swing (review) | at least 3 Mohm | 5.2841 Mohm at fast vstim=3.0; from 5.2841 to 6.9925 | pass | compliance, each corner, extracted core, 2e6b226 |
-| Source output resistance over the pulse swing (review) | at least 3 Mohm | 21.628 Mohm at fast vstim=3.0; from 21.628 to 35.769 | pass | compliance, each corner, extracted core, 2e6b226 |
-| Balance at codes 10, 5, 2, 1 after the search (review) | at least -0.6, at most 0.6 % | 4.8776 % at tt sample 6; from -1.0221 to 4.8776 | open, in signoff/pending | trim_low, 8 samples at tt, extracted core, 2e6b226 |
-| Edge charge of a code-31 phase (review) | at least -0.02, at most 0.02 % | 0.03467 % at fast; from -0.0345 to 0.03467 | open, in signoff/pending | settling, each corner, extracted core, 2e6b226 |
-| Worst steady voltage across any LV device, start-up cases (review) | at most 1.32 V | 1.32 V at fast; from 1.08 to 1.32 | pass | startup, each corner, extracted core, 2e6b226 |
-| Worst transient voltage across any LV device, start-up cases (review) | at most 1.5 V | 1.4863 V at fast; from 1.2312 to 1.4863 | pass | startup, each corner, extracted core, 2e6b226 |
-| Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.5709 ns at slow vstim=3.6; from 2.4928 to 3.5709 | pass | level_shifter, each corner, schematic, 2e6b226 |
-| Comparator wrong decisions (review) | at most 0 | 0 at tt | pass | comparator, each corner, schematic, 2e6b226 |
-| Each trim step against 0.8% (review) | at least -0.08, at most 0.08 % | 0.029692 % at tt sample 5; from -0.024932 to 0.029692 | pass | trim_steps, 8 samples at each corner, extracted core, 2e6b226 |
-| Phase average against settled current (review) | at least -0.05, at most 0.05 % | 0.010629 % at fast vstim=3.0; from 0.0052015 to 0.010629 | pass | function, each corner, extracted core, 2e6b226 |
-| Search code after reset against a settled search (review) | at most 0 | 0 at tt | pass | startup_search, each corner, extracted core, 2e6b226 |
+| INL, sink and source | at most 0.5 LSB | 0.2766 LSB at slow sample 6; from 0.0919 to 0.2766 | pass | linearity, 8 samples at each corner, extracted core, bed69da |
+| DNL, sink and source | at most 0.5 LSB | 0.1614 LSB at tt sample 7; from 0.1006 to 0.1614 | pass | linearity, 8 samples at each corner, extracted core, bed69da |
+| Source against sink at code 31, trimmed | at least -0.6, at most 0.6 % | -0.42037 % at fast sample 2; from -0.42037 to 0.4154 | pass | trim, 8 samples at each corner, extracted core, bed69da |
+| Source against sink at code 31, untrimmed, reset ratio divided out (reported only) | none | -0.51022 % at tt sample 1; from -1.1468 to 1.7994 | stretch | trim, 8 samples at each corner, extracted core, bed69da |
+| Sink current at 0.6 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.070833 % at fast vstim=3.0; from -0.070833 to -0.053393 | pass | compliance, each corner, extracted core, bed69da |
+| Source current at rail - 0.7 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.018609 % at fast vstim=3.0; from -0.018609 to -0.015193 | pass | compliance, each corner, extracted core, bed69da |
+| Settling to 5% after each phase edge, code 31 | at most 500 ns | 136 ns at slow; from 92 to 136 | pass | settling, each corner, extracted core, bed69da |
+| Electrode switch on-resistance over the swing, 3.0 V rail | at most 250 ohm | 172.31 ohm at slow vstim=3.0; from 135.81 to 172.31 | pass | ron, each corner, extracted core, bed69da |
+| Idle power, keep-alive on, logic left out | at most 10 uW | 7.7144 uW at tt | pass | power, tt, extracted core, bed69da |
+| Overhead power at code 31 (stretch) | at most 300 uW | 146.38 uW at tt | stretch | power, tt, extracted core, bed69da |
+| Model against transistors | at most 0.2 LSB | not measured | open, in signoff/pending | not built, bed69da |
+| Phase charge against 310 uA x 100 us, after the search | at least -2, at most 2 % | -0.45455 % at tt | pass | function, tt, extracted core, bed69da |
+| Net charge of the pulse after the search, 3.0 and 3.6 V rails | at least -0.6, at most 0.6 % | 0.41679 % at tt vstim=3.6; from -0.016345 to 0.41679 | pass | function, each corner, extracted core, bed69da |
+| Electrode current after start-up, either supply order | at most 0.1 uA | 1.1169e-05 uA at fast; from 1.7253e-06 to 1.1169e-05 | pass | startup, each corner, extracted core, bed69da |
+| Logic bench failures | at most 0 | 0 at tt | pass | logic, tt, Icarus, bed69da |
+| Logic outputs unknown after reset | at most 0 | 0 at tt | pass | logic, tt, Icarus, bed69da |
+| Setup slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, bed69da |
+| Hold slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, bed69da |
+| Routing violations of the routed logic | at most 0 | not measured | open, in signoff/pending | not built, bed69da |
+| Sink output resistance over the pulse swing (review) | at least 3 Mohm | 5.2841 Mohm at fast vstim=3.0; from 5.2841 to 6.9925 | pass | compliance, each corner, extracted core, bed69da |
+| Source output resistance over the pulse swing (review) | at least 3 Mohm | 21.628 Mohm at fast vstim=3.0; from 21.628 to 35.769 | pass | compliance, each corner, extracted core, bed69da |
+| Balance at codes 10, 5, 2, 1 after the search (review) | at least -0.6, at most 0.6 % | 4.8776 % at tt sample 6; from -1.0221 to 4.8776 | open, in signoff/pending | trim_low, 8 samples at tt, extracted core, bed69da |
+| Edge charge of a code-31 phase (review) | at least -0.02, at most 0.02 % | 0.03467 % at fast; from -0.0345 to 0.03467 | open, in signoff/pending | settling, each corner, extracted core, bed69da |
+| Worst steady voltage across any LV device, start-up cases (review) | at most 1.32 V | 1.32 V at fast; from 1.08 to 1.32 | pass | startup, each corner, extracted core, bed69da |
+| Worst transient voltage across any LV device, start-up cases (review) | at most 1.5 V | 1.4863 V at fast; from 1.2312 to 1.4863 | pass | startup, each corner, extracted core, bed69da |
+| Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.5709 ns at slow vstim=3.6; from 2.4928 to 3.5709 | pass | level_shifter, each corner, schematic, bed69da |
+| Comparator wrong decisions (review) | at most 0 | 0 at tt | pass | comparator, each corner, schematic, bed69da |
+| Each trim step against 0.8% (review) | at least -0.08, at most 0.08 % | 0.029692 % at tt sample 5; from -0.024932 to 0.029692 | pass | trim_steps, 8 samples at each corner, extracted core, bed69da |
+| Phase average against settled current (review) | at least -0.05, at most 0.05 % | 0.010629 % at fast vstim=3.0; from 0.0052015 to 0.010629 | pass | function, each corner, extracted core, bed69da |
+| Search code after reset against a settled search (review) | at most 0 | 0 at tt | pass | startup_search, each corner, extracted core, bed69da |
 
 ### Against the first cut
 
@@ -82,18 +82,18 @@ Both columns come from runs at tt without mismatch (`signoff sim signoff/simtrod
 
 ### CPU time
 
-Measured in the same run on this machine (8 cores, one ngspice thread a run). The whole `.ci/run` took 27.7 minutes of wall time and 194 CPU minutes. Each bench's figure is the sum of its runs' times, from the start and end of each run's files, which is its CPU time since every run is one thread and no more runs than cores go at once.
+Measured in the same run on this machine (8 cores, one ngspice thread a run). The whole `.ci/run` took 24.4 minutes of wall time and 171 CPU minutes. Each bench's figure is the sum of its runs' times, from the start and end of each run's files, which is its CPU time since every run is one thread and no more runs than cores go at once.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| trim | 24 | 63.3 |
-| function | 7 | 34.3 |
-| trim_low | 8 | 33.0 |
-| linearity | 24 | 32.1 |
-| startup_search | 3 | 8.0 |
-| compliance | 3 | 6.5 |
-| startup | 3 | 5.1 |
-| fault switch_body_to_vss | 3 | 4.9 |
+| trim | 24 | 57.7 |
+| trim_low | 8 | 29.2 |
+| function | 7 | 28.9 |
+| linearity | 24 | 26.5 |
+| startup_search | 3 | 7.2 |
+| compliance | 3 | 5.9 |
+| fault switch_body_to_vss | 3 | 4.5 |
+| startup | 3 | 4.3 |
 | settling | 3 | 3.2 |
 | trim_steps | 24 | 0.8 |
 | comparator | 3 | 0.7 |
@@ -101,7 +101,7 @@ Measured in the same run on this machine (8 cores, one ngspice thread a run). Th
 | power | 1 | 0.6 |
 | level_shifter | 6 | 0.1 |
 | core | 3 | 0.0 |
-| all benches | | 193.2 |
+| all benches | | 170.1 |
 
 ## Set-up
 
