@@ -7,7 +7,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 CORE_CELLS = mirror_sink mirror_source
 
-.PHONY: all tables rtl pulse logic layout extracted crossings test clean
+.PHONY: all tables rtl pulse logic flow layout extracted crossings test clean
 
 all: tables rtl
 
@@ -42,6 +42,10 @@ logic: rtl
 	vvp -n build/rtl/simtrode_ctrl_tb.vvp
 	vvp -n build/rtl/simtrode_ctrl_reset_tb.vvp
 
+# the logic through the kit's OpenROAD flow, timed at slow and fast, into build/flow
+flow:
+	$(PYTHON) flow/flow.py
+
 pulse: rtl
 	$(SIGNOFF) sim signoff/simtrode.toml function --corner tt
 	$(PYTHON) -m simtrode.plot pulse build/signoff/simtrode.sim.function/spec/function doc/pulse.png
@@ -56,4 +60,4 @@ crossings:
 	$(PYTHON) -m simtrode.crossings
 
 clean:
-	rm -rf build/rtl build/tables build/signoff build/layout build/extracted
+	rm -rf build/rtl build/flow build/tables build/signoff build/layout build/extracted
