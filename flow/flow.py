@@ -22,6 +22,8 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
+RESULTS = ("setup_slack_ns", "hold_slack_ns", "antenna_nets")
+
 DUMMY_LOAD = re.compile(r"clkload\d+/\w+")
 
 
@@ -72,7 +74,7 @@ def routing_violations(reports, logs):
     report = reports / "5_route_drc.rpt"
     if not report.is_file():
         raise FlowError(f"no routing DRC report at {report}")
-    listed = sum(1 for line in report.read_text().splitlines() if line.startswith("violation type:"))
+    listed = sum(1 for line in report.read_text().splitlines() if line.lstrip().startswith("violation type:"))
 
     # the router's own count must agree with its report
     metrics = json.loads((logs / "5_2_route.json").read_text())
@@ -116,17 +118,28 @@ def time_corner(home, corner, liberty, results):
     missing = unannotated_drivers(text)
     if missing:
         raise FlowError(f"{missing} drivers at {corner} have no parasitics from the SPEF")
+    return read_results(text, corner)
 
+
+def read_results(text, corner):
     found = {}
     for name, value in re.findall(r"^result (\w+) (\S+)$", text, re.MULTILINE):
         try:
             found[name] = float(value)
         except ValueError:
             raise FlowError(f"unreadable {name} at {corner}: {value}")
-    for name in ("setup_slack_ns", "hold_slack_ns", "antenna_nets"):
+    for name in RESULTS:
         if name not in found or not math.isfinite(found[name]):
             raise FlowError(f"no finite {name} at {corner}")
     return found
+
+
+def worst(corners):
+    return {
+        "setup_slack_ns": min(found["setup_slack_ns"] for found in corners.values()),
+        "hold_slack_ns": min(found["hold_slack_ns"] for found in corners.values()),
+        "antenna_nets": max(int(found["antenna_nets"]) for found in corners.values()),
+    }
 
 
 def summary(logs):
@@ -159,16 +172,16 @@ def main():
 
     drc = routing_violations(reports, logs)
     corners = {corner: time_corner(home, corner, liberty, results) for corner, liberty in CORNERS.items()}
-    antenna = max(int(found["antenna_nets"]) for found in corners.values())
+    figures = worst(corners)
 
     for corner, found in corners.items():
         log(f"{corner}: setup slack {found['setup_slack_ns']:.3f} ns, hold slack {found['hold_slack_ns']:.3f} ns")
-    log(f"routing DRC errors {drc}, antenna nets {antenna}")
+    log(f"routing DRC errors {drc}, antenna nets {figures['antenna_nets']}")
     log(" ".join(f"{name} {value}" for name, value in summary(logs).items()))
 
-    print(f"setup_slack_ns = {min(found['setup_slack_ns'] for found in corners.values()):.4f}")
-    print(f"hold_slack_ns = {min(found['hold_slack_ns'] for found in corners.values()):.4f}")
-    print(f"violations = {drc + antenna}")
+    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    print(f"violations = {drc + figures['antenna_nets']}")
 
 
 if __name__ == "__main__":
