@@ -117,3 +117,11 @@ trim_low bench at tt with no mismatch, extracted core: source against sink 0.23%
 ## Start-up hold-off and bench time
 
 The logic takes no request for 64 clocks after reset (VCP, on its 0.25 uA chain, settles within 5 mV 42 us after the supplies at slow). Every deck that runs the logic therefore asks for its first phase after 66 us: the function deck runs 416 us instead of 352 us, and the trim deck 147 us, of which the first 66 us are idle.
+
+## Clock tree fanout of the logic
+
+The first flow run, with CTS_BUF_DISTANCE at 100 um, left the root buffer of the gated clock (clkbuf_0_gated_clk) driving all 16 leaf buffers, against the Liberty fanout limit of 8. The sinks span about 110 by 130 um, so each level of the H-tree was shorter than the buffer distance and the tree builder placed no buffer between the root and the leaves. OpenSTA at slow reported the fanout violation, while slack and routing were clean. Fix: CTS_BUF_DISTANCE is 50 um, which gives the tree a middle level (three buffers deep), and the timing sessions at slow and fast then report no fanout violation. Setup slack moved by less than 0.1 ns.
+
+## Dummy loads of the logic's clock tree
+
+The tree builder balances the clock with eight inverters whose outputs drive no net (clkload0 to clkload7). OpenSTA lists them below their minimum capacitance and among the drivers that the SPEF does not annotate. The timing script allows only these cells to be unannotated and fails on any other unannotated or partly annotated driver, so a SPEF that misses a real net cannot pass.
