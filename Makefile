@@ -7,7 +7,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 CORE_CELLS = mirror_sink mirror_source
 
-.PHONY: all tables rtl pulse logic flow layout extracted crossings test clean
+.PHONY: all tables rtl pulse logic flow layout extracted crossings records test clean
 
 all: tables rtl
 
@@ -58,6 +58,17 @@ test: rtl extracted
 # each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
 crossings:
 	$(PYTHON) -m simtrode.crossings
+
+# one-off runs of the design review, outside CI: the code changed in the gap at tt on the
+# extracted core, and the schematic linearity at slow with a 3 mV offset on N2 beside the same
+# run without it
+records: rtl extracted
+	$(SIGNOFF) sim benches/records/records.toml gap_code --corner tt --out build/records/gap_code
+	rm -rf build/records/n2_offset && mkdir -p build/records/n2_offset
+	cp circuits/*.spice build/records/n2_offset/
+	patch -s -d build/records/n2_offset < benches/records/n2_offset.patch
+	$(SIGNOFF) sim benches/records/n2_offset.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_offset_run
+	$(SIGNOFF) sim signoff/simtrode.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_reference_run
 
 clean:
 	rm -rf build/rtl build/flow build/tables build/signoff build/layout build/extracted

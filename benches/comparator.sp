@@ -12,8 +12,9 @@ Vvdd vdd 0 {vdd}
 Vvdd_load vdd_load 0 {vdd}
 Vvstim vstim 0 {vstim}
 Vvstim_bench vstim_bench 0 {vstim}
+* mid-rail from the system through 1 kohm, the weakest VMID the datasheet allows
 Vmid mid_source 0 {vstim/2}
-Rmid mid_source inn 100
+Rmid mid_source inn 1k
 
 * strobe from the level shifter
 Vclk clk_source 0 pulse(0 {vstim} 0.5u 5n 5n 395n 1u)
@@ -24,6 +25,7 @@ Rclkb clkb_source clkb 1k
 * test node levels
 * The gate to each level opens 100 ns before the strobe and closes 100 ns after CLK falls,
 * so INP is left on its 5 pF alone while the comparator runs, as the trim search leaves T.
+* The capacitor returns to VMID as in the channel, so a kick on VMID moves T with it.
 Vlevel level_source 0 pwl(0 0 1u 0 1.005u {vstim/2+0.002} 2u {vstim/2+0.002} 2.005u {vstim/2-0.002}
 + 3u {vstim/2-0.002} 3.005u {vstim/2+0.05} 4u {vstim/2+0.05} 4.005u {vstim/2-0.05}
 + 5u {vstim/2-0.05} 5.005u {vstim} 6u {vstim} 6.005u 0)
@@ -34,7 +36,7 @@ Rsample sample_source sample 1k
 Rsampleb sampleb_source sampleb 1k
 Xgate_n inp sample level 0 sg13_hv_nmos w=2u l=0.45u
 Xgate_p inp sampleb level vstim_bench sg13_hv_pmos w=2u l=0.4u
-Xtest inp 0 cap_cmim w=57.7u l=57.7u
+Xtest inp inn cap_cmim w=57.7u l=57.7u
 
 Xdut inp inn clk clkb out vdd vstim 0 comparator
 

@@ -1,4 +1,4 @@
-simtrode start-up in either supply order, reference missing, rail stepped during a search
+simtrode start-up in either supply order, reference missing, rail stepped during a search, core lost in a phase
 .param vdd=1.2 vstim=3.3
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/channel.spice
@@ -7,8 +7,8 @@ simtrode start-up in either supply order, reference missing, rail stepped during
 .include $ROOT/benches/reference.spice
 
 * supplies, each scenario sets its own order
-.param rail={vstim} rail_on=1u core_on=30u iref_on=50u search=0 step=0 tr=5n
-Vdd vdd 0 pwl(0 0 {core_on} 0 {core_on+1u} {vdd})
+.param rail={vstim} rail_on=1u core_on=30u core_off=1 iref_on=50u search=0 drive=0 step=0 tr=5n
+Vdd vdd 0 pwl(0 0 {core_on} 0 {core_on+1u} {vdd} {core_off} {vdd} {core_off+1u} 0)
 Vstim vstim 0 pwl(0 0 {rail_on} 0 {rail_on+10u} {rail} 70u {rail} 71u {rail+step*(3.6-rail)})
 Vmid vmid 0 pwl(0 0 {rail_on} 0 {rail_on+10u} {rail/2} 70u {rail/2} 71u {(rail+step*(3.6-rail))/2})
 * reference through a bench mirror, which cannot pull the pin below ground
@@ -25,6 +25,12 @@ Icharge vmid e2 pwl(0 0 10n 60m 0.5u 60m 0.51u 0)
 
 * no request, or the search state from 60 us with test_rst and comp_clk running
 Vsearch dsearch 0 pwl(0 0 60u 0 {60u+tr} {vdd*search})
+
+* or a code-31 cathodic (drive 1) or anodic (drive 2) phase from 60 us
+Vcode dcode 0 pwl(0 0 60u 0 {60u+tr} {vdd*max(search, min(drive, 1))})
+Vfeed dfeed 0 pwl(0 0 60u 0 {60u+tr} {vdd*max(search, drive - 1)})
+Vcath dcath 0 pwl(0 0 61u 0 {61u+tr} {vdd*(drive == 1)})
+Vanod danod 0 pwl(0 0 61u 0 {61u+tr} {vdd*(drive == 2)})
 Vrst drst 0 pulse(0 {vdd*search} 60u {tr} {tr} 2u 6u 5)
 Vcclk dcclk 0 pulse(0 {vdd*search} 64u {tr} {tr} 1u 6u 4)
 Vlow dlow 0 0
@@ -35,26 +41,34 @@ Vtr0 dtr0 0 pulse(0 {vdd*search} 61u {tr} {tr} 3u 6u 4)
 Vtr1 dtr1 0 pulse(0 {vdd*search} 61u {tr} {tr} 6u 12u 2)
 Vtr2 dtr2 0 pulse(0 {vdd*search} 61u {tr} {tr} 12u 24u 1)
 
-XRIG dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch
-+ dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch dsearch
-+ dsearch dlow dlow dsearch dsearch drst dcclk dtr0 dtr1 dtr2 dsearch dlow vdd vstim vmid iref elec comp_out bench_channel
+XRIG dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
++ dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
++ dfeed dcath danod dsearch dsearch drst dcclk dtr0 dtr1 dtr2 dsearch dlow vdd vstim vmid iref elec comp_out bench_channel
 
 .control
 save all
 set filetype=binary
-compose rail_on_list values 1u 30u 1u 1u
-compose core_on_list values 30u 1u 5u 5u
-compose iref_on_list values 50u 50u 1 10u
-compose search_list values 0 0 0 1
-let electrode = vector(4)
+compose rail_on_list values 1u 30u 1u 1u 1u 1u
+compose core_on_list values 30u 1u 5u 5u 5u 5u
+compose iref_on_list values 50u 50u 1 10u 10u 10u
+compose search_list values 0 0 0 1 0 0
+compose drive_list values 0 0 0 0 1 2
+* the core supply falls at 70 us in the middle of either phase, leaving the level shifters
+* undriven; the rail stays at 3.0 V from the search case on
+compose core_off_list values 1 1 1 1 70u 70u
+let electrode = vector(6)
 let k = 0
-while k < 4
+while k < 6
   let value = rail_on_list[k]
   alterparam rail_on = $&value
   let value = core_on_list[k]
   alterparam core_on = $&value
+  let value = core_off_list[k]
+  alterparam core_off = $&value
   let value = iref_on_list[k]
   alterparam iref_on = $&value
+  let value = drive_list[k]
+  alterparam drive = $&value
   let value = search_list[k]
   alterparam search = $&value
   alterparam step = $&value
@@ -73,6 +87,10 @@ let both_orders = vector(2)
 let both_orders[0] = electrode[0]
 let both_orders[1] = electrode[1]
 let electrode_ua = vecmax(both_orders)
-print electrode_ua
+let core_lost = vector(2)
+let core_lost[0] = electrode[4]
+let core_lost[1] = electrode[5]
+let core_lost_ua = vecmax(core_lost)
+print electrode_ua core_lost_ua
 .endc
 .end

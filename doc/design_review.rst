@@ -21,7 +21,7 @@ The findings below come from a review of the plan against the specification, mad
      - Mirror offsets times the change of gm/ID with code bend the transfer curve. With 6 um2 units a 2-sigma sample reaches 0.26 LSB on top of 0.30 LSB.
      - Serious
      - N1 and N2 at least 22 um2 each, N10 ten times that, PR1 at least 10 um2, and a 0.15 LSB budget line.
-     - N1 and N2 bottoms are 22 um2 (10u/2.2u), N10 220 um2, PR1 50 um2, each under a self-cascoding top device. Linearity bench (rows inl, dnl) with 8 mismatch samples at each corner. The run with one hand-set 3 mV offset on N2 is not yet made (signoff/pending, n2_offset_run).
+     - N1 and N2 bottoms are 22 um2 (10u/2.2u), N10 220 um2, PR1 50 um2, each under a self-cascoding top device. Linearity bench (rows inl, dnl) with 8 mismatch samples at each corner. ``make records`` runs the linearity deck at slow with a 3 mV offset on N2: the source INL rose from 0.137 to 0.293 LSB with its peak at code 11 (design notes).
    * - R3
      - The electrode averages VMID - 0.465 V in the cathodic phase and VMID + 0.155 V in the anodic phase, so finite output resistance unbalances a pulse that was trimmed at VMID.
      - Serious
@@ -46,7 +46,7 @@ The findings below come from a review of the plan against the specification, mad
      - A code written in the gap unbalances the pulse when the code is latched at every phase.
      - Serious
      - The code is latched at the first phase after shorting or reset and held until the next shorting.
-     - Logic bench (row logic_bench) changes the code in the gap in both phase orders. The function-bench run with the code changed mid-gap is not yet made.
+     - Logic bench (row logic_bench) changes the code in the gap in both phase orders. ``make records`` runs the function deck with the code changed from 31 to 10 mid-gap: the anodic phase stays at code 31 and the net charge is as without the change (design notes).
    * - R8
      - The source settles through two mirror gates and the sink through one, so the source loses 22 pC more per pulse, 0.07%, which the static search cannot see.
      - Serious

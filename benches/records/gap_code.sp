@@ -1,0 +1,76 @@
+simtrode full-scale pulse with the code changed from 31 to 10 in the interphase gap
+.param vdd=1.2 vstim=3.3
+.include $ROOT/circuits/dac.spice
+.include $ROOT/circuits/channel.spice
+.include $ROOT/benches/buffers.spice
+.include $ROOT/benches/logic_io.spice
+.include $ROOT/benches/reference.spice
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vstim vstim 0 {vstim}
+Vmid vmid 0 {vstim/2}
+* reference through a bench mirror, which cannot pull the pin below ground
+Iref 0 iref_in 1u
+XREF iref iref_in 0 bench_reference
+
+* electrode load
+Vmeas elec e1 0
+Rser e1 e2 1k
+Cdl e2 vmid 100n
+Rpar e2 vmid 10meg
+
+* clock and requests, 1 kohm sources with 5 ns edges, changing between clock edges
+Vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+Rclk clk_source clk 1k
+Vrst rst_source 0 pwl(0 0 2.2u 0 2.205u {vdd})
+Rrst rst_source rst_n 1k
+Vcode code_source 0 {vdd}
+Rcode code_source code 1k
+* bits 0, 2 and 4 fall 4 us into the 10 us gap, leaving code 10
+Vcodeb codeb_source 0 pwl(0 {vdd} 208.2u {vdd} 208.205u 0)
+Rcodeb codeb_source codeb 1k
+Vtrim trim_source 0 pwl(0 0 6.2u 0 6.205u {vdd} 8.2u {vdd} 8.205u 0)
+Rtrim trim_source trim_start 1k
+Vshort short_source 0 pwl(0 0 3.2u 0 3.205u {vdd} 104.2u {vdd} 104.205u 0 314.2u 0 314.205u {vdd})
+Rshort short_source short_req 1k
+Vcath cath_source 0 pwl(0 0 104.2u 0 104.205u {vdd} 204.2u {vdd} 204.205u 0)
+Rcath cath_source cath_req 1k
+Vanod anod_source 0 pwl(0 0 214.2u 0 214.205u {vdd} 314.2u {vdd} 314.205u 0)
+Ranod anod_source anod_req 1k
+
+XLOGIC clk rst_n codeb code codeb code codeb cath_req anod_req short_req trim_start comp_out
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half
++ trim_done trim_code0 trim_code1 trim_code2 trim_code3 vdd 0 simtrode_logic
+
+XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half comp_out channel
+
+.control
+save i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_done)
+tran 200n 416u
+meas tran qcath integ i(vmeas) from=104u to=210u
+meas tran qanod integ i(vmeas) from=210u to=317u
+meas tran cathodic_phase avg i(vmeas) from=108u to=205.5u
+meas tran cathodic_settled avg i(vmeas) from=195.5u to=205.5u
+meas tran anodic_phase avg i(vmeas) from=218u to=315.5u
+meas tran anodic_settled avg i(vmeas) from=305.5u to=315.5u
+meas tran code0 find v(trim_code0) at=414u
+meas tran code1 find v(trim_code1) at=414u
+meas tran code2 find v(trim_code2) at=414u
+meas tran code3 find v(trim_code3) at=414u
+meas tran done find v(trim_done) at=414u
+let balance_pct = (qanod + qcath)/abs(qcath)*100
+let cathodic_error_pct = (abs(qcath)/31n - 1)*100
+let anodic_error_pct = (abs(qanod)/31n - 1)*100
+let phase_error_pct = abs(cathodic_error_pct) gt abs(anodic_error_pct) ? cathodic_error_pct : anodic_error_pct
+let cathodic_recovery_pct = (cathodic_phase/cathodic_settled - 1)*100
+let anodic_recovery_pct = (anodic_phase/anodic_settled - 1)*100
+let recovery_pct = abs(cathodic_recovery_pct) gt abs(anodic_recovery_pct) ? cathodic_recovery_pct : anodic_recovery_pct
+let trim_code = (code0 gt 0.55) + 2*(code1 gt 0.55) + 4*(code2 gt 0.55) + 8*(code3 gt 0.55)
+let trim_done = done gt 0.55
+print balance_pct cathodic_error_pct anodic_error_pct phase_error_pct cathodic_recovery_pct anodic_recovery_pct recovery_pct trim_code trim_done
+wrdata pulse.txt i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3)
+.endc
+.end

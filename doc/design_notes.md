@@ -125,3 +125,23 @@ The first flow run, with CTS_BUF_DISTANCE at 100 um, left the root buffer of the
 ## Dummy loads of the logic's clock tree
 
 The tree builder balances the clock with eight inverters whose outputs drive no net (clkload0 to clkload7). OpenSTA lists them below their minimum capacitance and among the drivers that the SPEF does not annotate. The timing script allows only these cells to be unannotated and fails on any other unannotated or partly annotated driver, so a SPEF that misses a real net cannot pass.
+
+## Offset on the feed pair
+
+`make records` runs the linearity deck at slow on the schematic cells with a 3 mV offset written in series with the gates of the N2 pair, beside the same run without it (circuits at commit 7ae293a). The source INL rose from 0.137 to 0.293 LSB and bowed upwards with its peak at code 11, while the sink stayed at 0.108 LSB. The design review's estimate of 57 LSB per volt gives 0.17 LSB for 3 mV, against the 0.155 LSB measured. The source DNL rose from 0.081 to 0.101 LSB.
+
+## Code written in the gap
+
+`make records` also runs the function deck with code bits 0, 2 and 4 falling 4 us into the 10 us gap, which leaves code 10 on the pins for the anodic request (tt, extracted core, circuits and logic at commit 7ae293a). The anodic phase still delivered code 31 (-0.19% against 310 uA x 100 us at the 3.0 V rail), and the pulse's net charge was 0.267%, 0.220% and 0.420% at the 3.0, 3.3 and 3.6 V rails, as without the change.
+
+## Core supply lost during a phase
+
+The level shifters hold their state when VDD falls, since nothing then drives their pull-downs, so a switch closed at that moment stays closed. The DAC and the bias lose their supply with the logic, so the sink carries no current, and the source decays as the PR gate charges up through the PR1 diode: 6.5 uA 1 us after the supply is gone, 0.37 uA after 5 us and 0.05 uA after 29 us (tt). The start-up bench now drops VDD at 70 us in the middle of a code-31 cathodic and of an anodic phase (cases 5 and 6), and the row core_lost holds the electrode current 20 to 30 us later at 0.1 uA: 0.060 uA at tt, 0.052 uA at slow and 0.093 uA at fast, each the anodic case, with the steady LV stress unchanged and the transient peak 1.488 V at fast. The margin at fast is small, and a supply monitor in the VSTIM domain that opens every switch would remove the case.
+
+## Mid-rail impedance at the comparator
+
+The comparator bench held its test capacitor to ground and fed VMID through 100 ohm, and with 1 kohm it missed its 2 mV decisions, which pointed at a strict limit on the mid-rail's impedance. In the channel the 5 pF test capacitor returns to VMID, so a kick on VMID at the strobe moves T with it. With the bench arranged as the channel is, VMID through 1 kohm gave no wrong decision at tt, slow and fast (kick on both inputs about 32 mV), so the bench now uses that arrangement and 1 kohm. At 0.3 mV the outputs did not settle before the end of the strobe in either arrangement, so the bench cannot place the trip point closer than its 2 mV steps.
+
+## Hold-off clock in the channel benches
+
+Running the logic's 64-clock hold-off at 4 MHz in the trim deck cut its simulated span from 147 to 99 us but left its CPU time unchanged (204 s against 203 s at tt, same figures within 0.0003%), since the idle hold-off costs few time points against the phases and the search. The benches keep the 1 MHz clock throughout.
