@@ -6,8 +6,10 @@ IVERILOG = iverilog -g2012
 CONFIGS = $(wildcard signoff/*.toml)
 RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 CORE_CELLS = mirror_sink mirror_source
+MODEL_RUN ?= build/signoff/simtrode.sim.model
+TRANSISTOR_RUNS ?= build/signoff/simtrode
 
-.PHONY: all tables rtl pulse logic layout extracted crossings test clean
+.PHONY: all tables rtl pulse logic layout extracted crossings montecarlo test clean
 
 all: tables rtl
 
@@ -54,6 +56,12 @@ test: rtl extracted
 # each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
 crossings:
 	$(PYTHON) -m simtrode.crossings
+
+# the model over 1,000 mismatch draws around a model-bench run at tt, against the tt samples of
+# a sign-off run, outside CI, into doc/montecarlo.md and its plots
+montecarlo: extracted
+	$(SIGNOFF) sim signoff/simtrode.toml model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) -m simtrode.montecarlo $(MODEL_RUN)/spec/model/tt/model.json $(TRANSISTOR_RUNS)
 
 clean:
 	rm -rf build/rtl build/tables build/signoff build/layout build/extracted

@@ -122,6 +122,10 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
 
     make crossings
 
+The model's Monte Carlo, outside CI, from a model-bench run at tt and against the tt mismatch samples of a sign-off run (TRANSISTOR_RUNS, by default build/signoff/simtrode), into doc/montecarlo.md and its plots:
+
+    make montecarlo
+
 `.ci/run` installs the Python packages into a venv under build/ and then builds and tests everything from source.
 
 ## Tools

@@ -117,3 +117,15 @@ trim_low bench at tt with no mismatch, extracted core: source against sink 0.23%
 ## Start-up hold-off and bench time
 
 The logic takes no request for 64 clocks after reset (VCP, on its 0.25 uA chain, settles within 5 mV 42 us after the supplies at slow). Every deck that runs the logic therefore asks for its first phase after 66 us: the function deck runs 416 us instead of 352 us, and the trim deck 147 us, of which the first 66 us are idle.
+
+## Model bench and mismatch
+
+This note and the two after it come from the working tree after commit 7ae293a, with the mirrors extracted. The model must follow the transistors in a mismatch sample, not only at the nominal point. A pair of hand decks with one seed showed that ngspice draws each device's mismatch in netlist order: one extra instance ahead of two matched devices moved the first device's draw to the second. A block deck of its own would therefore give N1, N10 and the DAC units other offsets than the staircase's. Fix: the model bench measures every block figure on the linearity bench's own netlist, with bench sources that hold a block's input or output through 0.01 ohm and stay at 1e15 ohm or 0 A during the staircase. Wiring does not move the draws, so the held nodes cost nothing.
+
+## Output resistance read through the load
+
+The first model bench read each side's output resistance from the source that held the electrode alone. The load's 10 Mohm shunt to VMID carried 62 nA at VMID - 0.62 V, so the bench read 4.64 Mohm (sink) and 7.95 Mohm (source) at tt. Fix: the load's own current (through its ammeter) is added to the held source's. Model bench at tt: 8.66 and 38.7 Mohm.
+
+## gm/ID at the keep-alive level
+
+The Monte Carlo takes the gm/ID of the N1 and PR1 pairs from their diode voltage against the input current. A finite difference of current over voltage between the keep-alive level (0.12 uA) and code 1 (1.12 uA) gave 107 per V, far past the weak-inversion limit, because the current rises exponentially over that step. Fix: gm/ID is taken as d(ln I)/dV, which gives 28.7 per V at the keep-alive level and 24.9 per V at code 1 (model bench at tt).
