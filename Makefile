@@ -6,8 +6,10 @@ IVERILOG = iverilog -g2012
 CONFIGS = $(wildcard signoff/*.toml)
 RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 CORE_CELLS = mirror_sink mirror_source
+MODEL_RUN ?= build/signoff/simtrode.sim.model
+TRANSISTOR_RUNS ?= build/signoff/simtrode
 
-.PHONY: all tables rtl pulse logic flow layout extracted crossings records test clean
+.PHONY: all tables rtl pulse logic flow layout extracted crossings records montecarlo test clean
 
 all: tables rtl
 
@@ -69,6 +71,12 @@ records: rtl extracted
 	patch -s -d build/records/n2_offset < benches/records/n2_offset.patch
 	$(SIGNOFF) sim benches/records/n2_offset.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_offset_run
 	$(SIGNOFF) sim signoff/simtrode.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_reference_run
+
+# the model over 1,000 mismatch draws around a model-bench run at tt, against the tt samples of
+# a sign-off run, outside CI, into doc/montecarlo.md and its plots
+montecarlo: extracted
+	$(SIGNOFF) sim signoff/simtrode.toml model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) -m simtrode.montecarlo $(MODEL_RUN)/spec/model/tt/model.json $(TRANSISTOR_RUNS)
 
 clean:
 	rm -rf build/rtl build/flow build/tables build/signoff build/layout build/extracted
