@@ -9,7 +9,7 @@ CORE_CELLS = mirror_sink mirror_source
 MODEL_RUN ?= build/signoff/simtrode.sim.model
 TRANSISTOR_RUNS ?= build/signoff/simtrode
 
-.PHONY: all tables rtl pulse logic flow layout extracted crossings records montecarlo test clean
+.PHONY: all tables rtl pulse logic flow layout extracted crossings records datasheet montecarlo test clean
 
 all: tables rtl
 
@@ -60,6 +60,14 @@ test: rtl extracted
 # each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
 crossings:
 	$(PYTHON) -m simtrode.crossings
+
+# the datasheet's characteristics table and plots, from the runs that `make test` leaves
+RUN ?= build/signoff
+datasheet:
+	$(PYTHON) -m simtrode.datasheet doc/datasheet.md $$(git rev-parse --short HEAD) \
+	  signoff/simtrode.toml $(RUN)/simtrode signoff/core.toml $(RUN)/core
+	$(PYTHON) -m simtrode.plot pulse $(RUN)/simtrode/spec/function doc/pulse.png
+	$(PYTHON) -m simtrode.plot settling $(RUN)/simtrode/spec/settling doc/settling.png
 
 # one-off runs of the design review, outside CI: the code changed in the gap at tt on the
 # extracted core, and the schematic linearity at slow with a 3 mV offset on N2 beside the same

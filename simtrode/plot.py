@@ -2,12 +2,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from simtrode import commit
-from simtrode.measure import MeasureError, read_columns
+from simtrode.measure import MeasureError, phase_edges, read_columns
 
 
 def pulse(folder, out):
@@ -41,12 +42,43 @@ def pulse(folder, out):
     figure.savefig(out)
 
 
+def settling(folder, out):
+    record = Path(folder) / "tt" / "settling.txt"
+    time, current, cathodic, anodic = read_columns(record, 3)
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), dpi=80, sharey="row")
+
+    for row, (name, control, sign) in enumerate((("cathodic", cathodic, -1), ("anodic", anodic, 1))):
+        on, off = phase_edges(time, control)
+        final = sign * float(current[(time >= off - 0.5e-6) & (time < off)].mean())
+        for column, (edge, label) in enumerate(((on, "switch closes"), (off, "switch opens"))):
+            axis = axes[row][column]
+            window = (time >= edge - 100e-9) & (time <= edge + 600e-9)
+            axis.plot((time[window] - edge) * 1e9, sign * current[window] * 1e6)
+            level = final if column == 0 else 0.0
+            for band in (-0.05, 0.05):
+                axis.axhline((level + band * final) * 1e6, color="grey", linewidth=0.6, linestyle="--")
+            peak = float(np.max(sign * current[window]))
+            axis.set_ylim(-0.1 * final * 1e6, 1.4 * final * 1e6)
+            if peak > 1.4 * final:
+                axis.annotate(f"peak {peak * 1e6:.0f} uA", xy=(0.55, 0.88), xycoords="axes fraction", fontsize=8)
+            axis.set_title(f"{name}, {label}", fontsize=9)
+            axis.set_xlabel("time after the edge (ns)")
+        axes[row][0].set_ylabel("electrode current (uA)")
+
+    figure.suptitle(f"settling bench, code 31, tt, extracted core, 5% bands, commit {commit()}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+PLOTS = {"pulse": pulse, "settling": settling}
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] != "pulse":
-        print("usage: python -m simtrode.plot pulse RUN_FOLDER OUT.png", file=sys.stderr)
+    if len(argv) != 4 or argv[1] not in PLOTS:
+        print("usage: python -m simtrode.plot pulse|settling RUN_FOLDER OUT.png", file=sys.stderr)
         return 2
     try:
-        pulse(argv[2], argv[3])
+        PLOTS[argv[1]](argv[2], argv[3])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
