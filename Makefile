@@ -85,6 +85,7 @@ records: rtl extracted
 montecarlo: extracted
 	$(SIGNOFF) sim signoff/simtrode.toml model --corner tt --out $(MODEL_RUN)
 	$(PYTHON) -m simtrode.montecarlo $(MODEL_RUN)/spec/model/tt/model.json $(TRANSISTOR_RUNS)
+	$(PYTHON) -m simtrode.low_codes $(MODEL_RUN)/spec/model/tt/model.json
 
 clean:
 	rm -rf build/rtl build/flow build/tables build/signoff build/layout build/extracted

@@ -157,3 +157,7 @@ The first model bench read each side's output resistance from the source that he
 ## gm/ID at the keep-alive level
 
 The Monte Carlo takes the gm/ID of the N1 and PR1 pairs from their diode voltage against the input current. A finite difference of current over voltage between the keep-alive level (0.12 uA) and code 1 (1.12 uA) gave 107 per V, far past the weak-inversion limit, because the current rises exponentially over that step. Fix: gm/ID is taken as d(ln I)/dV, which gives 28.7 per V at the keep-alive level and 24.9 per V at code 1 (model bench at tt).
+
+## Balance at the low codes, attempts 2 and 3
+
+Both attempts are model studies (`make montecarlo` runs simtrode/low_codes.py on the block figures of the model bench at tt, 1,000 draws with the kit's mismatch figures), since each is a change of the search or of the core's area that the transistor benches would take hours to sweep. A search at code 10 in place of code 31 (attempt 2) gives -0.31% at the worst low code with no mismatch and 1.08% sigma, and 41% of the draws meet 0.6%. N1, N2 and the source array's units at 4 and 16 times their area (attempt 3) bring the sigma from 1.54% to 0.86% and 0.59%, and 48% and 60% of the draws meet 0.6%, while the systematic +0.57% at code 1 stays, since it comes from the drift of the ratio with code and not from mismatch. Only a search at each working code reaches the row in the model (0.35% sigma, 99.5% of the draws), and that is a new mode. At code 1 each bit must integrate 31 times as long (62 clocks) to give the comparator the same step on T, so a search takes about 264 clocks, and it must be repeated whenever the code changes. The row stays printed as unmet with its best figure.
