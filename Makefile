@@ -66,8 +66,11 @@ RUN ?= build/signoff
 datasheet:
 	$(PYTHON) -m simtrode.datasheet doc/datasheet.md $$(git rev-parse --short HEAD) \
 	  signoff/simtrode.toml $(RUN)/simtrode signoff/core.toml $(RUN)/core
+	$(PYTHON) -m simtrode.datasheet README.md $$(git rev-parse --short HEAD) \
+	  signoff/simtrode.toml $(RUN)/simtrode signoff/core.toml $(RUN)/core
 	$(PYTHON) -m simtrode.plot pulse $(RUN)/simtrode/spec/function doc/pulse.png
 	$(PYTHON) -m simtrode.plot settling $(RUN)/simtrode/spec/settling doc/settling.png
+	$(PYTHON) -m simtrode.plot transfer $(RUN)/simtrode/spec/model doc/transfer.png
 
 # one-off runs of the design review, outside CI: the code changed in the gap at tt on the
 # extracted core, and the schematic linearity at slow with a 3 mV offset on N2 beside the same

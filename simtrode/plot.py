@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from simtrode import commit
-from simtrode.measure import MeasureError, phase_edges, read_columns
+from simtrode.measure import MeasureError, linearity, phase_edges, read_columns
 
 
 def pulse(folder, out):
@@ -70,12 +70,40 @@ def settling(folder, out):
     figure.savefig(out)
 
 
-PLOTS = {"pulse": pulse, "settling": settling}
+def transfer(folder, out):
+    record = Path(folder) / "tt" / "staircase.csv"
+    if not record.is_file():
+        raise MeasureError(f"{record}: no such file")
+    data = np.genfromtxt(record, delimiter=",", names=True)
+    figure, (curve, inl_axis, dnl_axis) = plt.subplots(3, 1, figsize=(8, 7.5), dpi=80, sharex=True)
+
+    for side, colour in (("sink", "tab:blue"), ("source", "tab:red")):
+        for suffix, style, label in (("_ua", "-", "transistors"), ("_model_ua", "--", "model")):
+            current = np.abs(data[side + suffix])
+            curve.plot(data["code"], current, style, color=colour, label=f"{side}, {label}")
+            inl, dnl = linearity(current)
+            inl_axis.plot(data["code"], inl, style, color=colour, marker="." if style == "-" else None)
+            dnl_axis.plot(data["code"][1:], dnl, style, color=colour, marker="." if style == "-" else None)
+
+    curve.set_ylabel("current (uA)")
+    curve.legend(fontsize=8)
+    inl_axis.set_ylabel("INL (LSB)")
+    dnl_axis.set_ylabel("DNL (LSB)")
+    dnl_axis.set_xlabel("code")
+    for axis in (inl_axis, dnl_axis):
+        axis.axhline(0, color="grey", linewidth=0.6)
+    figure.suptitle(f"model bench, tt, extracted core, transistors (solid) and model (dashed), commit {commit()}",
+                    fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+PLOTS = {"pulse": pulse, "settling": settling, "transfer": transfer}
 
 
 def main(argv):
     if len(argv) != 4 or argv[1] not in PLOTS:
-        print("usage: python -m simtrode.plot pulse|settling RUN_FOLDER OUT.png", file=sys.stderr)
+        print("usage: python -m simtrode.plot pulse|settling|transfer RUN_FOLDER OUT.png", file=sys.stderr)
         return 2
     try:
         PLOTS[argv[1]](argv[2], argv[3])

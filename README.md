@@ -24,42 +24,12 @@ The sink and source mirrors (the core) are drawn by a gdstk script, common-centr
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` on this machine at commit bed69da, which ran `signoff run` on signoff/core.toml and signoff/simtrode.toml. The sink and source mirrors are simulated from their extracted layout (Magic's netlist with parallel fingers merged), and the DAC, bias, level shifters, switches and comparator from their schematics; signoff marks such rows "on the schematic", since not every cell of a bench is drawn. The corners are tt (1.2 V, 27 C, 3.3 V rail), slow (ss, 1.08 V, 0 C, 3.0 V rail) and fast (ff, 1.32 V, 70 C, 3.6 V rail). Rows marked (review) are the project's own rows for findings of the design review. Every item that fails in that run stands in signoff/pending with its best figure.
+The datasheet (doc/datasheet.md) is the reference manual: operation, timing, the model, the logic's implementation, the layout and the plots. Every figure below comes from one clean-clone `.ci/run` on this machine at commit CI_COMMIT, which ran `signoff run` on signoff/core.toml and signoff/simtrode.toml. Min and max are over the corners, rail voltages and mismatch samples under Conditions, and Typ is the median of the tt runs. The corners are tt (1.2 V, 27 C, 3.3 V rail), slow (ss, 1.08 V, 0 C, 3.0 V rail) and fast (ff, 1.32 V, 70 C, 3.6 V rail). Rows that are not met stand in signoff/pending with their best figure.
 
-signoff/core.toml, the drawn core alone, ended SIGNOFF PASS: zero DRC errors and an LVS match for both cells, both block rows met (sink output against the feed, source output against its input, at every corner on the extracted cells), and the planted layout fault (the source well tied to VDD) caught by LVS. signoff/simtrode.toml ended SIGNOFF OPEN, with the planted circuit fault (the switch PMOS body on VSS) caught by compliance_sink.
+CORE_VERDICT
 
-| Figure | Limit | Result | Status | Run |
-|---|---|---|---|---|
-| INL, sink and source | at most 0.5 LSB | 0.2766 LSB at slow sample 6; from 0.0919 to 0.2766 | pass | linearity, 8 samples at each corner, extracted core, bed69da |
-| DNL, sink and source | at most 0.5 LSB | 0.1614 LSB at tt sample 7; from 0.1006 to 0.1614 | pass | linearity, 8 samples at each corner, extracted core, bed69da |
-| Source against sink at code 31, trimmed | at least -0.6, at most 0.6 % | -0.42037 % at fast sample 2; from -0.42037 to 0.4154 | pass | trim, 8 samples at each corner, extracted core, bed69da |
-| Source against sink at code 31, untrimmed, reset ratio divided out (reported only) | none | -0.51022 % at tt sample 1; from -1.1468 to 1.7994 | stretch | trim, 8 samples at each corner, extracted core, bed69da |
-| Sink current at 0.6 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.070833 % at fast vstim=3.0; from -0.070833 to -0.053393 | pass | compliance, each corner, extracted core, bed69da |
-| Source current at rail - 0.7 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.018609 % at fast vstim=3.0; from -0.018609 to -0.015193 | pass | compliance, each corner, extracted core, bed69da |
-| Settling to 5% after each phase edge, code 31 | at most 500 ns | 136 ns at slow; from 92 to 136 | pass | settling, each corner, extracted core, bed69da |
-| Electrode switch on-resistance over the swing, 3.0 V rail | at most 250 ohm | 172.31 ohm at slow vstim=3.0; from 135.81 to 172.31 | pass | ron, each corner, extracted core, bed69da |
-| Idle power, keep-alive on, logic left out | at most 10 uW | 7.7144 uW at tt | pass | power, tt, extracted core, bed69da |
-| Overhead power at code 31 (stretch) | at most 300 uW | 146.38 uW at tt | stretch | power, tt, extracted core, bed69da |
-| Model against transistors | at most 0.2 LSB | not measured | open, in signoff/pending | not built, bed69da |
-| Phase charge against 310 uA x 100 us, after the search | at least -2, at most 2 % | -0.45455 % at tt | pass | function, tt, extracted core, bed69da |
-| Net charge of the pulse after the search, 3.0 and 3.6 V rails | at least -0.6, at most 0.6 % | 0.41679 % at tt vstim=3.6; from -0.016345 to 0.41679 | pass | function, each corner, extracted core, bed69da |
-| Electrode current after start-up, either supply order | at most 0.1 uA | 1.1169e-05 uA at fast; from 1.7253e-06 to 1.1169e-05 | pass | startup, each corner, extracted core, bed69da |
-| Logic bench failures | at most 0 | 0 at tt | pass | logic, tt, Icarus, bed69da |
-| Logic outputs unknown after reset | at most 0 | 0 at tt | pass | logic, tt, Icarus, bed69da |
-| Setup slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, bed69da |
-| Hold slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, bed69da |
-| Routing violations of the routed logic | at most 0 | not measured | open, in signoff/pending | not built, bed69da |
-| Sink output resistance over the pulse swing (review) | at least 3 Mohm | 5.2841 Mohm at fast vstim=3.0; from 5.2841 to 6.9925 | pass | compliance, each corner, extracted core, bed69da |
-| Source output resistance over the pulse swing (review) | at least 3 Mohm | 21.628 Mohm at fast vstim=3.0; from 21.628 to 35.769 | pass | compliance, each corner, extracted core, bed69da |
-| Balance at codes 10, 5, 2, 1 after the search (review) | at least -0.6, at most 0.6 % | 4.8776 % at tt sample 6; from -1.0221 to 4.8776 | open, in signoff/pending | trim_low, 8 samples at tt, extracted core, bed69da |
-| Edge charge of a code-31 phase (review) | at least -0.02, at most 0.02 % | 0.03467 % at fast; from -0.0345 to 0.03467 | open, in signoff/pending | settling, each corner, extracted core, bed69da |
-| Worst steady voltage across any LV device, start-up cases (review) | at most 1.32 V | 1.32 V at fast; from 1.08 to 1.32 | pass | startup, each corner, extracted core, bed69da |
-| Worst transient voltage across any LV device, start-up cases (review) | at most 1.5 V | 1.4863 V at fast; from 1.2312 to 1.4863 | pass | startup, each corner, extracted core, bed69da |
-| Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.5709 ns at slow vstim=3.6; from 2.4928 to 3.5709 | pass | level_shifter, each corner, schematic, bed69da |
-| Comparator wrong decisions (review) | at most 0 | 0 at tt | pass | comparator, each corner, schematic, bed69da |
-| Each trim step against 0.8% (review) | at least -0.08, at most 0.08 % | 0.029692 % at tt sample 5; from -0.024932 to 0.029692 | pass | trim_steps, 8 samples at each corner, extracted core, bed69da |
-| Phase average against settled current (review) | at least -0.05, at most 0.05 % | 0.010629 % at fast vstim=3.0; from 0.0052015 to 0.010629 | pass | function, each corner, extracted core, bed69da |
-| Search code after reset against a settled search (review) | at most 0 | 0 at tt | pass | startup_search, each corner, extracted core, bed69da |
+<!-- characteristics: generated by python -m simtrode.datasheet, do not edit by hand -->
+<!-- end of generated characteristics -->
 
 ### Against the first cut
 
@@ -126,6 +96,18 @@ The model's Monte Carlo, outside CI, from a model-bench run at tt and against th
 
     make montecarlo
 
+The logic through the PDK's stock OpenROAD flow (ihp-sg13g2), timed at the slow and fast corners with a 5% derate, which prints the worst setup and hold slack and the violations of the routed block:
+
+    make flow
+
+The design review's one-off runs, outside CI (the code changed in the interphase gap, and the linearity at slow with a 3 mV offset on N2):
+
+    make records
+
+The datasheet's and this page's characteristics tables and the datasheet's plots, from the runs that `make test` leaves in build/signoff:
+
+    make datasheet
+
 `.ci/run` installs the Python packages into a venv under build/ and then builds and tests everything from source.
 
 ## Tools
@@ -137,7 +119,8 @@ The model's Monte Carlo, outside CI, from a model-bench run at tt and against th
 | gdstk | the layout script of the core |
 | ngspice 45 with the kit's OSDI models | every bench, with d_cosim for the logic |
 | Icarus Verilog 13 | the logic's benches and the d_cosim model (ivlng) |
-| Yosys with read_slang | synthesis check of the logic |
+| Yosys with read_slang | synthesis of the logic, for the flow and for the power bench's gate netlist |
+| OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and OpenSTA | placement, routing and timing of the logic |
 | IHP SG13G2 0.3.0 under $PDK_ROOT | devices, kit cells and models |
 | Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | measurements, tables, plots, layout and tests |
 
@@ -146,9 +129,10 @@ The model's Monte Carlo, outside CI, from a model-bench run at tt and against th
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a file |
-| benches | ngspice decks, the gm/ID table decks, the cosim wrapper and bench rig |
+| benches | ngspice decks, the gm/ID table decks, the cosim wrapper and bench rig, and the review's one-off runs in benches/records |
 | rtl, tb | SystemVerilog logic and its Icarus benches |
-| simtrode | Python measurements, tables and plots |
+| flow | the flow script, ORFS configuration and SDC of the logic |
+| simtrode | Python measurements, the model and its bench, tables, plots and the datasheet tables |
 | tests | pytest, with the cases it reads in tests/cases and the planted faults in tests/faults |
 | layout | the gdstk script of the core, its device functions and the finger merge of the extracted netlists |
 | signoff | the configurations, the locked limits and the open items |

@@ -1,6 +1,37 @@
-# simtrode datasheet
+# simtrode
 
-simtrode is one biphasic current-stimulator channel for a retinal implant on IHP SG13G2. It sinks, then sources, a 5-bit current of 10 to 310 uA into the electrode, and shorts the electrode to mid-rail between pulses. A trim search before stimulation matches the source to the sink.
+simtrode is one biphasic current-stimulator channel for a retinal implant on IHP SG13G2. It sinks, then sources, a 5-bit current of 10 to 310 uA in 10 uA steps into the electrode, and shorts the electrode to mid-rail between pulses. A trim search before stimulation matches the source to the sink, so that each pulse leaves little net charge on the tissue.
+
+The core runs from VDD (1.08 to 1.32 V) on thin-oxide sg13_lv devices, and the electrode is driven from the stimulus rail VSTIM (3.0 to 3.6 V) through thick-oxide sg13_hv cascodes and switches, over 0 to 70 C. Precision sits in the LV mirrors. The source mirror's LV PMOS devices sit in an n-well tied to VSTIM and are fed from the sink side through an HV cascode, so no LV device carries more than the core supply.
+
+The channel has no feedback amplifier and no self-biased block. Every bias current is a mirror of the 1 uA drawn out of IREF, the cascode gates come from diode chains, the comparator is a clocked latch and the level shifters are cross-coupled latches. With IREF absent the channel carries no bias current and drives no electrode current (start-up bench, reference-missing case).
+
+## Block diagram
+
+```
+ IREF 1 uA -> bias --VBP/VBPC--> dac (31 x dac_cell, 1 uA, LV PMOS on VDD)
+               |                    | code x 1 uA
+               | keep-alive 100 nA  v
+               +-----------> mirror_sink  N1 (self-cascoded diode) --+-- N10 x10 -- HV cascode --> K -- tg cathodic --+
+               |  VCN (from VSTIM)  LV NMOS                          +-- N2 x1 (feed_en) -- HV cascode --+             |
+               |                                                                                       v             |
+               +-----------> mirror_source (n-well on VSTIM)  PR1 (self-cascoded diode, clamped) <------+             +--> ELEC
+               |  VCP (from VSTIM)   LV PMOS  PR10 x10 + trim units -- HV cascode --> S -- tg anodic ---------------+
+               |                              trim gates <- HV PMOS switches            VMID -- tg shorting ---------+
+ K, S -- tg test_conn x2 --> T (MIM 5 pF to VMID) -- tg test_rst -- VMID     T, VMID --> comparator (HV StrongARM) --> comp_out
+ simtrode_ctrl (SystemVerilog) -- therm[30:0], feed_en, sw_*, test_*, comp_clk, trim[3:0], trim_half --> level shifters x11
+```
+
+| Block | Function |
+|---|---|
+| bias | IREF input, DAC cascode gate, keep-alive into N1 and out of the PR gate, VCN and VCP cascode gates from VSTIM |
+| dac | 31 unit cells of 1 uA, thermometer-coded, on VDD |
+| mirror_sink | N1 diode, N10 sink output (x10) and N2 source feed (x1), both under HV cascodes |
+| mirror_source | PR1 diode (25 units), PR10 output (234 units plus trim units of 2, 4, 8 and 16 units and a 1-unit half step), HV cascode |
+| level_shifter | VDD to VSTIM latch with true and complement outputs, open at power-up |
+| tg | HV transmission gate for the electrode, shorting and test switches |
+| comparator | HV StrongARM latch comparing T with VMID |
+| simtrode_ctrl | phase sequencing, code latch, trim search, clock gate |
 
 ## Ports
 
@@ -8,22 +39,24 @@ simtrode is one biphasic current-stimulator channel for a retinal implant on IHP
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 | core and logic |
 | VSTIM | supply | 3.0 to 3.6 V | stimulus rail, n-well of the source mirror and of every HV PMOS |
-| VMID | supply | VSTIM/2 | mid-rail from the system, shorting and comparator reference |
-| IREF | input | 1 uA drawn out of the pin | DAC reference |
+| VMID | supply | VSTIM/2 | mid-rail from the system, shorting target and comparator reference |
+| IREF | input | 1 uA drawn out of the pin, pin near 0.58 V | reference of the DAC and of every bias |
 | ELEC | output | 0.6 V to VSTIM - 0.7 V while driving | electrode |
-| clk, rst_n | input | VDD | 1 MHz clock, active-low reset |
-| code[4:0] | input | VDD | stimulus amplitude, 10 uA a step, synchronous to clk |
+| clk, rst_n | input | VDD | 1 MHz clock, active-low asynchronous reset |
+| code[4:0] | input | VDD | stimulus amplitude, 10 uA a step, sampled on the rising clock edge |
 | cath_req, anod_req, short_req | input | VDD | phase requests, one at a time |
-| trim_start | input | VDD | starts a trim search on its rising edge, after a shorting phase or reset with no drive request pending |
+| trim_start | input | VDD | starts a trim search on its rising edge |
 | trim_done, trim_code[3:0] | output | VDD | search finished, searched code |
 
 ## Operation
 
-Release rst_n once both supplies and IREF are up. For 64 clocks after reset the logic takes no request, since VCN and VCP need about 42 us to settle within 5 mV at the slow corner. A trim_start raised in that time is kept, and its search starts when the hold-off ends. A drive request raised in that time is refused until it falls.
+### Start-up
 
-Requests are sampled on the rising clock edge. A drive phase arms the DAC (and for the anodic phase the N2 feed) one clock before its switch closes, and each switch opens two clocks after its request falls, so the delivered phase is as long as the request. Every change of switch passes through one clock with all switches open. The code is latched at the first drive phase after shorting or reset, so a code written in the gap applies to the next pulse. Two drive phases need a gap of at least one clock between their requests. With no gap the later phase loses its first clock to the all-off clock.
+Bring up VDD, VSTIM and IREF in any order and hold rst_n low until all three are up. Until the logic is reset every switch stays open, since each level shifter powers up with its switch off. After rst_n rises the logic takes no request for 64 clocks, while VCN and VCP settle (about 42 us to within 5 mV at the slow corner). A trim_start raised in that time is kept, and its search starts when the hold-off ends. A drive request raised in that time is refused until it falls.
 
-A search runs at code 31 with the electrode shorted. For each trim bit from the MSB, the test node T is held at VMID for two clocks, released for two clocks while source and sink drive it together, and then strobed. The bit is cleared when T rose. The search takes 24 clocks, and the half-step unit is off while it runs. A search is taken only when no drive phase has run since the last shorting phase or reset, no drive request is pending and the DAC is off. A drive request that is high at any time during a search is refused until it falls, so it is delivered whole at its next rising edge.
+### Pulses
+
+Requests are sampled on the rising clock edge. A drive request arms the DAC (and, for the anodic phase, the N2 feed) one clock before its switch closes, and the switch opens two clocks after the request falls, so the delivered phase is as long as its request. Every change of switch passes through one clock with all switches open. The code is latched at the first drive phase after a shorting phase or reset and held until the next shorting phase, so a code written in the gap between the two phases of a pulse applies to the next pulse. Two drive phases need a gap of at least one clock between their requests; with no gap the later phase loses its first clock to the all-off clock. Two requests high at once are taken as none.
 
 | State | DAC cells | feed_en | sw_cath | sw_anod | sw_short | test_conn | test_rst |
 |---|---|---|---|---|---|---|---|
@@ -34,48 +67,181 @@ A search runs at code 31 with the electrode shorted. For each trim bit from the 
 | trim, reset | all 31 | 1 | 0 | 0 | 1 | 1 | 1 |
 | trim, integrate and read | all 31 | 1 | 0 | 0 | 1 | 1 | 0 |
 
+### Trim search
+
+A search runs at code 31 with the electrode shorted and the half-step unit off. For each trim bit from the MSB, the test node T is held at VMID for two clocks, released for two clocks while the source and sink drive it together, and then strobed. The bit is cleared when T rose, which means that the source was the stronger side. After the fourth bit the half-step unit is switched on, which centres the residual between two steps, and trim_done rises with the searched code on trim_code. A search is taken only when no drive phase has run since the last shorting phase or reset, no drive request is pending and the DAC is off. A drive request that is high at any time during a search is refused until it falls, so it is delivered whole at its next rising edge. Reset sets the trim to 1000 with the half step on.
+
+During the search the trim spans -6.4% to +5.6% of the source current in 0.8% steps, and the half step adds 0.4% after it. One search at code 31 sets the trim for every code. The source-to-sink ratio drifts with code, and N2 against N10 matters more at low currents, so the lowest codes are left less well balanced than code 31 (row balance_low_codes, which is not met).
+
+### Timing
+
+| Parameter | Value | Note |
+|---|---|---|
+| clock | 1 MHz | |
+| hold-off after rst_n rises | 64 clocks | no request taken |
+| request to switch closed | 2 clocks | DAC armed one clock before |
+| request fallen to switch open | 2 clocks | |
+| minimum gap between two drive requests | 1 clock | |
+| trim search | 24 clocks | 4 bits of 6 clocks |
+| settling of the electrode current to 5% | 136 ns worst | settling bench, slow corner |
+| level shifter delay | 3.6 ns worst | level_shifter bench |
+
+### Interface requirements
+
+VMID must be a low-impedance mid-rail. The comparator's test capacitor returns to VMID, so a VMID that moves at the strobe moves T with it; the comparator bench decides correctly at 2 mV with VMID driven through 1 kohm. IREF must be a current drawn out of the pin by a source that cannot pull the pin below ground, such as an NMOS mirror; the pin settles near 0.58 V. rst_n must be low until both supplies and IREF are up.
+
+## Electrical characteristics
+
+Every figure comes from one run of `signoff run` on signoff/simtrode.toml and signoff/core.toml. Min and max are over the corners, rail voltages and mismatch samples named under Conditions, and Typ is the median of the tt runs. The corners are tt (1.2 V, 27 C, 3.3 V rail), slow (ss, 1.08 V, 0 C, 3.0 V rail) and fast (ff, 1.32 V, 70 C, 3.6 V rail), each with the kit's matching resistor, capacitor and HBT corners. The Source column says what was simulated: "extracted core, rest schematic" means that the sink and source mirrors are Magic's extracted netlist of the drawn layout (parallel fingers merged) and the DAC, bias, level shifters, switches and comparator their schematics with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their analysis in the design notes.
+
+<!-- characteristics: generated by python -m simtrode.datasheet, do not edit by hand -->
+<!-- end of generated characteristics -->
+
+![Transfer curve, INL and DNL of both sides, transistors and model](transfer.png)
+
+![Trim search and full-scale pulse, function bench at tt](pulse.png)
+
+![Settling of the electrode current at both edges of each phase](settling.png)
+
+Each plot names its bench, corner and commit in its title, and is made by `make datasheet` (simtrode/plot.py) from the runs of `make test`.
+
+## Model
+
+The Python model (simtrode/model.py) gives each code's sink and source current, INL and DNL, the code that the trim search finds and the balance after the search, from block figures that the model bench measures at the same corner. It has no fitted factor.
+
+### Equations
+
+At code c the DAC delivers units 0 to c - 1 and the keep-alive into N1:
+
+    Iin(c) = u(0) + ... + u(c - 1) + Ika
+
+The sink output and the N2 feed mirror this input with ratios that change with it, and the source array mirrors the feed at trim code t with the half step h on or off:
+
+    Isink(c) = Rsink(Iin) Iin
+    Ifeed(c) = F(Iin) Iin
+    Isource(c, t, h) = A(t, h) L(Ifeed) / L(Itrim) Ifeed
+
+A(t, h) is the array's ratio (output against PR1's input) at each trim code with Itrim = 31 uA into PR1, and L(I) is the ratio at the reset code against the input current. Ratios between measured input currents are interpolated linearly. At an electrode voltage V each side moves by its code-31 output conductance, scaled with its current:
+
+    Isink(c, V) = Isink(c) + (V - VMID) / Rout,sink x Isink(c) / Isink(31)
+    Isource(c, V) = Isource(c) - (V - VMID) / Rout,source x Isource(c) / Isource(31)
+
+The search runs as the logic runs it, at code 31 with the electrode at VMID and the half step off. From trim code 1000, each bit from the MSB is cleared when Isource - Isink exceeds the comparator offset (zero unless given), and a tie keeps the bit. The half step is on after the search. The balance at code c is Isource(c, t, 1) / Isink(c) - 1. The untrimmed balance is taken at the reset code with its nominal ratio of 1.004 divided out, as the trim bench reports it. INL and DNL use the endpoint fit of the linearity bench.
+
+### Parameters
+
+The model bench (`signoff sim signoff/simtrode.toml model --corner tt`) measures every figure in DC on the linearity bench's own netlist. Bench sources hold a block's input or output through 0.01 ohm while a figure is taken, and are left at 1e15 ohm or 0 A for the staircase, which then runs as in the linearity bench. ngspice draws each device's mismatch in netlist order, so the block figures and the staircase see the same devices in a mismatch sample. The bench writes the figures to model.json in its run folder.
+
+| Figure | Meaning | Measurement | tt |
+|---|---|---|---|
+| unit_ua | the 31 DAC unit currents | DIN held at its level for 16 uA, thermometer code swept from 0 to 31, each unit being the step it adds | 0.9982 to 0.9990 uA |
+| keepalive_ua | keep-alive into N1 | operating point of its device in the bias | 0.1195 uA |
+| sink_input_ua, sink_ratio | N10 against N1 | bench current of 0 to 31 uA into DIN, cathodic switch closed, electrode held at VMID | 10.270 at 1.12 uA, 9.935 at 31.12 uA |
+| sink_rout_mohm | sink output resistance at code 31 | electrode held at VMID - 0.62 V and VMID + 0.31 V, the load's own current taken out | 8.66 Mohm |
+| feed_input_ua, feed_ratio | N2 against N1 | PR gate held at its level for 31 uA, N2's current as the change from N2 off | 1.0259 at 1.12 uA, 0.9943 at 31.12 uA |
+| trim_ratio, trim_ratio_half_off | source array at each trim code, half step on and off | 31 uA drawn from the PR gate, N2 off, trim code swept | 10.0128 at the reset code, steps 0.7955 to 0.7957%, half step 0.3978% |
+| source_input_ua, source_ratio | source array at the reset code against its input | 0.1 to 32.1 uA drawn from the PR gate | 10.068 at 1.1 uA, 10.013 at 31.1 uA |
+| source_rout_mohm | source output resistance at code 31 | as for the sink | 38.7 Mohm |
+| comparator_offset_ua | current difference at which the comparator turns | not measured, zero | 0 |
+| unit_gm_id, keepalive_gm_id, sink_gm_id, source_gm_id | gm/ID of the DAC unit source, the keep-alive device, the N1 pair and the PR1 pair, for the Monte Carlo only | operating points of the first two; d(ln I)/dV of the diode voltage against the input current for the pairs | 6.34, 6.47, 24.9 to 8.96 and 23.4 to 6.78 per V from code 1 to 31 |
+
+Note that the output resistances include the electrode switch, and that the sink and source figures are taken with the 10 Mohm load shunt's current removed.
+
+### Agreement with the transistors
+
+The bench compares the model with the transistor staircase of the same run at the electrode voltage of each code's window. The row model_agreement holds the worst difference over both sides and every code (err_lsb, in LSB of 10 uA, sign kept) to 0.2 LSB at tt. The row model_dnl holds the model's own DNL to 0.5 LSB at tt, so a DAC unit that is wrong in the netlist fails it (planted fault doubled_dac_unit). Run at tt without mismatch, working tree after commit 7ae293a:
+
+| Figure | Model | Transistors |
+|---|---|---|
+| Worst difference, model minus transistors | +0.120 LSB (source, code 1) | |
+| Difference at every other code | within 0.02 LSB | |
+| INL, sink / source | 0.119 / 0.149 LSB | 0.116 / 0.147 LSB |
+| DNL, sink / source | 0.030 / 0.033 LSB | 0.027 / 0.148 LSB |
+| Searched trim code | 8 | 8 (trim bench) |
+| Balance at code 31 after the search | +0.212% | +0.231% (trim bench) |
+| Untrimmed balance at code 31 | -0.187% | -0.17% (trim bench) |
+| Worst balance at codes 10, 5, 2, 1 after the search | +0.570% (code 1) | +0.77% (trim_low bench, code 1) |
+
+The one large difference is the source at code 1. The staircase gives each code 1.5 us, and at code 1 the source has not settled in its window (10.35 uA against 11.55 uA in DC), because a 1 uA feed charges the PR gate. The same step sets the transistors' source DNL. The model is a DC model, so its DNL is that of the settled staircase.
+
+With the planted fault (a second DAC cell on EN12) the model bench at tt gave a model DNL of +0.937 LSB at code 13 (2 x 31/32 - 1 for a doubled unit against the endpoint fit) and the transistors 0.948 LSB, and model_dnl failed. err_lsb stayed at 0.120.
+
+The same bench with two mismatch samples at tt (`--samples 2`) moved the block figures and the model with them. Each sample's block figures and staircase come from one netlist, so they share the sample's draws.
+
+| Figure | Sample 1 | Sample 2 |
+|---|---|---|
+| Worst difference, model minus transistors | +0.129 LSB | +0.128 LSB |
+| Sink INL, model / transistors | 0.065 / 0.063 LSB | 0.094 / 0.094 LSB |
+| Worst INL, model | 0.065 LSB | 0.144 LSB |
+| Searched trim code, model | 8 | 8 |
+| Balance at code 31 after the search, model | -0.128% | +0.361% |
+| Untrimmed balance at code 31, model | -0.526% | -0.039% |
+
+The worst difference is again the unsettled source at code 1 in both samples. The model bench took 105 to 150 s of CPU at tt without mismatch in three runs, in one ngspice run on one thread.
+
+### Monte Carlo
+
+`make montecarlo` runs the model bench at tt without mismatch and then draws the model's mismatch 1,000 times (fixed seed) around its block figures into doc/montecarlo.md and two plots. It runs outside CI. Each matching device's current error is gm/ID times its threshold offset plus its current-factor error. The offsets are from the kit's mismatch figures (3.9 mV um for LV NMOS and 2.2 mV um for LV PMOS, current factor 0.5% um and 0.33% um, and 4 nm of width and 2 nm of length), and the gm/ID of each device at each code from the block figures above. The devices are the 31 DAC unit sources, the keep-alive device, the bottom devices of the N1, N10 and N2 pairs, and PR1, PR10, the four trim groups and the half step of the source array. The top device of each self-cascoded pair is left out, since the bottom device sets the pair's current, and the bias reference is left out, since it moves both sides alike.
+
+The run at commit c2e5297 took its block figures from the model bench at tt without mismatch and set them beside the 8 transistor samples at tt of the linearity, trim and trim_low benches (`signoff sim ... --corner tt --samples 8`, same commit). Those benches draw their mismatch on other netlists than the model bench, so the samples compare as distributions only, not sample by sample.
+
+| Figure | Model mean | Model sigma | Transistor samples | Inside the model's 3 sigma |
+|---|---|---|---|---|
+| INL, worst side | 0.168 LSB | 0.054 LSB | 0.122 to 0.265 LSB | 8 of 8 |
+| DNL, worst side | 0.042 LSB | 0.015 LSB | 0.145 to 0.161 LSB | 0 of 8 |
+| Untrimmed balance at code 31 | -0.18% | 0.84% | -1.08 to +1.64% | 8 of 8 |
+| Trimmed balance at code 31 | -0.00% | 0.24% | -0.37 to +0.42% | 8 of 8 |
+| Trimmed balance, worst of codes 10, 5, 2, 1 | +0.34% | 1.54% | -1.02 to +4.88% | 8 of 8 |
+| Searched trim code | 7.7 | 1.1 | | |
+
+The DNL disagrees. In every transistor sample the worst DNL is one of the two source steps on either side of code 1, whose reading has not settled in its 1.5 us window (0.148 LSB at tt without mismatch), while the model gives the DNL of the settled staircase. The model's spread of the trimmed balance is that of the half step's quantisation on top of a wider untrimmed spread, so its 3-sigma range (0.72%) is wider than the half step's plus or minus 0.4% that bounds it. In 70% of the model's draws the worst of codes 10, 5, 2 and 1 misses 0.6% after a code-31 search, and the transistors missed in 7 of 8 samples.
+
+![Model INL and DNL over 1,000 draws, tt transistor samples in red](montecarlo_linearity.png)
+
+![Model balance and searched code over 1,000 draws, tt transistor samples in red](montecarlo_balance.png)
+
+## Logic implementation
+
+simtrode_ctrl is synthesised, placed and routed by the PDK's stock OpenROAD-flow-scripts flow (platform ihp-sg13g2) through `make flow`, which runs flow/flow.py with the configuration flow/config.mk and the constraints flow/constraint.sdc. The flow repairs the slow and fast corners together, with a hold margin of 0.1 ns, and runs on one thread. The routed block is then timed by OpenSTA on the final database and its SPEF (OpenRCX with the platform's single set of rules), in one session for each corner, with set_timing_derate -early 0.95 and -late 1.05 on cells and nets. The platform ships one set of extraction rules, so both corners use the same nominal wire RC. The cell corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, which span the channel's 0 to 70 C. The same script counts the detailed router's DRC errors and the antenna violations of the routed database.
+
+### Cells and area
+
+| Item | Value |
+|---|---|
+| Standard cells, fill excluded | 590 |
+| Flip-flops (sg13g2_dfrbpq_1, asynchronous reset) | 80 |
+| Clock gate (sg13g2_slgcp_1, instantiated in the RTL) | 1 |
+| Clock buffers and dummy loads | 30 and 8 |
+| Hold delay cells (sg13g2_dlygate4sd3_1) | 41 |
+| Cell area | 9,232 um2 |
+| Core | 138 by 136 um, 18,812 um2 |
+| Die, with the power ring | 174 by 174 um |
+
+The clock tree behind the clock gate is three buffers deep, so no clock buffer drives more than the Liberty fanout limit of 8. The tree builder's dummy loads (clkload0 to clkload7) are inverters with no output net, which OpenSTA lists as below their minimum capacitance and without parasitics. They are the only drivers the timing script allows to be unannotated.
+
+### Timing budgets
+
+The clock is 1 MHz, with 1 ns of setup uncertainty and 0.1 ns of hold uncertainty. Every input is driven by sg13g2_buf_2 and every output is loaded with 10 fF.
+
+| Ports | Source or load | Input or output delay, max | Min |
+|---|---|---|---|
+| rst_n, code[4:0], cath_req, anod_req, short_req, trim_start | implant controller on the same clock | 400 ns | 0 ns |
+| comp_out | comparator, read two clocks after comp_clk rises, timed as one | 300 ns | 0 ns |
+| every output | kit buffer, then a level shifter, switch or DAC cell that must settle inside the next clock | 500 ns | 0 ns |
+
+### Results
+
+| Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| Worst setup slack | 497.45 ns | 498.35 ns |
+| Worst hold slack | 0.294 ns | 0.066 ns |
+
+The routed database has no DRC error left by the detailed router and no antenna violation.
+
+At both corners the worst hold path runs from anod_req, with its zero minimum delay, into anod_sample, and the flow pads such input paths with delay cells. The setup slack is set by the 500 ns output budget. These figures come from `signoff sim signoff/simtrode.toml flow --corner tt` at commit 03fc335, in which the stock flow took 125 s of wall time and 127 s of CPU time on one core, and the whole bench with both timing sessions 127 s of wall time.
+
 ## Layout
 
 The sink and source mirrors are drawn by layout/core.py. In the sink cell (157 by 67 um) the top devices of N1, N2 and N10 fill four rows of 48 fingers of 5u/2u in two-finger units, and their bottom devices one row of 24 fingers of 5u/2.2u. Each row's pattern is mirrored about the cell's centre line, and the rows above and below the bottom row are mirrored in y, so every device has its centroid on the centre. The switches, the HV cascodes and the enable gate sit below the array. The source cell (147 by 225 um) builds PR1, PR10 and the trim units from one unit device, a 1u/2u bottom finger under a 4u/1u top finger on its own 0.4u HV PMOS rail switch finger. It holds 6 row pairs of 25 slots of two units, and slot (k, p) and slot (5 - k, 24 - p) hold the same devices, so every device but PR1 and the half step, which share the slot nearest the centre, has its centroid at the centre. The whole LV array sits in one n-well on VSTIM with tap lines between the row pairs, and the HV cascode, gate switches, keepers, enable gate and clamp sit in two bands below it. In both cells dummy fingers close every row, and every port is labelled on metal 3.
 
 ![Drawn sink and source mirrors](core.png)
-
-## Performance
-
-Every figure below comes from one clean-clone `.ci/run` on this machine at commit bed69da, which ran `signoff run` on signoff/core.toml and signoff/simtrode.toml. The sink and source mirrors are simulated from their extracted layout (Magic's netlist with parallel fingers merged), and the DAC, bias, level shifters, switches and comparator from their schematics; signoff marks such rows "on the schematic", since not every cell of a bench is drawn. The corners are tt (1.2 V, 27 C, 3.3 V rail), slow (ss, 1.08 V, 0 C, 3.0 V rail) and fast (ff, 1.32 V, 70 C, 3.6 V rail). Rows marked (review) are the project's own rows for findings of the design review. Every item that fails in that run stands in signoff/pending with its best figure. No figure comes from the model yet, since it is not built.
-
-| Figure | Limit | Result | Status | Run |
-|---|---|---|---|---|
-| INL, sink and source | at most 0.5 LSB | 0.2766 LSB at slow sample 6; from 0.0919 to 0.2766 | pass | linearity, 8 samples at each corner, extracted core, bed69da |
-| DNL, sink and source | at most 0.5 LSB | 0.1614 LSB at tt sample 7; from 0.1006 to 0.1614 | pass | linearity, 8 samples at each corner, extracted core, bed69da |
-| Source against sink at code 31, trimmed | at least -0.6, at most 0.6 % | -0.42037 % at fast sample 2; from -0.42037 to 0.4154 | pass | trim, 8 samples at each corner, extracted core, bed69da |
-| Source against sink at code 31, untrimmed, reset ratio divided out (reported only) | none | -0.51022 % at tt sample 1; from -1.1468 to 1.7994 | stretch | trim, 8 samples at each corner, extracted core, bed69da |
-| Sink current at 0.6 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.070833 % at fast vstim=3.0; from -0.070833 to -0.053393 | pass | compliance, each corner, extracted core, bed69da |
-| Source current at rail - 0.7 V against mid-rail, 3.0 V rail | at least -1, at most 1 % | -0.018609 % at fast vstim=3.0; from -0.018609 to -0.015193 | pass | compliance, each corner, extracted core, bed69da |
-| Settling to 5% after each phase edge, code 31 | at most 500 ns | 136 ns at slow; from 92 to 136 | pass | settling, each corner, extracted core, bed69da |
-| Electrode switch on-resistance over the swing, 3.0 V rail | at most 250 ohm | 172.31 ohm at slow vstim=3.0; from 135.81 to 172.31 | pass | ron, each corner, extracted core, bed69da |
-| Idle power, keep-alive on, logic left out | at most 10 uW | 7.7144 uW at tt | pass | power, tt, extracted core, bed69da |
-| Overhead power at code 31 (stretch) | at most 300 uW | 146.38 uW at tt | stretch | power, tt, extracted core, bed69da |
-| Model against transistors | at most 0.2 LSB | not measured | open, in signoff/pending | not built, bed69da |
-| Phase charge against 310 uA x 100 us, after the search | at least -2, at most 2 % | -0.45455 % at tt | pass | function, tt, extracted core, bed69da |
-| Net charge of the pulse after the search, 3.0 and 3.6 V rails | at least -0.6, at most 0.6 % | 0.41679 % at tt vstim=3.6; from -0.016345 to 0.41679 | pass | function, each corner, extracted core, bed69da |
-| Electrode current after start-up, either supply order | at most 0.1 uA | 1.1169e-05 uA at fast; from 1.7253e-06 to 1.1169e-05 | pass | startup, each corner, extracted core, bed69da |
-| Logic bench failures | at most 0 | 0 at tt | pass | logic, tt, Icarus, bed69da |
-| Logic outputs unknown after reset | at most 0 | 0 at tt | pass | logic, tt, Icarus, bed69da |
-| Setup slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, bed69da |
-| Hold slack of the routed logic | at least 0 ns | not measured | open, in signoff/pending | not built, bed69da |
-| Routing violations of the routed logic | at most 0 | not measured | open, in signoff/pending | not built, bed69da |
-| Sink output resistance over the pulse swing (review) | at least 3 Mohm | 5.2841 Mohm at fast vstim=3.0; from 5.2841 to 6.9925 | pass | compliance, each corner, extracted core, bed69da |
-| Source output resistance over the pulse swing (review) | at least 3 Mohm | 21.628 Mohm at fast vstim=3.0; from 21.628 to 35.769 | pass | compliance, each corner, extracted core, bed69da |
-| Balance at codes 10, 5, 2, 1 after the search (review) | at least -0.6, at most 0.6 % | 4.8776 % at tt sample 6; from -1.0221 to 4.8776 | open, in signoff/pending | trim_low, 8 samples at tt, extracted core, bed69da |
-| Edge charge of a code-31 phase (review) | at least -0.02, at most 0.02 % | 0.03467 % at fast; from -0.0345 to 0.03467 | open, in signoff/pending | settling, each corner, extracted core, bed69da |
-| Worst steady voltage across any LV device, start-up cases (review) | at most 1.32 V | 1.32 V at fast; from 1.08 to 1.32 | pass | startup, each corner, extracted core, bed69da |
-| Worst transient voltage across any LV device, start-up cases (review) | at most 1.5 V | 1.4863 V at fast; from 1.2312 to 1.4863 | pass | startup, each corner, extracted core, bed69da |
-| Level-shifter delay into one tg, 3.0 and 3.6 V rails (review) | at most 50 ns | 3.5709 ns at slow vstim=3.6; from 2.4928 to 3.5709 | pass | level_shifter, each corner, schematic, bed69da |
-| Comparator wrong decisions (review) | at most 0 | 0 at tt | pass | comparator, each corner, schematic, bed69da |
-| Each trim step against 0.8% (review) | at least -0.08, at most 0.08 % | 0.029692 % at tt sample 5; from -0.024932 to 0.029692 | pass | trim_steps, 8 samples at each corner, extracted core, bed69da |
-| Phase average against settled current (review) | at least -0.05, at most 0.05 % | 0.010629 % at fast vstim=3.0; from 0.0052015 to 0.010629 | pass | function, each corner, extracted core, bed69da |
-| Search code after reset against a settled search (review) | at most 0 | 0 at tt | pass | startup_search, each corner, extracted core, bed69da |
-
-![Trim search and full-scale pulse, function bench at tt, extracted core, commit 577ef3b](pulse.png)
-
