@@ -56,7 +56,7 @@ The findings below come from a review of the plan against the specification, mad
      - At a 10 MHz clock the linearity and function runs alone took 150 to 170 CPU minutes.
      - Serious
      - 1 MHz clock, and a linearity staircase driven by bench sources with no clock and no cosim.
-     - Linearity bench uses bench sources. The CPU time of each bench on this machine is in the README. The whole run on 2 cores is not yet timed (signoff/pending, two_core_time).
+     - Linearity bench uses bench sources. The CPU time of each bench on this machine is in the README. `make test` pinned to 2 cores at commit 7ae293a took 91.6 minutes of wall time and 178 CPU minutes (datasheet, verification).
    * - R10
      - The level shifter's pull-down sees 1.08 V at slow while its latch PMOS is strongest at a 3.6 V rail.
      - Minor
