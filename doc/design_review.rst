@@ -16,7 +16,7 @@ The findings below come from a review of the plan against the specification, mad
      - Idle power left out the logic. About 58 flip-flops clocked at 10 MHz draw 11 to 19 uW against the 10 uW limit, while d_cosim draws no supply current.
      - Serious
      - 1 MHz clock, a kit clock gate (sg13g2_slgcp_1) that stops the output, SAR and timer registers outside phases and searches, a 2 uW logic line in the idle budget, and a power bench on the synthesised gate netlist.
-     - Clock gate in ``rtl/simtrode_ctrl.sv``, checked low in idle by the logic bench. The power bench (row idle_power) runs without the logic, and says so with ``logic_included = 0``. The gate-netlist run is not yet built, because the flow that makes the netlist is not built; it stands in signoff/pending as logic_idle_power.
+     - Clock gate in ``rtl/simtrode_ctrl.sv``, checked low in idle by the logic bench. The power bench (row idle_power) runs without the logic, and says so with ``logic_included = 0``. The gate netlist from Yosys stopped every ngspice transient on "timestep too small" (design notes), so the power bench still runs without the logic; measured apart, the logic draws 3.30 uW with its clock gate open. The row stands in signoff/pending as logic_idle_power.
    * - R2
      - Mirror offsets times the change of gm/ID with code bend the transfer curve. With 6 um2 units a 2-sigma sample reaches 0.26 LSB on top of 0.30 LSB.
      - Serious
@@ -41,7 +41,7 @@ The findings below come from a review of the plan against the specification, mad
      - N2 copies N1's 100 nA keep-alive and PR1 adds its own, so the source carries twice the sink's offset, and the pulse is unbalanced by 8.8% at code 1 after a code-31 trim.
      - Serious
      - PR1's keep-alive sink is off while feed_en is high.
-     - ``circuits/bias.spice`` gates the PR1 keep-alive with feed_en. Trim bench measures both sides at codes 1, 2, 5 and 10 after the search (row balance_low_codes). That row is not met under mismatch and stands in signoff/pending with its best figure. The model test with zero mismatch is not yet written, since the model is not built.
+     - ``circuits/bias.spice`` gates the PR1 keep-alive with feed_en. Trim bench measures both sides at codes 1, 2, 5 and 10 after the search (row balance_low_codes). That row is not met under mismatch and stands in signoff/pending with its best figure. ``tests/test_model.py`` (test_zero_mismatch_balance_after_search) gives the same balance after a search at every code with zero mismatch.
    * - R7
      - A code written in the gap unbalances the pulse when the code is latched at every phase.
      - Serious
@@ -90,8 +90,8 @@ The findings below come from a review of the plan against the specification, mad
    * - R16
      - A code-31 trim cannot hold 0.6% at the low codes, even with no mismatch.
      - Serious
-     - None yet. A search at the working code is the answer, and it is a new mode. The row stays in signoff/pending with the analysis in the design notes.
-     - trim_low bench at tt, with no mismatch and with 8 samples (row balance_low_codes).
+     - None that meets the row. A search at code 10 and four and sixteen times the area of N1, N2 and the source units were tried on the model (attempts 2 and 3, doc/attempts). Only a search at each working code reaches it, which is a new mode. The row stays printed as unmet, out of reach after three attempts.
+     - trim_low bench at tt, with no mismatch and with 8 samples (row balance_low_codes), and the model studies of ``make montecarlo`` (simtrode/low_codes.py).
    * - R17
      - With no gap between two phases the later phase is one clock short.
      - Minor

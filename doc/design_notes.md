@@ -136,15 +136,15 @@ The tree builder balances the clock with eight inverters whose outputs drive no 
 
 ## Core supply lost during a phase
 
-The level shifters hold their state when VDD falls, since nothing then drives their pull-downs, so a switch closed at that moment stays closed. The DAC and the bias lose their supply with the logic, so the sink carries no current, and the source decays as the PR gate charges up through the PR1 diode: 6.5 uA 1 us after the supply is gone, 0.37 uA after 5 us and 0.05 uA after 29 us (tt). The start-up bench now drops VDD at 70 us in the middle of a code-31 cathodic and of an anodic phase (cases 5 and 6), and the row core_lost holds the electrode current 20 to 30 us later at 0.1 uA: 0.060 uA at tt, 0.052 uA at slow and 0.093 uA at fast, each the anodic case, with the steady LV stress unchanged and the transient peak 1.488 V at fast. The margin at fast is small, and a supply monitor in the VSTIM domain that opens every switch would remove the case.
+The level shifters hold their state when VDD falls, since nothing then drives their pull-downs, so a switch closed at that moment stays closed. The DAC and the bias lose their supply with the logic, so the sink carries no current, and the source decays as the PR gate charges up through the PR1 diode: 6.5 uA 1 us after the supply is gone, 0.37 uA after 5 us and 0.05 uA after 29 us (tt). The start-up bench now drops VDD at 70 us in the middle of a code-31 cathodic and of an anodic phase (cases 5 and 6), and the row core_lost holds the electrode current 20 to 30 us later at 0.1 uA: 0.060 uA at tt, 0.052 uA at slow and 0.093 uA at fast (start-up bench, extracted core, working tree after commit 7ae293a with this case), each the anodic case, with the steady LV stress unchanged and the transient peak 1.488 V at fast. The margin at fast is small, and a supply monitor in the VSTIM domain that opens every switch would remove the case.
 
 ## Mid-rail impedance at the comparator
 
-The comparator bench held its test capacitor to ground and fed VMID through 100 ohm, and with 1 kohm it missed its 2 mV decisions, which pointed at a strict limit on the mid-rail's impedance. In the channel the 5 pF test capacitor returns to VMID, so a kick on VMID at the strobe moves T with it. With the bench arranged as the channel is, VMID through 1 kohm gave no wrong decision at tt, slow and fast (kick on both inputs about 32 mV), so the bench now uses that arrangement and 1 kohm. At 0.3 mV the outputs did not settle before the end of the strobe in either arrangement, so the bench cannot place the trip point closer than its 2 mV steps.
+The comparator bench held its test capacitor to ground and fed VMID through 100 ohm, and with 1 kohm it missed its 2 mV decisions, which pointed at a strict limit on the mid-rail's impedance. In the channel the 5 pF test capacitor returns to VMID, so a kick on VMID at the strobe moves T with it. With the bench arranged as the channel is, VMID through 1 kohm gave no wrong decision at tt, slow and fast (kick on both inputs about 32 mV; comparator bench, schematic, working tree after commit 7ae293a), so the bench now uses that arrangement and 1 kohm. At 0.3 mV the outputs did not settle before the end of the strobe in either arrangement, so the bench cannot place the trip point closer than its 2 mV steps.
 
 ## Hold-off clock in the channel benches
 
-Running the logic's 64-clock hold-off at 4 MHz in the trim deck cut its simulated span from 147 to 99 us but left its CPU time unchanged (204 s against 203 s at tt, same figures within 0.0003%), since the idle hold-off costs few time points against the phases and the search. The benches keep the 1 MHz clock throughout.
+Running the logic's 64-clock hold-off at 4 MHz in the trim deck cut its simulated span from 147 to 99 us but left its CPU time unchanged (204 s against 203 s at tt, same figures within 0.0003%; trim bench, extracted core, working tree after commit 7ae293a), since the idle hold-off costs few time points against the phases and the search. The benches keep the 1 MHz clock throughout.
 
 ## Model bench and mismatch
 
@@ -160,4 +160,20 @@ The Monte Carlo takes the gm/ID of the N1 and PR1 pairs from their diode voltage
 
 ## Balance at the low codes, attempts 2 and 3
 
-Both attempts are model studies (`make montecarlo` runs simtrode/low_codes.py on the block figures of the model bench at tt, 1,000 draws with the kit's mismatch figures), since each is a change of the search or of the core's area that the transistor benches would take hours to sweep. A search at code 10 in place of code 31 (attempt 2) gives -0.31% at the worst low code with no mismatch and 1.08% sigma, and 41% of the draws meet 0.6%. N1, N2 and the source array's units at 4 and 16 times their area (attempt 3) bring the sigma from 1.54% to 0.86% and 0.59%, and 48% and 60% of the draws meet 0.6%, while the systematic +0.57% at code 1 stays, since it comes from the drift of the ratio with code and not from mismatch. Only a search at each working code reaches the row in the model (0.35% sigma, 99.5% of the draws), and that is a new mode. At code 1 each bit must integrate 31 times as long (62 clocks) to give the comparator the same step on T, so a search takes about 264 clocks, and it must be repeated whenever the code changes. The row stays printed as unmet with its best figure.
+Both attempts are model studies (`make montecarlo` runs simtrode/low_codes.py on the block figures of the model bench at tt, extracted core, commit 4cac0a5, 1,000 draws with the kit's mismatch figures, recorded in doc/attempts), since each is a change of the search or of the core's area that the transistor benches would take hours to sweep. A search at code 10 in place of code 31 (attempt 2) gives -0.31% at the worst low code with no mismatch and 1.08% sigma, and 41% of the draws meet 0.6%. N1, N2 and the source array's units at 4 and 16 times their area (attempt 3) bring the sigma from 1.54% to 0.86% and 0.59%, and 48% and 60% of the draws meet 0.6%, while the systematic +0.57% at code 1 stays, since it comes from the drift of the ratio with code and not from mismatch. Only a search at each working code reaches the row in the model (0.35% sigma, 99.5% of the draws), and that is a new mode. At code 1 each bit must integrate 31 times as long (62 clocks) to give the comparator the same step on T, so a search takes about 264 clocks, and it must be repeated whenever the code changes. The row stays printed as unmet with its best figure.
+
+## Gate netlist of the logic in transient
+
+A Yosys script mapped rtl/simtrode_ctrl.sv onto the kit's typical cells (421 cells, 80 of them sg13g2_dfrbpq_1, and the sg13g2_slgcp_1 clock gate kept) and a converter wrote it as a subcircuit of the kit's cell netlists. Both stay out of the project until the netlist completes a transient, so the row logic_idle_power stays open. These notes come from a work tree after commit 7ae293a with that script, from a hand deck of the gate netlist alone at tt with the sign-off options (`method=gear reltol=1e-4 rshunt=1e12`) and from `signoff sim` runs of the power bench with the netlist added.
+
+Every transient of the gate netlist stopped on "timestep too small" a few nanoseconds into a clock edge, at 2.5 to 53.5 us, blaming the clock net, the reset net or a buffer node next to them. Driving clk and rst_n through kit buffers instead of straight from 1 kohm, 20 fF on the clock net, trapezoidal integration, KLU, `itl4=100`, `gmin=1e-10`, `abstol=1e-10` and leaving out `rshunt` each moved the failure to another edge but never removed it. The cause is not found, and the power bench still leaves the logic out.
+
+The channel's operating point was not found once the gate netlist was powered (gmin and source stepping failed, blaming iref_in, after 2.5 minutes). Raising the logic's own supply from 0 V after the operating point avoids it, but that run then stopped on the same "timestep too small" during the supply ramp.
+
+Each clock edge costs about 13 CPU seconds with the gate netlist present (about 4300 MOS instances, some 350 Newton iterations an edge at 38 ms each), so the 64-clock hold-off alone takes about 28 CPU minutes. A power bench in CI can therefore clock the logic for a few cycles only, and reads it either inside the hold-off, with the clock gate open, or after a start from a state that the bench sets.
+
+Measured on the hand deck of the gate netlist alone, clock at 1 MHz through 1 kohm with 20 fF on the clock net: 0.077 uW with rst_n low and the clock stopped (the typical Liberty's leakage sum is 0.078 uW), 3.43 uW with rst_n low and the clock running, and 3.30 uW in the hold-off. Both clocked figures have the clock gate open, so all 80 registers take the clock. With the gate closed only the clock gate, the 7 request registers on the free clock and the clock net remain, about a tenth of that clock load, but the gated idle was not simulated.
+
+## CI time with the model, the flow and the gate-level faults
+
+The clean-clone `.ci/run` at commit 64af89b, with the model bench, the flow bench, the doubled-DAC and inverted-comparator faults and the two core-loss start-up cases added, took 30.7 minutes of wall time against the 25-minute target (ci_time in signoff/pending). The 4 MHz hold-off clock did not help (note above), so the remaining levers are fewer runs and shorter simulated spans in trim, trim_low and function.
