@@ -64,10 +64,10 @@ crossings:
 # the datasheet's characteristics table and plots, from the runs that `make test` leaves
 RUN ?= build/signoff
 datasheet:
-	$(PYTHON) -m simtrode.datasheet doc/datasheet.md $$(git rev-parse --short HEAD) \
-	  signoff/simtrode.toml $(RUN)/simtrode signoff/core.toml $(RUN)/core
-	$(PYTHON) -m simtrode.datasheet README.md $$(git rev-parse --short HEAD) \
-	  signoff/simtrode.toml $(RUN)/simtrode signoff/core.toml $(RUN)/core
+	for page in doc/datasheet.md README.md; do \
+	  $(PYTHON) -m simtrode.datasheet $$page $$(git rev-parse --short HEAD) \
+	    signoff/simtrode.toml $(RUN)/simtrode signoff/core.toml $(RUN)/core || exit 1; \
+	done
 	$(PYTHON) -m simtrode.plot pulse $(RUN)/simtrode/spec/function doc/pulse.png
 	$(PYTHON) -m simtrode.plot settling $(RUN)/simtrode/spec/settling doc/settling.png
 	$(PYTHON) -m simtrode.plot transfer $(RUN)/simtrode/spec/model doc/transfer.png

@@ -83,9 +83,8 @@ def limit(row):
 
 def conditions(row, values):
     order = ["tt", "slow", "fast"]
-    corners = sorted({where.split()[0] for where, _ in values}, key=lambda corner: (corner not in order,
-                                                                                   order.index(corner)
-                                                                                   if corner in order else 0))
+    corners = sorted({where.split()[0] for where, _ in values},
+                     key=lambda corner: order.index(corner) if corner in order else len(order))
     settings = sorted({word for where, _ in values for word in where.split()[1:] if "=" in word})
     samples = [where for where, _ in values if "sample" in where]
     text = ", ".join(corners + settings)

@@ -1,6 +1,4 @@
 import sys
-from dataclasses import replace
-
 import numpy as np
 
 from simtrode import model, montecarlo
@@ -42,13 +40,12 @@ def main(argv):
              ("search at code 31, feed and source pairs 4 times the area", 4.0, model.UNITS),
              ("search at code 31, feed and source pairs 16 times the area", 16.0, model.UNITS),
              ("search at each working code", 1.0, None))
-    nominal = replace(params)
     print("| Case | No mismatch | Sigma | Draws within 0.6% |")
     print("|---|---|---|---|")
     for name, scale, code in cases:
         worst = study(params, scale, code)
         inside = np.mean(np.abs(worst) <= LIMIT_PCT) * 100
-        print(f"| {name} | {worst_after(nominal, code):+.3f}% | {np.std(worst):.3f}% | {inside:.1f}% |")
+        print(f"| {name} | {worst_after(params, code):+.3f}% | {np.std(worst):.3f}% | {inside:.1f}% |")
     return 0
 
 

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from simtrode import commit
-from simtrode.measure import MeasureError, linearity, phase_edges, read_columns
+from simtrode.measure import MeasureError, linearity, phase_edges, phase_settling, read_columns
 
 
 def pulse(folder, out):
@@ -49,7 +49,7 @@ def settling(folder, out):
 
     for row, (name, control, sign) in enumerate((("cathodic", cathodic, -1), ("anodic", anodic, 1))):
         on, off = phase_edges(time, control)
-        final = sign * float(current[(time >= off - 0.5e-6) & (time < off)].mean())
+        final = sign * phase_settling(time, current, on, off)[0]
         for column, (edge, label) in enumerate(((on, "switch closes"), (off, "switch opens"))):
             axis = axes[row][column]
             window = (time >= edge - 100e-9) & (time <= edge + 600e-9)
