@@ -176,4 +176,4 @@ Measured on the hand deck of the gate netlist alone, clock at 1 MHz through 1 ko
 
 ## CI time with the model, the flow and the gate-level faults
 
-The clean-clone `.ci/run` at commit 64af89b, with the model bench, the flow bench, the doubled-DAC and inverted-comparator faults and the two core-loss start-up cases added, took 30.7 minutes of wall time against the 25-minute target (ci_time in signoff/pending). The 4 MHz hold-off clock did not help (note above), so the remaining levers are fewer runs and shorter simulated spans in trim, trim_low and function.
+The clean-clone `.ci/run` at commit 64af89b, with the model bench, the flow bench, the doubled-DAC and inverted-comparator faults and the two core-loss start-up cases added, took 30.7 minutes of wall time against the 25-minute target, and the next one, at commit b1bca63, 39.5 minutes with 267 CPU minutes against 207 for the same benches (ci_time in signoff/pending). The 4 MHz hold-off clock did not help (note above), so the remaining levers are fewer runs and shorter simulated spans in trim, trim_low and function.
