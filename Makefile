@@ -9,7 +9,7 @@ CORE_CELLS = mirror_sink mirror_source
 MODEL_RUN ?= build/signoff/simtrode.sim.model
 TRANSISTOR_RUNS ?= build/signoff/simtrode
 
-.PHONY: all tables rtl pulse logic flow layout extracted crossings records datasheet montecarlo test clean
+.PHONY: all tables rtl gates pulse logic flow layout extracted crossings records datasheet montecarlo test clean
 
 all: tables rtl
 
@@ -32,6 +32,20 @@ build/rtl/simtrode_ctrl_tb.vvp: tb/simtrode_ctrl_tb.sv rtl/simtrode_ctrl.sv buil
 build/rtl/simtrode_ctrl_reset_tb.vvp: tb/simtrode_ctrl_reset_tb.sv rtl/simtrode_ctrl.sv build/rtl/sg13g2_slgcp_1.v
 	$(IVERILOG) -s simtrode_ctrl_reset_tb -o $@ tb/simtrode_ctrl_reset_tb.sv rtl/simtrode_ctrl.sv $(RTL_CELLS)
 
+# the logic synthesised by the kit's OpenROAD flow (its synthesis step alone, as the flow bench
+# runs it) and written as a SPICE subcircuit of the kit's cells, for the power bench
+FLOW_HOME ?= /opt/orfs/flow
+SYNTH_NETLIST = build/gates/results/ihp-sg13g2/simtrode_ctrl/base/1_2_yosys.v
+KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+gates: build/gates/simtrode_ctrl.spice
+
+build/gates/simtrode_ctrl.spice: rtl/simtrode_ctrl.sv flow/config.mk flow/constraint.sdc simtrode/gates.py
+	rm -rf build/gates && mkdir -p build/gates
+	MAKEFLAGS= $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/gates \
+	  NUM_CORES=1 synth > build/gates/synth.log 2>&1 || { tail -20 build/gates/synth.log; exit 1; }
+	$(PYTHON) -m simtrode.gates $(SYNTH_NETLIST) $(KIT_SPICE) $@
+
 layout:
 	$(PYTHON) -m layout.core
 
@@ -52,7 +66,7 @@ pulse: rtl
 	$(SIGNOFF) sim signoff/simtrode.toml function --corner tt
 	$(PYTHON) -m simtrode.plot pulse build/signoff/simtrode.sim.function/spec/function doc/pulse.png
 
-test: rtl extracted
+test: rtl gates extracted
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
 	cat signoff/pending; exit $$status

@@ -1,12 +1,26 @@
-.subckt simtrode_logic CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CATH_REQ ANOD_REQ SHORT_REQ
+.subckt simtrode_logic RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CATH_REQ ANOD_REQ SHORT_REQ
 + TRIM_START COMP_OUT THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9
 + THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20
 + THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 FEED_EN
 + SW_CATH SW_ANOD SW_SHORT TEST_CONN TEST_RST COMP_CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM_HALF
 + TRIM_DONE TRIM_CODE0 TRIM_CODE1 TRIM_CODE2 TRIM_CODE3 VDD VSS
 
+* The 1 MHz clock runs in the event-driven domain: a NAND ring of 500 ns gates, started by a
+* step at 1 ns, rises first at 0.5006 us and then every 1 us. An analog clock source cost about
+* 27 time points an edge even where the logic's outputs held still. A triangle source puts an
+* analog breakpoint 0.6 ns before each clock event, so that the solver stops there first and no
+* step that it may still reject spans a clock event, which d_cosim could not undo in Icarus
+* ("time reversal").
+Vclock_start clock_start VSS pwl(0 0 1n {vdd})
+Abridge_clock_start [ %vd(clock_start VSS) ] [ d_clock_start ] logic_in
+Aclock_ring [ d_clock_start d_clk_n ] d_clk_n clock_ring
+.model clock_ring d_nand rise_delay=500n fall_delay=500n
+Aclock d_clk_n d_clk clock_out
+.model clock_out d_inverter rise_delay=1p fall_delay=1p
+Vclock_edges clock_edges VSS pwl(0 0 0.5u 1 1u 0) r=0
+Rclock_edges clock_edges VSS 1meg
+
 * input pin and wire loads
-Cload_clk CLK VSS 20f
 Cload_rst_n RST_N VSS 5f
 Cload_code0 CODE0 VSS 5f
 Cload_code1 CODE1 VSS 5f
@@ -20,10 +34,10 @@ Cload_trim_start TRIM_START VSS 5f
 Cload_comp_out COMP_OUT VSS 5f
 
 * thresholds at mid-supply, with no band where an edge would read as x
-Abridge_in [ %vd(CLK VSS) %vd(RST_N VSS) %vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS)
+Abridge_in [ %vd(RST_N VSS) %vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS)
 + %vd(CODE1 VSS) %vd(CODE0 VSS) %vd(CATH_REQ VSS) %vd(ANOD_REQ VSS) %vd(SHORT_REQ VSS)
 + %vd(TRIM_START VSS) %vd(COMP_OUT VSS) ]
-+ [ d_clk d_rst_n d_code4 d_code3 d_code2 d_code1 d_code0 d_cath_req d_anod_req d_short_req
++ [ d_rst_n d_code4 d_code3 d_code2 d_code1 d_code0 d_cath_req d_anod_req d_short_req
 + d_trim_start d_comp_out ] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 

@@ -1,4 +1,6 @@
-simtrode idle and code-31 supply power
+simtrode channel idle and code-31 supply power
+* Run by the power bench (simtrode/power_bench.py), which adds the logic's idle power from its
+* gate netlist (benches/power_logic.sp) to the idle figure printed here.
 .param vdd=1.2 vstim=3.3
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/channel.spice
@@ -57,7 +59,6 @@ let overhead_cath_uw = (core_cath + rail_cath)*1e6
 let overhead_anod_uw = (core_anod + rail_anod - delivered_anod)*1e6
 compose overheads values $&overhead_cath_uw $&overhead_anod_uw
 let overhead_uw = vecmax(overheads)
-let logic_included = 0
-print idle_uw idle_core_uw idle_rail_uw overhead_cath_uw overhead_anod_uw overhead_uw logic_included
+print idle_uw idle_core_uw idle_rail_uw overhead_cath_uw overhead_anod_uw overhead_uw
 .endc
 .end

@@ -24,9 +24,8 @@ Rpar e2 vmid 10meg
 .param start=68.2u phase=8u tr=5n
 .param search={start+5u} first={search+30u} block={5u+2*phase}
 
-* clock and requests, 1 kohm sources with 5 ns edges, changing between clock edges
-Vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-Rclk clk_source clk 1k
+* requests, 1 kohm sources with 5 ns edges, changing between clock edges; the 1 MHz clock,
+* rising first at 0.5 us, is the logic rig's own (benches/logic_io.spice)
 Vrst rst_source 0 pwl(0 0 2.2u 0 {2.2u+tr} {vdd})
 Rrst rst_source rst_n 1k
 Vshort short_source 0 pwl(0 0 {start} 0 {start+tr} {vdd} {start+3u} {vdd} {start+3u+tr} 0 {first+0*block} 0
@@ -70,7 +69,7 @@ Rcode3 code3_source code3 1k
 Vcode4 code4_source 0 pwl(0 {vdd} {first+1*block+1u} {vdd} {first+1*block+1u+tr} 0)
 Rcode4 code4_source code4 1k
 
-XLOGIC clk rst_n code0 code1 code2 code3 code4 cath_req anod_req short_req trim_start comp_out
+XLOGIC rst_n code0 code1 code2 code3 code4 cath_req anod_req short_req trim_start comp_out
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half
 + trim_done trim_code0 trim_code1 trim_code2 trim_code3 vdd 0 simtrode_logic
@@ -80,6 +79,9 @@ XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 
 .control
 save i(vmeas) v(sw_cath) v(sw_anod)
+* ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices; the time steps here are
+* chosen as in the benches without the logic (same figures in the trim bench, 40% fewer points)
+set xtrtol=7
 * stop, written out: start + 35 us + 5 blocks of (5 us + 2 phases) + 3 us
 tran 200n 211.2u
 

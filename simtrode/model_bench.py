@@ -174,8 +174,13 @@ def deck(env):
 
 def simulate(env):
     folder = Path(env["SIGNOFF_DIR"])
-    path = folder / "model.sp"
-    path.write_text(deck(env))
+    return folder, run_ngspice(folder, "model", deck(env))
+
+
+def run_ngspice(folder, name, text):
+    """Runs NAME.sp in the bench's folder, keeps NAME.log, and fails on any ngspice error."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=TIMEOUT)
@@ -184,11 +189,12 @@ def simulate(env):
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice took more than {TIMEOUT} s") from None
     text = done.stdout + done.stderr
-    (folder / "model.log").write_text(text)
+    (folder / f"{name}.log").write_text(text)
     bad = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
     if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): " + ("; ".join(bad[:4]) or text[-400:]))
-    return folder, text
+        raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}): "
+                         + ("; ".join(bad[:4]) or text[-400:]))
+    return text
 
 
 def columns(folder, name, count):

@@ -20,9 +20,8 @@ Rser e1 e2 1k
 Cdl e2 vmid 100n
 Rpar e2 vmid 10meg
 
-* clock and requests, 1 kohm sources with 5 ns edges, changing between clock edges
-Vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-Rclk clk_source clk 1k
+* requests, 1 kohm sources with 5 ns edges, changing between clock edges; the 1 MHz clock,
+* rising first at 0.5 us, is the logic rig's own (benches/logic_io.spice)
 Vrst rst_source 0 pwl(0 0 2.2u 0 2.205u {vdd})
 Rrst rst_source rst_n 1k
 Vcode code_source 0 {vdd}
@@ -39,7 +38,7 @@ Rcath cath_source cath_req 1k
 Vanod anod_source 0 pwl(0 0 214.2u 0 214.205u {vdd} 314.2u {vdd} 314.205u 0)
 Ranod anod_source anod_req 1k
 
-XLOGIC clk rst_n codeb code codeb code codeb cath_req anod_req short_req trim_start comp_out
+XLOGIC rst_n codeb code codeb code codeb cath_req anod_req short_req trim_start comp_out
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half
 + trim_done trim_code0 trim_code1 trim_code2 trim_code3 vdd 0 simtrode_logic
@@ -49,6 +48,9 @@ XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 
 .control
 save i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_done)
+* ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices; the time steps here are
+* chosen as in the benches without the logic (same figures in the trim bench, 40% fewer points)
+set xtrtol=7
 tran 200n 416u
 meas tran qcath integ i(vmeas) from=104u to=210u
 meas tran qanod integ i(vmeas) from=210u to=317u

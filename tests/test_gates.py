@@ -1,0 +1,61 @@
+"""Known answers for the gate-netlist converter and the power bench's idle state."""
+
+from pathlib import Path
+
+import pytest
+
+from simtrode import gates, power_bench
+from simtrode.model_bench import BenchError
+
+CASES = Path(__file__).parent / "cases" / "gates"
+
+
+def convert(name):
+    return gates.convert((CASES / name).read_text(), (CASES / "cells.spice").read_text())
+
+
+def test_ports_bit_by_bit_then_supplies():
+    text, counts = convert("netlist.v")
+    subckt = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert subckt.split() == [".subckt", "tiny", "clk", "rst_n", "a_0", "a_1", "y", "q", "VDD", "VSS"]
+    assert counts == {"sg13g2_nand2_1": 2, "sg13g2_dfrbpq_1": 1}
+
+
+def test_pins_in_the_cells_order_with_assigns_and_constants():
+    text, _ = convert("netlist.v")
+    instances = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("X")}
+    # nand2: Y A B VDD VSS
+    assert instances["Xn1"] == ["n000", "a_0", "a_1", "VDD", "VSS", "sg13g2_nand2_1"]
+    assert instances["Xn2"] == ["y", "n000", "VDD", "VDD", "VSS", "sg13g2_nand2_1"]
+    # the flip-flop's Q is the port q, joined to it by the assign: Q CLK D RESET_B VDD VSS
+    assert instances["Xstate__DFF_PN0"] == ["q", "clk", "y", "rst_n", "VDD", "VSS", "sg13g2_dfrbpq_1"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_cell.v", "sg13g2_inv_9 is not in the kit's cell netlists"),
+    ("open_pin.v", "leaves pin B open"),
+    ("constant_port.v", "ports tied to a constant"),
+])
+def test_netlists_it_cannot_read_fail_clearly(case, message):
+    with pytest.raises(gates.GatesError, match=message):
+        convert(case)
+
+
+def test_idle_state_sets_ready_alone():
+    text = "\n".join([
+        "Xready__DFF_PN0 ready gated_clk n003 rst_n VDD VSS sg13g2_dfrbpq_1",
+        "Xtrim_3___DFFE_PN1P n004 gated_clk n035 rst_n VDD VSS sg13g2_dfrbpq_1",
+        "Xn553 n082 ready VDD VSS sg13g2_inv_1",
+    ])
+    assert power_bench.idle_state(text, 1.2) == [
+        ".ic v(xlogic.xready__dff_pn0.net5)=1.2",
+        ".ic v(xlogic.xtrim_3___dffe_pn1p.net5)=0",
+    ]
+
+
+def test_idle_state_refuses_unknown_state():
+    with pytest.raises(BenchError, match="not one"):
+        power_bench.idle_state("Xa n1 clk d rst VDD VSS sg13g2_dfrbpq_1", 1.2)
+    with pytest.raises(BenchError, match="sg13g2_dlhq_1"):
+        power_bench.idle_state("Xready ready clk d rst VDD VSS sg13g2_dfrbpq_1\n"
+                               "Xl q d g VDD VSS sg13g2_dlhq_1", 1.2)

@@ -174,6 +174,18 @@ Each clock edge costs about 13 CPU seconds with the gate netlist present (about 
 
 Measured on the hand deck of the gate netlist alone, clock at 1 MHz through 1 kohm with 20 fF on the clock net: 0.077 uW with rst_n low and the clock stopped (the typical Liberty's leakage sum is 0.078 uW), 3.43 uW with rst_n low and the clock running, and 3.30 uW in the hold-off. Both clocked figures have the clock gate open, so all 80 registers take the clock. With the gate closed only the clock gate, the 7 request registers on the free clock and the clock net remain, about a tenth of that clock load, but the gated idle was not simulated.
 
+## Gate netlist of the logic in transient, second attempt
+
+The flow's own synthesis step now writes the gate netlist (`make gates`: the OpenROAD flow's `synth` target with the flow bench's configuration, 458 cells of 35 kinds, 80 of them sg13g2_dfrbpq_1), and simtrode/gates.py writes it as a subcircuit of the kit's cells. Yosys names many nets by digits alone (`_000_`), and a node named `000` may be read as ground, so the converter prefixes such names with `n`. With that, a hand deck of the netlist alone at tt (sign-off options, clock at 1 MHz, reset released at 1.2 us) ran 10 us with no failure, in 332 CPU seconds, about 33 s a clock with the clock gate open. Whether the converter of the first attempt had the same fault was not checked, since its work tree was not kept.
+
+At that cost the power bench cannot clock the logic through its 64-clock hold-off (about 35 CPU minutes). It starts the logic in its idle state instead: `.ic` on the slave latch of each flip-flop (the node that Q follows in the kit's sg13g2_dfrbp* cells), all at their reset state and `ready` high, which is the state after the hold-off (logic bench, reset test). Two clock periods then cost about 90 CPU seconds. The bench fails if `ready` falls or the clock gate's output rises, so a netlist that leaves the state shows. Power bench at tt, schematic: logic 0.332 uW in idle, of 8.05 uW in all (before it, 7.71 uW without the logic). The logic runs in a deck of its own beside the channel's, since 458 cells in the channel's deck would add about 0.3 s to each of its 3,759 time points.
+
 ## CI time with the model, the flow and the gate-level faults
 
 The clean-clone `.ci/run` at commit 64af89b, with the model bench, the flow bench, the doubled-DAC and inverted-comparator faults and the two core-loss start-up cases added, took 30.7 minutes of wall time against the 25-minute target, and the next one, at commit b1bca63, 39.5 minutes with 267 CPU minutes against 207 for the same benches (ci_time in signoff/pending). The 4 MHz hold-off clock did not help (note above), so the remaining levers are fewer runs and shorter simulated spans in trim, trim_low and function.
+
+## Time points at the clock edges of the d_cosim benches
+
+The benches with the logic in d_cosim (trim, trim_low, function, startup_search) spent about half their time points at clock edges where nothing moved: the trim deck at tt, sample 1, as signoff wrote it at commit 3bcb513 (schematic) and run by hand, took 16,206 points, about 27 at each edge, since each edge of the analog clock source and each bridge event 0.1 ns after it cut the step to 10 ps, which then doubles back to 200 ns. A clock made in the event-driven domain (a NAND ring of 500 ns gates in benches/logic_io.spice) took the hold-off from 60 points a microsecond to 10, but the solver then rejected steps that already spanned a clock event, and d_cosim, which cannot step Icarus back, printed "time reversal" 44 times, which voids a run. A triangle source with its corners 0.6 ns before each clock event makes the solver stop there first: no reversal in any of the runs since, 9,228 points, 92 CPU seconds against 131, figures within 0.0002 percentage points.
+
+ngspice also lowers trtol from 7 to 1 in any circuit with XSPICE devices, so these benches chose their steps seven times more tightly than the benches without the logic. `set xtrtol=7` gives them the same step control: 5,669 points and 61 CPU seconds for that run, with the same printed figures to the last digit shown. At tt through `signoff sim` (schematic): trim 8.9 CPU minutes for 8 samples (20.7 before, with the power bench beside it), trim_low 13.6 (23.7 with the new clock alone), function 3.7 for its 3 runs and startup_search 1.3. The trim and trim_low rows moved by at most 0.0003 percentage points against the runs with the analog clock; function and startup_search were not run with the analog clock today, and their rows hold (function_tt -0.452%, search_after_reset 0).
