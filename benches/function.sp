@@ -6,6 +6,12 @@ simtrode full-scale biphasic pulse after the trim search
 .include $ROOT/benches/logic_io.spice
 .include $ROOT/benches/reference.spice
 
+* At the 3.0 V rail ngspice found this circuit's operating point only through its transient
+* fallback with the project's 1 Tohm node shunts; with 300 Gohm gmin stepping finds it at every
+* rail. The shunts then carry at most 12 pA a node, and each phase at tt moved by 0.004% (with
+* 10 Gohm it moved by 0.16%, as the 1 uA reference path's nodes leaked).
+.option rshunt=3e11
+
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vstim vstim 0 {vstim}

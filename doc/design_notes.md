@@ -189,3 +189,8 @@ The clean-clone `.ci/run` at commit 64af89b, with the model bench, the flow benc
 The benches with the logic in d_cosim (trim, trim_low, function, startup_search) spent about half their time points at clock edges where nothing moved: the trim deck at tt, sample 1, as signoff wrote it at commit 3bcb513 (schematic) and run by hand, took 16,206 points, about 27 at each edge, since each edge of the analog clock source and each bridge event 0.1 ns after it cut the step to 10 ps, which then doubles back to 200 ns. A clock made in the event-driven domain (a NAND ring of 500 ns gates in benches/logic_io.spice) took the hold-off from 60 points a microsecond to 10, but the solver then rejected steps that already spanned a clock event, and d_cosim, which cannot step Icarus back, printed "time reversal" 44 times, which voids a run. A triangle source with its corners 0.6 ns before each clock event makes the solver stop there first: no reversal in any of the runs since, 9,228 points, 92 CPU seconds against 131, figures within 0.0002 percentage points.
 
 ngspice also lowers trtol from 7 to 1 in any circuit with XSPICE devices, so these benches chose their steps seven times more tightly than the benches without the logic. `set xtrtol=7` gives them the same step control: 5,669 points and 61 CPU seconds for that run, with the same printed figures to the last digit shown. At tt through `signoff sim` (schematic): trim 8.9 CPU minutes for 8 samples (20.7 before, with the power bench beside it), trim_low 13.6 (23.7 with the new clock alone), function 3.7 for its 3 runs and startup_search 1.3. The trim and trim_low rows moved by at most 0.0003 percentage points against the runs with the analog clock; function and startup_search were not run with the analog clock today, and their rows hold (function_tt -0.452%, search_after_reset 0).
+
+## Operating point of the function bench
+
+At tt with the 3.0 V rail the function bench found its operating point only through ngspice's transient fallback: dynamic gmin, true gmin and source stepping all failed (operating point alone, hand run of the deck as signoff wrote it at commit 5ae1fee, schematic). More gmin and source steps (`gminsteps=100 srcsteps=100`) made it worse: the transient fallback then stopped on "timestep too small" with the source array's nodes at NaN. Node shunts of 10, 100 and 300 Gohm in place of the project's 1 Tohm each let dynamic gmin stepping find the operating point. 10 Gohm moved both phases by 0.16% at tt, since the nodes along the 1 uA reference path leak through them; 300 Gohm moved them by 0.004% (function_tt -0.4525% to -0.4487%, `signoff sim` at tt, schematic). The function deck sets `.option rshunt=3e11` for itself alone, and every run of it at tt now finds its operating point by gmin stepping. The other benches keep 1 Tohm, since the start-up bench's LV stress reads nodes that only leakage holds.
+
