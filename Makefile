@@ -85,6 +85,7 @@ datasheet:
 	$(PYTHON) -m simtrode.plot pulse $(RUN)/simtrode/spec/function doc/pulse.png
 	$(PYTHON) -m simtrode.plot settling $(RUN)/simtrode/spec/settling doc/settling.png
 	$(PYTHON) -m simtrode.plot transfer $(RUN)/simtrode/spec/model doc/transfer.png
+	$(PYTHON) -m simtrode.cpu_table $(RUN) README.md
 
 # one-off runs of the design review, outside CI: the code changed in the gap at tt on the
 # extracted core, and the schematic linearity at slow with a 3 mV offset on N2 beside the same

@@ -194,3 +194,7 @@ ngspice also lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the
 
 At tt with the 3.0 V rail the function bench found its operating point only through ngspice's transient fallback: dynamic gmin, true gmin and source stepping all failed (operating point alone, hand run of the deck as signoff wrote it at commit 5ae1fee, schematic). More gmin and source steps (`gminsteps=100 srcsteps=100`) made it worse: the transient fallback then stopped on "timestep too small" with the source array's nodes at NaN. Node shunts of 10, 100 and 300 Gohm in place of the project's 1 Tohm each let dynamic gmin stepping find the operating point. 10 Gohm moved both phases by 0.16% at tt, since the nodes along the 1 uA reference path leak through them; 300 Gohm moved them by 0.004% (function_tt -0.4525% to -0.4487%, `signoff sim` at tt, schematic). The function deck sets `.option rshunt=3e11` for itself alone, and every run of it at tt now finds its operating point by gmin stepping. The other benches keep 1 Tohm, since the start-up bench's LV stress reads nodes that only leakage holds.
 
+## CI time after the clock and step changes
+
+The clean-clone `.ci/run` at commit c6f0773, with an empty HOME on 8 cores, took 23.1 minutes of wall time (target 25), with 146 CPU minutes of benches against 267 at commit b1bca63: trim 37.1 (84.4), trim_low 17.9 (42.8), function 11.3 (48.9), startup_search 4.6 (9.9), and the power bench 2.5 (0.8) with the logic's gate netlist added. linearity (36.7 CPU minutes for 24 runs) now costs as much as trim. Every row kept its verdict, and balance_low_codes and edge_charge their figures (4.877% and +0.0347%).
+
