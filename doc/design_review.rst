@@ -16,7 +16,7 @@ The findings below come from a review of the plan against the specification, mad
      - Idle power left out the logic. About 58 flip-flops clocked at 10 MHz draw 11 to 19 uW against the 10 uW limit, while d_cosim draws no supply current.
      - Serious
      - 1 MHz clock, a kit clock gate (sg13g2_slgcp_1) that stops the output, SAR and timer registers outside phases and searches, a 2 uW logic line in the idle budget, and a power bench on the synthesised gate netlist.
-     - Clock gate in ``rtl/simtrode_ctrl.sv``, checked low in idle by the logic bench. The power bench (row idle_power) adds the logic's idle power from the flow's synthesised gate netlist (``make gates``) on the kit's cell netlists, started in its idle state after the hold-off and clocked at 1 MHz with its clock gate shut, and prints the logic's share as ``logic_uw``: 0.33 uW of 8.05 uW at tt (``signoff sim``, schematic, commit 5ae1fee).
+     - Clock gate in ``rtl/simtrode_ctrl.sv``, checked low in idle by the logic bench. The power bench (row idle_power) adds the logic's idle power from the flow's synthesised gate netlist (``make gates``) on the kit's cell netlists, started in its idle state after the hold-off and clocked at 1 MHz with its clock gate shut, and prints the logic's share as ``logic_uw``: 0.33 uW of 8.05 uW at tt (power bench, mirrors extracted, clean-clone run at commit c6f0773).
    * - R2
      - Mirror offsets times the change of gm/ID with code bend the transfer curve. With 6 um2 units a 2-sigma sample reaches 0.26 LSB on top of 0.30 LSB.
      - Serious

@@ -278,7 +278,7 @@ At both corners the worst hold path runs from anod_req, with its zero minimum de
 
 ### Power in idle
 
-The power bench adds the logic to the channel's idle power. `make gates` runs the stock flow's synthesis step alone, with the configuration of the flow above, and simtrode/gates.py writes its netlist (458 cells of 35 kinds, 80 of them flip-flops) as a subcircuit of the kit's cell netlists. A deck of its own (benches/power_logic.sp) runs it on the corner's models, on its own supply, with the 1 MHz clock driven through a kit buffer on that supply. It starts in the idle state after the hold-off (every flip-flop at its reset state and `ready` high, set by `.ic` on each flip-flop's slave latch), since clocking 458 cells through the 64-clock hold-off would take about 35 CPU minutes. Over two clock periods the clock gate stays shut, and the bench fails if it opens or if `ready` falls. In the clean-clone run at commit c6f0773 (tt, mirrors extracted, rest schematic) the logic drew 0.332 uW of the 8.05 uW idle figure, and the channel 7.71 uW (2.03 uW from VDD, 5.68 uW from VSTIM). With no phase or search the clock reaches only the 7 request samplers and the clock gate's latch; the overhead figure at code 31 is the channel's alone, since the logic with its clock gate open was not simulated on transistors.
+The power bench adds the logic to the channel's idle power. `make gates` runs the stock flow's synthesis step alone, with the configuration of the flow above, and simtrode/gates.py writes its netlist (458 cells of 35 kinds, 80 of them flip-flops, at commit c6f0773) as a subcircuit of the kit's cell netlists. A deck of its own (benches/power_logic.sp) runs it on the corner's models, on its own supply, with the 1 MHz clock driven through a kit buffer on that supply. It starts in the idle state after the hold-off (every flip-flop at its reset state and `ready` high, set by `.ic` on each flip-flop's slave latch), since clocking 458 cells through the 64-clock hold-off would take about 35 CPU minutes (from a hand deck of the gate netlist at tt, commit 5ae1fee, in the design notes). Over two clock periods the clock gate stays shut, and the bench fails if it opens or if `ready` falls. In the clean-clone run at commit c6f0773 (tt, mirrors extracted, rest schematic) the logic drew 0.332 uW of the 8.05 uW idle figure, and the channel 7.71 uW (2.03 uW from VDD, 5.68 uW from VSTIM). With no phase or search the clock reaches only the 7 request samplers and the clock gate's latch; the overhead figure at code 31 is the channel's alone, since the logic with its clock gate open was not simulated on transistors.
 
 ## Layout
 

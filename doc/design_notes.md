@@ -176,9 +176,9 @@ Measured on the hand deck of the gate netlist alone, clock at 1 MHz through 1 ko
 
 ## Gate netlist of the logic in transient, second attempt
 
-The flow's own synthesis step now writes the gate netlist (`make gates`: the OpenROAD flow's `synth` target with the flow bench's configuration, 458 cells of 35 kinds, 80 of them sg13g2_dfrbpq_1), and simtrode/gates.py writes it as a subcircuit of the kit's cells. Yosys names many nets by digits alone (`_000_`), and a node named `000` may be read as ground, so the converter prefixes such names with `n`. With that, a hand deck of the netlist alone at tt (sign-off options, clock at 1 MHz, reset released at 1.2 us) ran 10 us with no failure, in 332 CPU seconds, about 33 s a clock with the clock gate open. Whether the converter of the first attempt had the same fault was not checked, since its work tree was not kept.
+The flow's own synthesis step now writes the gate netlist (`make gates`: the OpenROAD flow's `synth` target with the flow bench's configuration, 458 cells of 35 kinds, 80 of them sg13g2_dfrbpq_1), and simtrode/gates.py writes it as a subcircuit of the kit's cells. Yosys names many nets by digits alone (`_000_`), and a node named `000` may be read as ground, so the converter prefixes such names with `n`. With that, a hand deck of the netlist alone (the gate netlist of commit 5ae1fee, tt, schematic cells, sign-off options, clock at 1 MHz, reset released at 1.2 us) ran 10 us with no failure, in 332 CPU seconds, about 33 s a clock with the clock gate open. Whether the converter of the first attempt had the same fault was not checked, since its work tree was not kept.
 
-At that cost the power bench cannot clock the logic through its 64-clock hold-off (about 35 CPU minutes). It starts the logic in its idle state instead: `.ic` on the slave latch of each flip-flop (the node that Q follows in the kit's sg13g2_dfrbp* cells), all at their reset state and `ready` high, which is the state after the hold-off (logic bench, reset test). Two clock periods then cost about 90 CPU seconds. The bench fails if `ready` falls or the clock gate's output rises, so a netlist that leaves the state shows. Power bench at tt, schematic: logic 0.332 uW in idle, of 8.05 uW in all (before it, 7.71 uW without the logic). The logic runs in a deck of its own beside the channel's, since 458 cells in the channel's deck would add about 0.3 s to each of its 3,759 time points.
+At that cost the power bench cannot clock the logic through its 64-clock hold-off (about 35 CPU minutes). It starts the logic in its idle state instead: `.ic` on the slave latch of each flip-flop (the node that Q follows in the kit's sg13g2_dfrbp* cells), all at their reset state and `ready` high, which is the state after the hold-off (logic bench, reset test). Two clock periods then cost about 90 CPU seconds (power bench at tt, `signoff sim`, commit 5ae1fee). The bench fails if `ready` falls or the clock gate's output rises, so a netlist that leaves the state shows. Power bench at tt, mirrors extracted, in the clean-clone run at commit c6f0773: logic 0.332 uW in idle, of 8.05 uW in all (before it, 7.71 uW without the logic, same bench at commit b1bca63). The logic runs in a deck of its own beside the channel's, since 458 cells in the channel's deck would add about 0.3 s to each of its 3,759 time points.
 
 ## CI time with the model, the flow and the gate-level faults
 
@@ -188,13 +188,15 @@ The clean-clone `.ci/run` at commit 64af89b, with the model bench, the flow benc
 
 The benches with the logic in d_cosim (trim, trim_low, function, startup_search) spent about half their time points at clock edges where nothing moved: the trim deck at tt, sample 1, as signoff wrote it at commit 3bcb513 (schematic) and run by hand, took 16,206 points, about 27 at each edge, since each edge of the analog clock source and each bridge event 0.1 ns after it cut the step to 10 ps, which then doubles back to 200 ns. A clock made in the event-driven domain (a NAND ring of 500 ns gates in benches/logic_io.spice) took the hold-off from 60 points a microsecond to 10, but the solver then rejected steps that already spanned a clock event, and d_cosim, which cannot step Icarus back, printed "time reversal" 44 times, which voids a run. A triangle source with its corners 0.6 ns before each clock event makes the solver stop there first: no reversal in any of the runs since, 9,228 points, 92 CPU seconds against 131, figures within 0.0002 percentage points.
 
-ngspice also lowers trtol from 7 to 1 in any circuit with XSPICE devices, so these benches chose their steps seven times more tightly than the benches without the logic. `set xtrtol=7` gives them the same step control: 5,669 points and 61 CPU seconds for that run, with the same printed figures to the last digit shown. At tt through `signoff sim` (schematic): trim 8.9 CPU minutes for 8 samples (20.7 before, with the power bench beside it), trim_low 13.6 (23.7 with the new clock alone), function 3.7 for its 3 runs and startup_search 1.3. The trim and trim_low rows moved by at most 0.0003 percentage points against the runs with the analog clock; function and startup_search were not run with the analog clock today, and their rows hold (function_tt -0.452%, search_after_reset 0).
+ngspice also lowers trtol from 7 to 1 in any circuit with XSPICE devices, so these benches chose their steps seven times more tightly than the benches without the logic. `set xtrtol=7` gives them the same step control: 5,669 points and 61 CPU seconds for that run, with the same printed figures to the last digit shown. At tt through `signoff sim` (schematic, commit 5ae1fee): trim 8.9 CPU minutes for 8 samples (20.7 before, with the power bench beside it), trim_low 13.6 (23.7 with the new clock alone), function 3.7 for its 3 runs and startup_search 1.3. The trim and trim_low rows moved by at most 0.0003 percentage points against the runs with the analog clock; function and startup_search were not run with the analog clock today, and their rows hold (function_tt -0.452%, search_after_reset 0).
 
 ## Operating point of the function bench
 
-At tt with the 3.0 V rail the function bench found its operating point only through ngspice's transient fallback: dynamic gmin, true gmin and source stepping all failed (operating point alone, hand run of the deck as signoff wrote it at commit 5ae1fee, schematic). More gmin and source steps (`gminsteps=100 srcsteps=100`) made it worse: the transient fallback then stopped on "timestep too small" with the source array's nodes at NaN. Node shunts of 10, 100 and 300 Gohm in place of the project's 1 Tohm each let dynamic gmin stepping find the operating point. 10 Gohm moved both phases by 0.16% at tt, since the nodes along the 1 uA reference path leak through them; 300 Gohm moved them by 0.004% (function_tt -0.4525% to -0.4487%, `signoff sim` at tt, schematic). The function deck sets `.option rshunt=3e11` for itself alone, and every run of it at tt now finds its operating point by gmin stepping. The other benches keep 1 Tohm, since the start-up bench's LV stress reads nodes that only leakage holds.
+At tt with the 3.0 V rail the function bench found its operating point only through ngspice's transient fallback: dynamic gmin, true gmin and source stepping all failed (operating point alone, hand run of the deck as signoff wrote it at commit 5ae1fee, schematic). More gmin and source steps (`gminsteps=100 srcsteps=100`) made it worse: the transient fallback then stopped on "timestep too small" with the source array's nodes at NaN. Node shunts of 10, 100 and 300 Gohm in place of the project's 1 Tohm each let dynamic gmin stepping find the operating point. 10 Gohm moved both phases by 0.16% at tt, since the nodes along the 1 uA reference path leak through them; 300 Gohm moved them by 0.004% (function_tt -0.4525% at commit 5ae1fee to -0.4487% at commit c6f0773, `signoff sim` at tt, schematic). The function deck sets `.option rshunt=3e11` for itself alone, and every run of it at tt now finds its operating point by gmin stepping. The other benches keep 1 Tohm, since the start-up bench's LV stress reads nodes that only leakage holds.
 
 ## CI time after the clock and step changes
 
 The clean-clone `.ci/run` at commit c6f0773, with an empty HOME on 8 cores, took 23.1 minutes of wall time (target 25), with 146 CPU minutes of benches against 267 at commit b1bca63: trim 37.1 (84.4), trim_low 17.9 (42.8), function 11.3 (48.9), startup_search 4.6 (9.9), and the power bench 2.5 (0.8) with the logic's gate netlist added. linearity (36.7 CPU minutes for 24 runs) now costs as much as trim. Every row kept its verdict, and balance_low_codes and edge_charge their figures (4.877% and +0.0347%).
+
+The first cut of simtrode/cpu_table.py took each run's start from its oldest file, which in a d_cosim run is the copied Icarus image with its original's time, and gave trim 198.7 CPU minutes for a 23-minute run. Fix: a run starts at its deck or command line, which signoff writes first (tests/test_cpu_table.py holds a copied file with an old time).
 
