@@ -16,6 +16,7 @@ import re
 import sys
 from pathlib import Path
 
+from simtrode import measure
 from simtrode.model_bench import BenchError, corner_parameters, environment, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,13 +79,11 @@ def idle_state(gates_text, vdd):
 
 
 def printed(text, names, deck):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if not found:
-            raise BenchError(f"{deck} printed no {name}")
-        values[name] = float(found[-1])
-    return values
+    found = measure.figures(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck} printed no " + ", ".join(missing))
+    return {name: found[name] for name in names}
 
 
 def kit_cells_present(gates_text, netlist):

@@ -59,3 +59,10 @@ def test_idle_state_refuses_unknown_state():
     with pytest.raises(BenchError, match="sg13g2_dlhq_1"):
         power_bench.idle_state("Xready ready clk d rst VDD VSS sg13g2_dfrbpq_1\n"
                                "Xl q d g VDD VSS sg13g2_dlhq_1", 1.2)
+
+
+def test_printed_figures_are_read_and_missing_ones_named():
+    text = "logic_idle          =  3.3e-07 from= 2e-07 to= 2.2e-06\nlogic_uw = 3.318730e-01\nready_low = 1.2\n"
+    assert power_bench.printed(text, ("logic_uw", "ready_low"), "deck") == {"logic_uw": 0.331873, "ready_low": 1.2}
+    with pytest.raises(BenchError, match="printed no gated_clk_high"):
+        power_bench.printed(text, ("logic_uw", "gated_clk_high"), "deck")
