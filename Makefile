@@ -1,4 +1,8 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 PYTHON ?= build/venv/bin/python
+VENV = build/venv/installed
+VENV_PACKAGES = numpy scipy matplotlib pytest gdstk
 SIGNOFF ?= signoff
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL_CELLS = build/rtl/sg13g2_slgcp_1.v $(KIT_VERILOG)/sg13g2_udp.v
@@ -9,11 +13,20 @@ CORE_CELLS = mirror_sink mirror_source
 MODEL_RUN ?= build/signoff/simtrode.sim.model
 TRANSISTOR_RUNS ?= build/signoff/simtrode
 
-.PHONY: all tables rtl gates pulse logic flow layout extracted crossings records datasheet montecarlo test clean
+.PHONY: all venv tables rtl gates pulse logic flow layout extracted crossings records datasheet montecarlo test clean
 
 all: tables rtl
 
-tables:
+# the Python packages, in a venv under build/ that every target and bench script runs
+venv: $(VENV)
+
+$(VENV):
+	rm -rf build/venv
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check $(VENV_PACKAGES)
+	touch $@
+
+tables: | $(VENV)
 	$(PYTHON) -m simtrode.tables
 
 rtl: build/rtl/simtrode_cosim.vvp build/rtl/simtrode_ctrl_tb.vvp build/rtl/simtrode_ctrl_reset_tb.vvp
@@ -40,13 +53,13 @@ KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 
 gates: build/gates/simtrode_ctrl.spice
 
-build/gates/simtrode_ctrl.spice: rtl/simtrode_ctrl.sv flow/config.mk flow/constraint.sdc simtrode/gates.py
+build/gates/simtrode_ctrl.spice: rtl/simtrode_ctrl.sv flow/config.mk flow/constraint.sdc simtrode/gates.py | $(VENV)
 	rm -rf build/gates && mkdir -p build/gates
 	MAKEFLAGS= $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/gates \
 	  NUM_CORES=1 synth > build/gates/synth.log 2>&1 || { tail -20 build/gates/synth.log; exit 1; }
 	$(PYTHON) -m simtrode.gates $(SYNTH_NETLIST) $(KIT_SPICE) $@
 
-layout:
+layout: | $(VENV)
 	$(PYTHON) -m layout.core
 
 # Magic's netlists with their parallel fingers merged, which the sign-off configurations simulate
@@ -59,25 +72,25 @@ logic: rtl
 	vvp -n build/rtl/simtrode_ctrl_reset_tb.vvp
 
 # the logic through the kit's OpenROAD flow, timed at slow and fast, into build/flow
-flow:
+flow: | $(VENV)
 	$(PYTHON) flow/flow.py
 
-pulse: rtl
+pulse: rtl extracted
 	$(SIGNOFF) sim signoff/simtrode.toml function --corner tt
 	$(PYTHON) -m simtrode.plot pulse build/signoff/simtrode.sim.function/spec/function doc/pulse.png
 
-test: rtl gates extracted
+test: tables rtl gates extracted
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
 	cat signoff/pending; exit $$status
 
 # each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
-crossings:
+crossings: rtl extracted
 	$(PYTHON) -m simtrode.crossings
 
 # the datasheet's characteristics table and plots, from the runs that `make test` leaves
 RUN ?= build/signoff
-datasheet:
+datasheet: | $(VENV)
 	for page in doc/datasheet.md README.md; do \
 	  $(PYTHON) -m simtrode.datasheet $$page $$(git rev-parse --short HEAD) \
 	    signoff/simtrode.toml $(RUN)/simtrode signoff/core.toml $(RUN)/core || exit 1; \
