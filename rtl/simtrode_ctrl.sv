@@ -53,14 +53,22 @@ module simtrode_ctrl (
   endfunction
 
   // A drive request seen high while the bias is still rising or a search runs is refused
-  // until it falls, so it is delivered whole at its next rising edge or not at all.
+  // until it falls. Every later drive request is then refused too, until a shorting request
+  // closes sw_short outside a search with no refused request still high, so that a pulse is
+  // delivered whole or not at all and never leaves one phase on the electrode alone.
   logic cath_sample, anod_sample, short_sample;
-  logic cath_refused, anod_refused;
+  logic cath_refused, anod_refused, pulse_refused;
+  logic cath_refused_next, anod_refused_next, pulse_refused_next;
   logic start_sample, start_last;
   logic ready, searching, start_search;
-  logic refusing;
+  logic refusing, short_closes;
 
-  assign refusing = !ready || searching || start_search;
+  assign refusing = !ready || searching || start_search || pulse_refused;
+
+  assign cath_refused_next  = cath_req && (cath_refused || refusing);
+  assign anod_refused_next  = anod_req && (anod_refused || refusing);
+  assign pulse_refused_next = cath_refused_next || anod_refused_next
+                           || (pulse_refused && !short_closes);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -75,8 +83,8 @@ module simtrode_ctrl (
       cath_sample  <= cath_req;
       anod_sample  <= anod_req;
       short_sample <= short_req;
-      cath_refused <= cath_req && (cath_refused || refusing);
-      anod_refused <= anod_req && (anod_refused || refusing);
+      cath_refused <= cath_refused_next;
+      anod_refused <= anod_refused_next;
       start_sample <= trim_start;
       start_last   <= start_sample;
     end
@@ -113,6 +121,7 @@ module simtrode_ctrl (
   logic short_yields;
 
   assign short_yields = drives(requested);
+  assign short_closes = !searching && !start_search && closed == NONE && next_closed == SHORTING;
 
   // Both switch edges follow the request two stages late, so a phase is as long as its
   // request. With no gap between two requests the later phase loses its first clock to
@@ -150,11 +159,14 @@ module simtrode_ctrl (
   assign start_search = (start_edge || start_waiting) && ready && !driven && !dac_on
                      && !drives(requested) && !drives(armed);
 
-  // clock gate, open through the hold-off after reset
+  // The gated clock runs only while a register is due to change, and stops in every steady
+  // state, a held shorting phase included. A phase change runs it until the switches follow
+  // the delayed request, and a drive phase or the DAC keeps it running.
   logic clock_enable, gated_clk;
 
-  assign clock_enable = !ready || start_search || requested != NONE
-                     || closed != NONE || armed != NONE || dac_on;
+  assign clock_enable = !ready || start_waiting || start_edge || start_search || searching
+                     || requested != requested_delayed || closed != requested_delayed
+                     || armed != NONE || drives(closed) || dac_on;
 
   // hold-off after reset while VCN and VCP rise
   logic [$clog2(HOLDOFF_CLOCKS)-1:0] holdoff_count;
@@ -180,12 +192,14 @@ module simtrode_ctrl (
       .SCE  (1'b0)
   );
 
-  // the enable needs no term for this stage, as armed or closed is set while it is not NONE
   always_ff @(posedge gated_clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       requested_delayed <= NONE;
-    else
+      pulse_refused     <= 1'b0;
+    end else begin
       requested_delayed <= requested;
+      pulse_refused     <= pulse_refused_next;
+    end
   end
 
   // search sequencing
@@ -267,6 +281,10 @@ module simtrode_ctrl (
       armed    <= next_armed;
       dac_on   <= dac_next;
       feed_en  <= feed_next;
+
+      // a refused search start clears the flag of the search before
+      if (start_edge)
+        trim_done <= 1'b0;
 
       // code latch
       if (!dac_next)

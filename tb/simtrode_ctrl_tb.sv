@@ -91,12 +91,15 @@ module simtrode_ctrl_tb;
   bit        previous_known = 0;
   int        width_checks = 0;
 
-  // drive requests refused during the hold-off or a search, each checked to close nothing
+  // drive requests refused during the hold-off or a search, and every drive request after
+  // them up to the next shorting phase, each checked to close nothing
   int        edges_since_reset = 0;
   bit        refused [2];
   int        refused_end [2];
   int        refused_checks = 0;
+  bit        pulse_refused = 0;
   bit        search_seen = 0;
+  int        drive_clocks = 0;
 
   function automatic logic drive(input snapshot_t s);
     return s.cath || s.anod;
@@ -129,12 +132,15 @@ module simtrode_ctrl_tb;
       history[0] = '{therm, feed_en, sw_cath, sw_anod, sw_short, test_conn, test_rst,
                      comp_clk, trim_half, trim, {short_req, anod_req, cath_req}};
       cycle++;
+      if (sw_cath || sw_anod || (therm != 0 && !test_conn))
+        drive_clocks++;
       if (cycle > DEPTH)
         check_cycle();
     end else begin
       cycle = 0;
       quiet_run      = 0;
       previous_known = 0;
+      pulse_refused  = 0;
       foreach (tracked[s]) begin
         tracked[s] = 0;
         pending[s] = 0;
@@ -241,6 +247,11 @@ module simtrode_ctrl_tb;
     asked_last    = last.requests;
     earlier_asked = earlier.requests;
 
+    // A shorting phase ends the refusal of a pulse when its switch closes outside a search
+    // with no refused request still high.
+    if (now.shorting && !last.shorting && !now.conn && !refused[0] && !refused[1])
+      pulse_refused = 0;
+
     // request falls first, so that a swap sees the phase before it
     for (int s = 0; s < 3; s++) begin
       if (!asked_now[s] && asked_last[s]) begin
@@ -266,15 +277,18 @@ module simtrode_ctrl_tb;
       others_now  = asked_now & ~(3'b001 << s);
       others_last = asked_last & ~(3'b001 << s);
 
-      // A drive request first sampled during the hold-off or a search, or at the edge that
-      // starts a search, is refused until it falls, and then for the two stages behind it.
+      // A drive request first sampled during the hold-off or a search, at the edge that
+      // starts a search, or while a pulse is refused, is refused until it falls, and then for
+      // the two stages behind it.
       if (s != SHORTING_INDEX) begin
         if (asked_now[s] && !asked_last[s]) begin
-          refused[s]     = now.conn || !dut.ready;
+          refused[s]     = now.conn || !dut.ready || pulse_refused;
           refused_end[s] = 0;
         end
         if (asked_last[s] && !earlier_asked[s] && now.conn && !last.conn)
           refused[s] = 1;
+        if (refused[s])
+          pulse_refused = 1;
         if (refused[s] && !asked_now[s]) begin
           refused[s]     = 0;
           refused_end[s] = cycle + 3;
@@ -381,14 +395,98 @@ module simtrode_ctrl_tb;
             $sformatf("mismatch %+.4f left %+.4f after trim", untrimmed, residual));
   endtask
 
-  task automatic go_idle(input int count);
-    request(0, 0, 0);
-    clocks(4);
+  // at rest, all switches open or shorting held, the gated clock stops after the first clocks
+  task automatic rest(input logic shorting, input int count);
+    string state;
+
+    state = "in idle";
+    if (shorting)
+      state = "with shorting held";
+    request(0, 0, shorting);
+    clocks(6);
+    check(sw_short == shorting && !sw_cath && !sw_anod, "rest state not reached");
     expect_idle = 1;
     idle_gated_edges = 0;
     clocks(count);
-    check(idle_gated_edges == 0, "gated clock ran in idle");
+    check(idle_gated_edges == 0,
+          $sformatf("gated clock ran %0d times %s", idle_gated_edges, state));
     expect_idle = 0;
+  endtask
+
+  task automatic go_idle(input int count);
+    rest(0, count);
+  endtask
+
+  // a code-31 pulse of 100 clocks a phase with a 10-clock gap, then shorting
+  task automatic whole_pulse(input logic cathodic_first);
+    hold(cathodic_first, !cathodic_first, 0, 100);
+    hold(0, 0, 0, 10);
+    hold(!cathodic_first, cathodic_first, 0, 100);
+    hold(0, 0, 1, 10);
+  endtask
+
+  task automatic restart(input int clocks_after_reset);
+    request(0, 0, 0);
+    rst_n = 1'b0;
+    clocks(2);
+    rst_n = 1'b1;
+    clocks(clocks_after_reset);
+  endtask
+
+  // A pulse started in the hold-off or in a search is refused whole, with the width checks
+  // kept on, and the pulse after its shorting phase is delivered whole.
+  task automatic refused_pulse(input logic cathodic_first, input logic in_search);
+    int checked_before, refused_before, driven_before;
+    string order, start;
+
+    order = "anodic-first";
+    if (cathodic_first)
+      order = "cathodic-first";
+    start = "the hold-off";
+    if (in_search)
+      start = "a search";
+    code = 5'd31;
+    expected_code = 31;
+    if (in_search) begin
+      int waited = 0;
+
+      hold(0, 0, 1, 4);
+      hold(0, 0, 0, 3);
+      mismatch = -0.0187;
+      search_seen = 0;
+      trim_start = 1'b1;
+      while (!test_conn && waited < 4) begin
+        clocks(1);
+        waited++;
+      end
+      trim_start = 1'b0;
+      clocks(10);
+      check(test_conn, "search not running under the pulse");
+    end else begin
+      restart(60);
+      check(!dut.ready, "pulse not started in the hold-off");
+    end
+
+    refused_before = refused_checks;
+    driven_before  = drive_clocks;
+    whole_pulse(cathodic_first);
+    check(drive_clocks == driven_before,
+          $sformatf("%s pulse started in %s delivered %0d clocks", order, start,
+                    drive_clocks - driven_before));
+    check(refused_checks >= refused_before + 200, "refused pulse not followed");
+    if (in_search)
+      check(trim_done && trim_code == expected_trim(-0.0187), "search under a refused pulse");
+
+    checked_before = width_checks;
+    driven_before  = drive_clocks;
+    whole_pulse(cathodic_first);
+    // each phase with the DAC on one clock before it and one after
+    check(drive_clocks == driven_before + 204,
+          $sformatf("pulse after the shorting phase drove %0d clocks, expected 204",
+                    drive_clocks - driven_before));
+    check(width_checks == checked_before + 2,
+          $sformatf("%0d of 2 phase widths checked after a refused pulse",
+                    width_checks - checked_before));
   endtask
 
   real trial_mismatches [12] = '{-0.0800, -0.0500, -0.0312, -0.0120, -0.0047, -0.0015,
@@ -436,6 +534,7 @@ module simtrode_ctrl_tb;
     end
     search(-0.0021);
     check(sw_short, "shorting not restored after the search");
+    rest(1, 12);
 
     // cathodic first, code written in the gap
     code = 5'd31;
@@ -479,11 +578,12 @@ module simtrode_ctrl_tb;
     clocks(6);
     check(last_gap == 1, "anodic to cathodic did not take exactly one all-off clock");
 
-    // a search request inside a phase is dropped
+    // a search request inside a phase is dropped, and trim_done falls to show it
     trim_start = 1'b1;
     clocks(3);
     trim_start = 1'b0;
-    check(!test_conn && trim_done, "search started inside a phase");
+    check(!test_conn && !trim_done && trim_code == expected_trim(-0.0021),
+          "search started inside a phase");
 
     // the code stays held through idle until a shorting phase
     go_idle(8);
@@ -561,6 +661,7 @@ module simtrode_ctrl_tb;
       clocks(2);
       trim_start = 1'b0;
       clocks(4);
+      check(!trim_done && trim_code == expected_trim(0.0004), "search refused in the gap");
       hold(0, 1, 0, 30);
       hold(0, 0, 0, 4);
       trim_start = 1'b1;
@@ -568,13 +669,15 @@ module simtrode_ctrl_tb;
       trim_start = 1'b0;
       clocks(4);
       check(!search_seen, "search started in a pulse's gap or before its shorting phase");
+      check(!trim_done && trim_code == expected_trim(0.0004), "search refused after a pulse");
       check(width_checks == checked_before + 3,
             $sformatf("%0d of 3 phase widths checked around the refused searches",
                       width_checks - checked_before));
     end
 
-    // a cathodic request rising three clocks before a search ends is refused whole, then
-    // delivered whole at its next rising edge
+    // a cathodic request rising three clocks before a search ends is refused whole, and so
+    // is the next one, which comes with no shorting phase between; after shorting the pulse
+    // is delivered whole
     begin
       int checked_before, refused_before, waited;
 
@@ -598,14 +701,18 @@ module simtrode_ctrl_tb;
       check(!test_conn && !sw_cath && therm == 0, "request raised in a search delivered in part");
       check(trim_code == expected_trim(0.0031), "search under a refused request");
       hold(0, 0, 0, 3);
+      hold(1, 0, 0, 6);
+      hold(0, 0, 0, 3);
+      check(!sw_cath && therm == 0, "drive request after a refused one delivered");
+      hold(0, 0, 1, 4);
       expected_code = 31;
       hold(1, 0, 0, 6);
       hold(0, 0, 0, 3);
       hold(0, 1, 0, 6);
       hold(0, 0, 1, 4);
       check(refused_checks > refused_before + 10, "refused request not followed");
-      check(width_checks == checked_before + 3,
-            $sformatf("%0d of 3 phase widths checked after the search",
+      check(width_checks == checked_before + 4,
+            $sformatf("%0d of 4 phase widths checked after the search",
                       width_checks - checked_before));
     end
 
@@ -627,6 +734,15 @@ module simtrode_ctrl_tb;
             $sformatf("%0d of 5 phase widths checked with no gap and a one-clock gap",
                       width_checks - checked_before));
     end
+    rest(1, 20);
+    go_idle(6);
+
+    // whole pulses refused in a search and in the hold-off, in both phase orders
+    refused_pulse(1, 1);
+    refused_pulse(0, 1);
+    refused_pulse(1, 0);
+    refused_pulse(0, 0);
+    rest(1, 20);
     go_idle(6);
 
     // asynchronous reset in a phase
