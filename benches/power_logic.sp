@@ -1,39 +1,45 @@
-simtrode logic in idle: the flow's synthesised gate netlist on the kit's cell netlists
+simtrode logic at rest: the flow's synthesised gate netlist on the kit's cell netlists
 * Run by the power bench (simtrode/power_bench.py) beside benches/power.sp, which holds the
-* channel. The logic starts in its idle state after the hold-off: every flip-flop at its reset
-* state and ready set. The power bench writes that state as .ic lines on each flip-flop's slave
-* latch, from the gate netlist: the first 10 clocks after reset, with the clock gate open, took
-* 332 CPU seconds here, so the 64 hold-off clocks would take about 35 CPU minutes. With no
-* request the clock gate stays shut, so only the request samplers and the clock gate's latch see
-* the 1 MHz clock. The logic bench and the reset test show the RTL reaching this state.
-.param vdd=1.2
+* channel, once with all switches open and once with shorting held (shorting=1, short_req
+* high). The logic starts in the rest state after the hold-off. The power bench writes that
+* state as .ic lines on each flip-flop's slave latch, from the gate netlist: every flip-flop at
+* its reset state and ready set, and for shorting held also short_sample, sw_short and both bits
+* of requested_delayed (the SHORTING code), which a held short_req leaves set. The first 10
+* clocks after reset, with the clock gate open, took 332 CPU seconds here, so the 64 hold-off
+* clocks would take about 35 CPU minutes. At rest the clock gate stays shut, so only the request
+* samplers and the clock gate's latch see the 1 MHz clock. The logic bench and the reset test
+* show the RTL reaching both states.
+.param vdd=1.2 shorting=0
 .include $ROOT/build/gates/simtrode_ctrl.spice
 
 * the logic's own supply, so that its current is read apart from the channel's
 Vlogic vlogic 0 {vdd}
 
 * the 1 MHz clock through a kit buffer on the logic's supply, so that charging the clock pin
-* is counted; reset released and every request low
+* is counted; reset released and every request low but short_req
 Vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 XCLK clk clk_source vlogic 0 sg13g2_buf_2
 Vrst rst_n 0 {vdd}
+Vshort short_req 0 {shorting*vdd}
 Vlow low 0 0
 
-XLOGIC clk rst_n low low low low low low low low low low
+XLOGIC clk rst_n low low low low low low low short_req low low
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
 + t26 t27 t28 t29 t30 feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk
 + trim0 trim1 trim2 trim3 trim_half trim_done trim_code0 trim_code1 trim_code2 trim_code3
 + vlogic 0 simtrode_ctrl
 
 .control
-save i(vlogic) v(vlogic) v(xlogic.ready) v(xlogic.gated_clk)
+save i(vlogic) v(vlogic) v(xlogic.ready) v(xlogic.gated_clk) v(sw_short)
 * two clock periods after the first 0.2 us, with four clock edges
 tran 100n 2.2u
 let logic_power = -v(vlogic)*i(vlogic)
-meas tran logic_idle avg logic_power from=0.2u to=2.2u
+meas tran logic_rest avg logic_power from=0.2u to=2.2u
 meas tran ready_low min v(xlogic.ready) from=0 to=2.2u
 meas tran gated_clk_high max v(xlogic.gated_clk) from=0 to=2.2u
-let logic_uw = logic_idle*1e6
-print logic_uw ready_low gated_clk_high
+meas tran short_low min v(sw_short) from=0 to=2.2u
+meas tran short_high max v(sw_short) from=0 to=2.2u
+let logic_uw = logic_rest*1e6
+print logic_uw ready_low gated_clk_high short_low short_high
 .endc
 .end

@@ -1,15 +1,17 @@
 """The power bench: the channel and the logic's gate netlist, each simulated apart.
 
-The channel deck (benches/power.sp) gives the idle power of bias and keep-alive and the supply
-power of code-31 phases. The logic deck (benches/power_logic.sp) runs the flow's synthesised
-gate netlist on the kit's cell netlists in its idle state, with the 1 MHz clock running and its
-clock gate shut. Both take the corner's models and cells from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST. The idle figure is their sum:
+The channel deck (benches/power.sp) gives the power of bias and keep-alive at rest, with every
+switch open and with shorting held, and the supply power of code-31 phases. The logic deck
+(benches/power_logic.sp) runs the flow's synthesised gate netlist on the kit's cell netlists in
+each of the two rest states, with the 1 MHz clock running and its clock gate shut. Both take the
+corner's models and cells from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The idle figure is the
+worse of the two rest states:
 
-    idle_uw = channel idle (VDD and VSTIM) + logic idle (its own VDD, clock buffer included)
+    idle_uw = max(open_uw, shorting_uw)
+    STATE_uw = channel in the state (VDD and VSTIM) + logic in it (its own VDD, clock buffer included)
 
-Run by signoff as a command bench; it exits non-zero when either simulation fails or the logic
-leaves its idle state.
+Run by signoff as a command bench; it exits non-zero when a simulation fails or the logic
+leaves its rest state.
 """
 
 import re
@@ -26,6 +28,11 @@ GATES = ROOT / "build" / "gates" / "simtrode_ctrl.spice"
 LOGIC_INSTANCE = "xlogic"
 READY = "ready"
 
+# the flip-flops set in each rest state after the hold-off, named by their Q nets; a held
+# short_req also sets its sampler, the delayed request (SHORTING is 3) and sw_short
+OPEN = (READY,)
+SHORTING = (READY, "short_sample", "requested_delayed_0", "requested_delayed_1", "sw_short")
+
 # the kit's reset flip-flops and the node of their slave latch, which follows Q
 FLOPS = {
     "sg13g2_dfrbpq_1": "net5",
@@ -35,9 +42,9 @@ FLOPS = {
 }
 STATEFUL = re.compile(r"^sg13g2_(df|dl|sdf)")
 
-CHANNEL_FIGURES = ("idle_uw", "idle_core_uw", "idle_rail_uw", "overhead_cath_uw", "overhead_anod_uw",
-                   "overhead_uw")
-LOGIC_FIGURES = ("logic_uw", "ready_low", "gated_clk_high")
+CHANNEL_FIGURES = ("idle_uw", "idle_core_uw", "idle_rail_uw", "short_uw", "short_core_uw", "short_rail_uw",
+                   "overhead_cath_uw", "overhead_anod_uw", "overhead_uw")
+LOGIC_FIGURES = ("logic_uw", "ready_low", "gated_clk_high", "short_low", "short_high")
 
 
 def compose(path, env, extra=()):
@@ -59,23 +66,39 @@ def compose(path, env, extra=()):
                       *lines[start:], ""])
 
 
-def idle_state(gates_text, vdd):
-    """.ic lines that set every flip-flop of the gate netlist to its reset state and ready high."""
-    lines, ready = [], 0
+def rest_state(gates_text, vdd, high=OPEN):
+    """.ic lines that set the flip-flops whose Q nets are named in high and every other
+    flip-flop of the gate netlist to its reset state."""
+    lines, found = [], {name: 0 for name in high}
     for line in gates_text.splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
         cell = words[-1]
         if cell in FLOPS:
-            value = vdd if words[1] == READY else 0.0
-            ready += words[1] == READY
+            value = vdd if words[1] in found else 0.0
+            if words[1] in found:
+                found[words[1]] += 1
             lines.append(f".ic v({LOGIC_INSTANCE}.{words[0].lower()}.{FLOPS[cell]})={value:g}")
         elif STATEFUL.match(cell):
-            raise BenchError(f"{words[0]}: the idle state of a {cell} is not known to this bench")
-    if ready != 1:
-        raise BenchError(f"the gate netlist has {ready} flip-flops driving '{READY}', not one")
+            raise BenchError(f"{words[0]}: the rest state of a {cell} is not known to this bench")
+    for name, count in found.items():
+        if count != 1:
+            raise BenchError(f"the gate netlist has {count} flip-flops driving '{name}', not one")
     return lines
+
+
+def kept_state(state, figures, shorting, vdd):
+    """Fails when the logic left its rest state or its clock gate opened."""
+    if figures["ready_low"] < 0.9 * vdd:
+        raise BenchError(f"the logic left its {state} state: ready fell to {figures['ready_low']:.3f} V")
+    if shorting and figures["short_low"] < 0.9 * vdd:
+        raise BenchError(f"the logic left its {state} state: sw_short fell to {figures['short_low']:.3f} V")
+    if not shorting and figures["short_high"] > 0.1 * vdd:
+        raise BenchError(f"the logic left its {state} state: sw_short rose to {figures['short_high']:.3f} V")
+    if figures["gated_clk_high"] > 0.1 * vdd:
+        raise BenchError(f"the clock gate opened in the {state} state: its output reached "
+                         f"{figures['gated_clk_high']:.3f} V")
 
 
 def printed(text, names, deck):
@@ -106,21 +129,28 @@ def main():
         kit_cells_present(gates_text, env["SIGNOFF_NETLIST"])
 
         channel = printed(run_ngspice(folder, "channel", compose(CHANNEL, env)), CHANNEL_FIGURES, "power.sp")
-        logic = printed(run_ngspice(folder, "logic", compose(LOGIC, env, idle_state(gates_text, vdd))),
-                        LOGIC_FIGURES, "power_logic.sp")
-        if logic["ready_low"] < 0.9 * vdd:
-            raise BenchError(f"the logic left its idle state: ready fell to {logic['ready_low']:.3f} V")
-        if logic["gated_clk_high"] > 0.1 * vdd:
-            raise BenchError(f"the clock gate opened: its output reached {logic['gated_clk_high']:.3f} V")
+        logic = {}
+        for state, high, shorting in (("open", OPEN, 0), ("shorting", SHORTING, 1)):
+            extra = [f".param shorting={shorting}", *rest_state(gates_text, vdd, high)]
+            logic[state] = printed(run_ngspice(folder, f"logic_{state}", compose(LOGIC, env, extra)),
+                                   LOGIC_FIGURES, "power_logic.sp")
+            kept_state(state, logic[state], shorting, vdd)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"idle_uw = {channel['idle_uw'] + logic['logic_uw']:.6g}")
-    print(f"idle_channel_uw = {channel['idle_uw']:.6g}")
-    print(f"idle_core_uw = {channel['idle_core_uw']:.6g}")
-    print(f"idle_rail_uw = {channel['idle_rail_uw']:.6g}")
-    print(f"logic_uw = {logic['logic_uw']:.6g}")
+    rest = {
+        "open": (channel["idle_uw"], channel["idle_core_uw"], channel["idle_rail_uw"]),
+        "shorting": (channel["short_uw"], channel["short_core_uw"], channel["short_rail_uw"]),
+    }
+    totals = {state: rest[state][0] + logic[state]["logic_uw"] for state in rest}
+    print(f"idle_uw = {max(totals.values()):.6g}")
+    for state, (channel_uw, core_uw, rail_uw) in rest.items():
+        print(f"{state}_uw = {totals[state]:.6g}")
+        print(f"{state}_channel_uw = {channel_uw:.6g}")
+        print(f"{state}_core_uw = {core_uw:.6g}")
+        print(f"{state}_rail_uw = {rail_uw:.6g}")
+        print(f"{state}_logic_uw = {logic[state]['logic_uw']:.6g}")
     for name in ("overhead_cath_uw", "overhead_anod_uw", "overhead_uw"):
         print(f"{name} = {channel[name]:.6g}")
     return 0
