@@ -46,13 +46,13 @@ The channel has no feedback amplifier and no self-biased block. Every bias curre
 | code[4:0] | input | VDD | stimulus amplitude, 10 uA a step, sampled on the rising clock edge |
 | cath_req, anod_req, short_req | input | VDD | phase requests, one at a time |
 | trim_start | input | VDD | starts a trim search on its rising edge |
-| trim_done, trim_code[3:0] | output | VDD | search finished, searched code |
+| trim_done, trim_code[3:0] | output | VDD | search finished (cleared at every trim_start edge), searched code |
 
 ## Operation
 
 ### Start-up
 
-Bring up VDD, VSTIM and IREF in any order and hold rst_n low until all three are up. Until the logic is reset every switch stays open, since each level shifter powers up with its switch off. After rst_n rises the logic takes no request for 64 clocks, while VCN and VCP settle (about 42 us to within 5 mV at the slow corner). A trim_start raised in that time is kept, and its search starts when the hold-off ends. A drive request raised in that time is refused until it falls.
+Bring up VDD, VSTIM and IREF in any order and hold rst_n low until all three are up. Until the logic is reset every switch stays open, since each level shifter powers up with its switch off. After rst_n rises the logic refuses every drive request for 64 clocks, while VCN and VCP settle (about 42 us to within 5 mV at the slow corner). A trim_start raised in that time is kept, and its search starts when the hold-off ends. A pulse whose drive request is seen in that time is refused whole, as described under Pulses.
 
 ### Pulses
 
@@ -67,9 +67,11 @@ Requests are sampled on the rising clock edge. A drive request arms the DAC (and
 | trim, reset | all 31 | 1 | 0 | 0 | 1 | 1 | 1 |
 | trim, integrate and read | all 31 | 1 | 0 | 0 | 1 | 1 | 0 |
 
+The pulse is the unit of refusal. A drive request that is high during the hold-off, during a search or at the clock edge that starts a search is refused, and so is every drive request after it, until a shorting request closes sw_short outside a search with no refused request still high, or until reset. A refused request closes no switch and leaves the DAC off, so a phase is never delivered without its partner. A drive request first sampled at the clock edge that closes sw_short is still refused, which sets the shortest shorting request that ends a refusal (see Timing). The refusal is not signalled.
+
 ### Trim search
 
-A search runs at code 31 with the electrode shorted and the half-step unit off. For each trim bit from the MSB, the test node T is held at VMID for two clocks, released for two clocks while the source and sink drive it together, and then strobed. The bit is cleared when T rose, which means that the source was the stronger side. After the fourth bit the half-step unit is switched on, which centres the residual between two steps, and trim_done rises with the searched code on trim_code. A search is taken only when no drive phase has run since the last shorting phase or reset, no drive request is pending and the DAC is off. A drive request that is high at any time during a search is refused until it falls, so it is delivered whole at its next rising edge. Reset sets the trim to 1000 with the half step on.
+A search runs at code 31 with the electrode shorted and the half-step unit off. For each trim bit from the MSB, the test node T is held at VMID for two clocks, released for two clocks while the source and sink drive it together, and then strobed. The bit is cleared when T rose, which means that the source was the stronger side. After the fourth bit the half-step unit is switched on, which centres the residual between two steps, and trim_done rises with the searched code on trim_code. A search is taken only when no drive phase has run since the last shorting phase or reset, no drive request is pending and the DAC is off. A drive request that is high at any time during a search is refused with the rest of its pulse. trim_done falls at the second clock edge after every rising edge of trim_start, whether or not the search is taken, and rises 24 clocks later when the search ends. A trim_done still low after that shows that the search was refused, and trim_code then keeps the earlier result. Reset sets the trim to 1000 with the half step on.
 
 During the search the trim spans -6.4% to +5.6% of the source current in 0.8% steps, and the half step adds 0.4% after it. One search at code 31 sets the trim for every code. The source-to-sink ratio drifts with code, and N2 against N10 matters more at low currents, so the lowest codes are left less well balanced than code 31 (row balance_low_codes, which is not met).
 
@@ -78,17 +80,19 @@ During the search the trim spans -6.4% to +5.6% of the source current in 0.8% st
 | Parameter | Value | Note |
 |---|---|---|
 | clock | 1 MHz | |
-| hold-off after rst_n rises | 64 clocks | no request taken |
+| hold-off after rst_n rises | 64 clocks | drive requests refused |
 | request to switch closed | 2 clocks | DAC armed one clock before |
 | request fallen to switch open | 2 clocks | |
 | minimum gap between two drive requests | 1 clock | |
+| shorting request that ends a refused pulse | 3 clocks minimum | |
+| trim_start rising to trim_done low | 2 clocks | at every rising edge |
 | trim search | 24 clocks | 4 bits of 6 clocks |
 | settling of the electrode current to 5% | 136 ns worst | settling bench, slow, extracted core, commit 0095233 |
 | level shifter delay | 3.6 ns worst | level_shifter bench, slow at a 3.6 V rail, schematic, commit 0095233 |
 
 ### Interface requirements
 
-VMID must be a low-impedance mid-rail. The comparator's test capacitor returns to VMID, so a VMID that moves at the strobe moves T with it; the comparator bench decides correctly at 2 mV with VMID driven through 1 kohm (tt, slow and fast, schematic, commit 0095233). IREF must be a current drawn out of the pin by a source that cannot pull the pin below ground, such as an NMOS mirror; the pin settles near 0.58 V with the benches' 1.5u/40u NMOS mirror. rst_n must be low until both supplies and IREF are up.
+VMID must be a low-impedance mid-rail. The comparator's test capacitor returns to VMID, so a VMID that moves at the strobe moves T with it; the comparator bench decides correctly at 2 mV with VMID driven through 1 kohm (tt, slow and fast, schematic, commit 0095233). IREF must be a current drawn out of the pin by a source that cannot pull the pin below ground, such as an NMOS mirror; the pin settles near 0.58 V with the benches' 1.5u/40u NMOS mirror. rst_n must be low until both supplies and IREF are up. The controller must end every pulse with a shorting request at least as long as the one that ends a refused pulse, because only such a request lets the next pulse through. After trim_start it must keep its drive requests low until trim_done rises, or for the 26 clocks from trim_start to the end of a search when the search is refused.
 
 ## Electrical characteristics
 
@@ -244,16 +248,16 @@ simtrode_ctrl is synthesised, placed and routed by the PDK's stock OpenROAD-flow
 
 | Item | Value |
 |---|---|
-| Standard cells, fill excluded | 590 |
-| Flip-flops (sg13g2_dfrbpq_1, asynchronous reset) | 80 |
+| Standard cells, fill excluded | 626 |
+| Flip-flops (sg13g2_dfrbpq_1, asynchronous reset) | 81 |
 | Clock gate (sg13g2_slgcp_1, instantiated in the RTL) | 1 |
-| Clock buffers and dummy loads | 30 and 8 |
-| Hold delay cells (sg13g2_dlygate4sd3_1) | 41 |
-| Cell area | 9,232 um2 |
-| Core | 138 by 136 um, 18,812 um2 |
-| Die, with the power ring | 174 by 174 um |
+| Clock buffers and dummy loads | 31 and 7 |
+| Hold delay cells (sg13g2_dlygate4sd3_1) | 30 |
+| Cell area | 9,976 um2 |
+| Core | 143 by 140 um, 19,938 um2 |
+| Die, with the power ring | 178 by 178 um |
 
-The clock tree behind the clock gate is three buffers deep, so no clock buffer drives more than the Liberty fanout limit of 8. The tree builder's dummy loads (clkload0 to clkload7) are inverters with no output net, which OpenSTA lists as below their minimum capacitance and without parasitics. They are the only drivers the timing script allows to be unannotated.
+The clock tree behind the clock gate is three buffers deep, so no clock buffer drives more than the Liberty fanout limit of 8. The tree builder's dummy loads (clkload0 to clkload6) are inverters with no output net, which OpenSTA lists as below their minimum capacitance and without parasitics. They are the only drivers the timing script allows to be unannotated.
 
 ### Timing budgets
 
@@ -269,16 +273,23 @@ The clock is 1 MHz, with 1 ns of setup uncertainty and 0.1 ns of hold uncertaint
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| Worst setup slack | 497.45 ns | 498.35 ns |
-| Worst hold slack | 0.294 ns | 0.066 ns |
+| Worst setup slack | 497.48 ns | 498.35 ns |
+| Worst hold slack | 0.306 ns | 0.055 ns |
 
 The routed database has no DRC error left by the detailed router and no antenna violation.
 
-At both corners the worst hold path runs from anod_req, with its zero minimum delay, into anod_sample, and the flow pads such input paths with delay cells. The setup slack is set by the 500 ns output budget. These figures come from `signoff sim signoff/simtrode.toml flow --corner tt` at commit 03fc335, in which the stock flow took 125 s of wall time and 127 s of CPU time on one core, and the whole bench with both timing sessions 127 s of wall time.
+At both corners the worst hold path runs from code[2], with its zero minimum delay, into therm[16], and the flow pads such input paths with delay cells. The setup slack is set by the 500 ns output budget. These figures come from `make flow` at commit 40853a1, in which the stock flow took 171 s of wall time and 175 s of CPU time on one core, and the whole script with both timing sessions 172 s of wall time.
 
 ### Power in idle
 
-The power bench adds the logic to the channel's idle power. `make gates` runs the stock flow's synthesis step alone, with the configuration of the flow above, and simtrode/gates.py writes its netlist (458 cells of 35 kinds, 80 of them flip-flops, at commit c6f0773) as a subcircuit of the kit's cell netlists. A deck of its own (benches/power_logic.sp) runs it on the corner's models, on its own supply, with the 1 MHz clock driven through a kit buffer on that supply. It starts in the idle state after the hold-off (every flip-flop at its reset state and `ready` high, set by `.ic` on each flip-flop's slave latch), since clocking 458 cells through the 64-clock hold-off would take about 35 CPU minutes (from a hand deck of the gate netlist at tt, commit 5ae1fee, in the design notes). Over two clock periods the clock gate stays shut, and the bench fails if it opens or if `ready` falls. In the clean-clone run at commit 0095233 (tt, mirrors extracted, rest schematic) the logic drew 0.332 uW of the 8.05 uW idle figure, and the channel 7.71 uW (2.03 uW from VDD, 5.68 uW from VSTIM). With no phase or search the clock reaches only the 7 request samplers and the clock gate's latch; the overhead figure at code 31 is the channel's alone, since the logic with its clock gate open was not simulated on transistors.
+The idle figure of the power bench is the worse of two rest states, every switch open and shorting held (short_req high, sw_short closed), each the channel's power plus the logic's. `make gates` runs the stock flow's synthesis step alone, with the configuration of the flow above, and simtrode/gates.py writes its netlist (497 cells of 36 kinds, 81 of them flip-flops, at commit 40853a1) as a subcircuit of the kit's cell netlists. A deck of its own (benches/power_logic.sp) runs it once for each state on the corner's models, on its own supply, with the 1 MHz clock driven through a kit buffer on that supply. It starts in the state after the hold-off, set by `.ic` on each flip-flop's slave latch. Every flip-flop is at its reset state with `ready` high, and with shorting held the short request's sampler, both bits of the delayed request and sw_short are high as well. Clocking the netlist through the 64-clock hold-off instead would take about 35 CPU minutes (from a hand deck of the gate netlist at tt, commit 5ae1fee, in the design notes). Over two clock periods the clock gate stays shut, and the bench fails if it opens, if `ready` falls or if sw_short leaves its state. The channel deck (benches/power.sp) reads the open state from 20 to 30 us and shorting held from 60 to 70 us, 5 us after the short switch closes behind a code-31 pulse.
+
+| State | Channel, VDD | Channel, VSTIM | Logic | Total |
+|---|---|---|---|---|
+| every switch open | 2.03 uW | 5.68 uW | 0.341 uW | 8.06 uW |
+| shorting held | 2.03 uW | 5.69 uW | 0.342 uW | 8.06 uW |
+
+These figures come from the power bench at tt (mirrors extracted, rest schematic) at commit 36abfe9. The gated clock runs in the hold-off, in a search, at a request or trim_start edge, through each phase change and while a drive switch is closed or the DAC is on, and it stops in every steady state. At rest the clock therefore reaches only the 7 request samplers and the clock gate's latch. The overhead figure at code 31 is the channel's alone, since the logic with its clock gate open was not simulated on transistors.
 
 ## Layout
 
