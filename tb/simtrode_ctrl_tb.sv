@@ -240,7 +240,7 @@ module simtrode_ctrl_tb;
   // a late phase can delay the next one.
   task automatic check_widths(input snapshot_t now, input snapshot_t last,
                               input snapshot_t earlier);
-    logic [2:0] closed_now, closed_last, asked_now, asked_last, earlier_asked;
+    logic [2:0] closed_now, closed_last, asked_now, asked_last, earlier_asked, taken_now;
     closed_now    = switches(now);
     closed_last   = switches(last);
     asked_now     = now.requests;
@@ -252,6 +252,12 @@ module simtrode_ctrl_tb;
     if (now.shorting && !last.shorting && !now.conn && !refused[0] && !refused[1])
       pulse_refused = 0;
 
+    // a refused drive request does not take over from shorting
+    taken_now = asked_now;
+    for (int s = 0; s < SHORTING_INDEX; s++)
+      if (refused[s] || (asked_now[s] && !asked_last[s] && (now.conn || !dut.ready || pulse_refused)))
+        taken_now[s] = 0;
+
     // request falls first, so that a swap sees the phase before it
     for (int s = 0; s < 3; s++) begin
       if (!asked_now[s] && asked_last[s]) begin
@@ -259,7 +265,7 @@ module simtrode_ctrl_tb;
         previous_known = 0;
         if (tracked[s] && !pending[s]) begin
           logic gives_way;
-          gives_way         = s == SHORTING_INDEX && asked_now != 0;
+          gives_way         = s == SHORTING_INDEX && taken_now != 0;
           expected_width[s] = cycle - request_start[s] - lost_clocks[s] - int'(gives_way);
 
           // sampled at the next edge, then two stages
@@ -743,6 +749,33 @@ module simtrode_ctrl_tb;
     refused_pulse(1, 0);
     refused_pulse(0, 0);
     rest(1, 20);
+    go_idle(6);
+
+    // A shorting request ends a refusal only after its switch has closed, so one of one or two
+    // clocks leaves the next drive request refused, and one of three lets it through.
+    begin
+      int driven_before;
+
+      restart(60);
+      hold(1, 0, 0, 10);
+      hold(0, 0, 0, 3);
+      driven_before = drive_clocks;
+      for (int shorting = 1; shorting <= 2; shorting++) begin
+        hold(0, 0, 1, shorting);
+        hold(1, 0, 0, 8);
+        hold(0, 0, 0, 3);
+        check(drive_clocks == driven_before,
+              $sformatf("drive request after a %0d-clock shorting phase delivered", shorting));
+      end
+      hold(0, 0, 1, 3);
+      hold(1, 0, 0, 8);
+      hold(0, 0, 0, 3);
+      hold(0, 1, 0, 8);
+      hold(0, 0, 1, 6);
+      check(drive_clocks == driven_before + 20,
+            $sformatf("pulse after a 3-clock shorting phase drove %0d clocks, expected 20",
+                      drive_clocks - driven_before));
+    end
     go_idle(6);
 
     // asynchronous reset in a phase
