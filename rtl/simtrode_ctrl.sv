@@ -192,6 +192,8 @@ module simtrode_ctrl (
       .SCE  (1'b0)
   );
 
+  // pulse_refused needs no enable term of its own: it is set only while the hold-off or a
+  // search runs the clock, or when it is set already, and cleared only as sw_short closes
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       requested_delayed <= NONE;
@@ -282,7 +284,7 @@ module simtrode_ctrl (
       dac_on   <= dac_next;
       feed_en  <= feed_next;
 
-      // a refused search start clears the flag of the search before
+      // every trim_start edge clears trim_done, so that a refused start shows
       if (start_edge)
         trim_done <= 1'b0;
 
