@@ -13,7 +13,7 @@ CORE_CELLS = mirror_sink mirror_source
 MODEL_RUN ?= build/signoff/simtrode.sim.model
 TRANSISTOR_RUNS ?= build/signoff/simtrode
 
-.PHONY: all venv tables rtl gates pulse logic flow layout extracted crossings records datasheet montecarlo test clean
+.PHONY: all venv tables rtl gates pulse logic flow layout extracted crossings records rc datasheet montecarlo test clean
 
 all: tables rtl
 
@@ -110,6 +110,12 @@ records: rtl extracted
 	patch -s -d build/records/n2_offset < benches/records/n2_offset.patch
 	$(SIGNOFF) sim benches/records/n2_offset.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_offset_run
 	$(SIGNOFF) sim signoff/simtrode.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_reference_run
+
+# the trim and linearity benches once at tt without mismatch on the drawn core's RC netlist, outside
+# CI for their time, beside the same benches on the merged capacitance-only netlist of the sign-off
+rc: rtl extracted
+	$(SIGNOFF) sim -j 4 benches/records/rc.toml linearity trim --corner tt --samples 0 --out build/records/rc
+	$(SIGNOFF) sim -j 4 signoff/simtrode.toml linearity trim --corner tt --samples 0 --out build/records/merged
 
 # the model over 1,000 mismatch draws around a model-bench run at tt, against the tt samples of
 # a sign-off run, outside CI, into doc/montecarlo.md and its plots

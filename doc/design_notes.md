@@ -200,3 +200,13 @@ The clean-clone `.ci/run` at commit c6f0773, with an empty HOME on 8 cores, took
 
 The first cut of simtrode/cpu_table.py took each run's start from its oldest file, which in a d_cosim run is the copied Icarus image with its original's time, and gave trim 198.7 CPU minutes for a 23-minute run. Fix: a run starts at its deck or command line, which signoff writes first (tests/test_cpu_table.py holds a copied file with an old time).
 
+
+## Refusal of a whole pulse
+
+A drive request refused in the hold-off or a search was refused only until it fell, so the opposite phase of the same pulse was delivered alone: a code-31 pulse started 60 clocks after reset gave 0 clocks cathodic and 100 clocks anodic (R25). The logic now keeps a pulse_refused flag that refuses every drive request until a shorting request closes sw_short outside a search. A first form set the flag only from newly refused requests, so it could clear at the very edge where sw_short closed while a refused request was still high, letting that request through as a lone phase. This was found by reading the sequence before any simulation. The flag is now set from every refused request still high, and the logic bench holds shorting requests of one and two clocks (the refusal stays) and of three (it ends).
+
+## Gated clock in a held shorting phase
+
+The clock gate was open whenever a switch was closed, so through a held shorting phase about 73 of the 80 flip-flops took the 1 MHz clock: 3.04 uW of logic and 10.76 uW in all (R26). The enable now covers only the hold-off, a search and its start, a request that differs from the delayed request, a switch that has not yet followed it, an armed phase, a closed drive switch and the DAC. With the logic of commit 36b3a60 the power bench at tt, mirrors extracted, reads 0.341 uW of logic with every switch open and 0.342 uW with shorting held (8.056 and 8.060 uW in all). The new logic maps onto 497 cells of 36 kinds, three of which (sg13g2_and2_2, sg13g2_and3_1, sg13g2_nand2_2) were missing from the power bench's cell list, so the bench stopped on its own cell check until the list gained them.
+
+The gate netlist of the old logic, started with shorting held, stopped on "timestep too small" at the clock buffer's inner node at its second clock edge, the failure that the first gate-netlist attempt met with the clock gate open, so that run gave no figure.
