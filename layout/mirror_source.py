@@ -45,6 +45,7 @@ TRUNK_PITCH = 0.8
 TRUNK_WIDTH = 0.4
 TRUNK_INSET = 1.0     # the first trunk right of the leftmost bus end
 WELL_MARGIN = 1.2
+INNER_STRAP = 0.4
 ARRAY_CENTRE = 60.0   # x of the array's centre, about that of the rows under it
 PAD = dev.VIA_PAD / 2
 GATE_METAL_TOP = dev.GATE_CONT_LOW + dev.CONT_SIZE / 2 + dev.GATE_METAL / 2  # over the Activ
@@ -169,6 +170,7 @@ class Block:
         self.rows = []        # (kind, activ box, outline box)
         self.fingers = []     # (kind, x, y, gate, left, right) at each gate's centre
         self.taps = []        # (kind, x, y) at each tap's centre, ("line", x0, x1, y) for lines
+        self.inner = []       # (x, lower y, upper y, units) of each bottom inner-node strap
 
     def island(self, kind, x, y, width, length, gates, diffusions, flip):
         """One island of fingers, its Activ at y..y+width; flip puts the gate contacts under
@@ -275,6 +277,21 @@ class Block:
         missing = set(ports) - set(place)
         if missing:
             raise ValueError(f"ports with no metal: {sorted(missing)}")
+        return place
+
+    def inner_straps(self, place):
+        """Metal 4 from every bottom inner node's bus to the same net's bus above the top row,
+        so that each unit's current crosses its row pair where it flows and not through the
+        trunks. Straps over the trunks are left out, their units joined by the buses alone."""
+        low = min(place.values()) - TRUNK_WIDTH / 2 - 0.8
+        high = max(place.values()) + TRUNK_WIDTH / 2 + 0.8
+        for x, lower, upper, units in self.inner:
+            if low < x < high:
+                continue
+            for y in (lower, upper):
+                dev.via_stack(self.cell, x, y, 2, 4, columns=units)
+            dev.rail(self.cell, 4, x - INNER_STRAP / 2, min(lower, upper) - PAD,
+                     x + INNER_STRAP / 2, max(lower, upper) + PAD)
 
 
 def tracks_up(nets, start):
@@ -415,6 +432,17 @@ def array_pair(block, slots, nets, y, centre):
     above, edge = tracks_up(names[count:], y_top + wt + CHANNEL_MARGIN)
     upper.update(above)
 
+    inner = {UNITS[u][1] for u in UNITS}
+    pitch = lb + 2 * dev.CONT_GATE + dev.CONT_SIZE
+    for _, x, gates, diffusions in items_b:
+        for i, net in enumerate(diffusions):
+            if net in inner:
+                cx = x + dev.CONT_ACTIV + dev.CONT_SIZE / 2 + i * pitch
+                block.inner.append((dev.snap(cx), lower[net], upper[net],
+                                    (i > 0) + (i < len(diffusions) - 1)))
+                block.touch(net, lower[net], dev.snap(cx))
+                block.touch(net, upper[net], dev.snap(cx))
+
     strips, gates = block.row("hvp", ws, ls, items_s, y_switch, flip=True)
     block.stubs(gates, switch_gates)
     block.stubs(strips, lower)
@@ -496,5 +524,5 @@ def draw(lib):
     dev.rect(cell, dev.NWELL, min(b[0] for b in boxes) - WELL_MARGIN,
              min(b[1] for b in boxes) - WELL_MARGIN,
              max(b[2] for b in boxes) + WELL_MARGIN, max(b[3] for b in boxes) + WELL_MARGIN)
-    block.trunks(PORTS)
+    block.inner_straps(block.trunks(PORTS))
     return block
