@@ -62,9 +62,10 @@ build/gates/simtrode_ctrl.spice: rtl/simtrode_ctrl.sv flow/config.mk flow/constr
 layout: | $(VENV)
 	$(PYTHON) -m layout.core
 
-# Magic's netlists with their parallel fingers merged, which the sign-off configurations simulate
+# Magic's capacitance-only netlists with their parallel fingers merged, which the channel benches
+# simulate; signoff/core.toml extracts its own RC netlists
 extracted: layout
-	$(SIGNOFF) extract -D merged= signoff/core.toml $(CORE_CELLS)
+	$(SIGNOFF) extract -D merged= signoff/simtrode.toml $(CORE_CELLS)
 	for cell in $(CORE_CELLS); do $(PYTHON) -m layout.merge_fingers build/extracted/$$cell.spice || exit 1; done
 
 logic: rtl
