@@ -210,3 +210,11 @@ A drive request refused in the hold-off or a search was refused only until it fe
 The clock gate was open whenever a switch was closed, so through a held shorting phase about 73 of the 80 flip-flops took the 1 MHz clock: 3.04 uW of logic and 10.76 uW in all (R26). The enable now covers only the hold-off, a search and its start, a request that differs from the delayed request, a switch that has not yet followed it, an armed phase, a closed drive switch and the DAC. With the logic of commit 36b3a60 the power bench at tt, mirrors extracted, reads 0.341 uW of logic with every switch open and 0.342 uW with shorting held (8.056 and 8.060 uW in all). The new logic maps onto 497 cells of 36 kinds, three of which (sg13g2_and2_2, sg13g2_and3_1, sg13g2_nand2_2) were missing from the power bench's cell list, so the bench stopped on its own cell check until the list gained them.
 
 The gate netlist of the old logic, started with shorting held, stopped on "timestep too small" at the clock buffer's inner node at its second clock edge, the failure that the first gate-netlist attempt met with the clock gate open, so that run gave no figure.
+
+## Core ratios with wire resistance
+
+The core as drawn at commit 64db9ad met its rows only on Magic's capacitance-only netlist. On its RC netlist (signoff/core.toml's DC bench, `parasitics = "rc"`, not merged) the sink ratio read -15.8% at tt, -16.6% at slow and -14.6% at fast, against -0.05% without wire resistance, and the source ratio -0.61%, -0.57% and -0.79%, against -0.28%, -0.24% and -0.45%. An operating point of that netlist at tt showed why. The N10 bottom devices reached their switches through the shared 0.3 um metal 2 rails and metal 3 buses of net n10s, whose sources sat at 21.7 mV while the switch drains sat at 4.7 mV, so 310 uA dropped 17 mV (about 55 ohm), where N1's 31 uA dropped 2.3 mV. Per unit of current N10 was degenerated about seven times as much as N1. In the source array PR10's inner node dropped 1.7 mV through its buses and trunks against 0.25 mV for PR1.
+
+Fix: the sink's switch row is drawn as 24 islands of two fingers, each under one bottom finger's source and joined to it by its own 0.8 um metal 3 strap with two cuts at each end, so N1, N2 and N10 see the same path per finger (sources at 5.41, 5.39 and 5.40 mV). Each bottom drain gets a metal 4 strap across the four top rows with its width in proportion to the fingers it serves (n10i drop 9.4 mV to 0.38 mV), and a metal 2 and 3 plate over the switch row's tap strip joins the three switches' ground sides. In the source array each unit's inner node gets a metal 4 strap from its bus below the bottom row to the same net's bus above the top row. The capacitance-only figures did not move. signoff/core.toml now simulates the RC netlist, with its rows tightened from 2% to 0.5% (sink) and 0.55% (source), which the layout at 64db9ad fails at every corner.
+
+Narrowing each N10 strap to 0.2 um with one cut moved the sink ratio by only 0.6%, since the straps are short, so the planted layout fault instead joins the N10 fingers to their straps through the thin n10s rail and a 0.2 um metal 3 bar. At the two-cut pads the neighbouring straps are only 0.9 um apart, so the pads are one column wide at island ends and 2 by 2 on shared diffusions, and the rails beside the gate channel keep 0.55 um of margin for metal 2 spacing.
