@@ -14,6 +14,9 @@ XMNREF nb nb VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 * 0.08 uA/um holds VBPC near VDD - 0.8 V, so the unit sits 0.3 V under VDD
 XMBPC VBPC VBPC VDD VDD sg13_lv_pmos w=0.3u l=12u ng=1
 XMBPCN VBPC nb VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* 1 pF holds VBPC within 60 mV (75 mV at fast) when all 31 cells switch, where it fell 0.55 V
+* below its rest level without it; 2 and 3 pF gave the cathodic edge more charge (settling bench)
+XCBPC VBPC VDD cap_cmim w=25.8u l=25.8u
 
 * rail reference
 * 0.5 uA/um, 0.25 uA branch from the rail
