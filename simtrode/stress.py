@@ -152,14 +152,23 @@ def voltage(vectors, net):
     raise MeasureError(f"no voltage saved for net {net}")
 
 
-def worst_stress(devices, vectors, steady_from):
-    """Largest voltage across any two terminals: (steady value, where), (peak value, where)."""
+def steady_window(vectors):
+    """Time points at which the bench's window marker v(steady) is high."""
     time = vectors.get("time")
     if time is None or time.size < 2:
         raise MeasureError("the record has no time vector")
-    steady = time >= steady_from
+    marker = vectors.get("v(steady)", vectors.get("steady"))
+    if marker is None:
+        raise MeasureError("the record has no steady-window marker v(steady)")
+    steady = np.asarray(marker) > 0.5
     if not steady.any():
-        raise MeasureError("the steady window lies after the record")
+        raise MeasureError("the steady window is empty")
+    return steady
+
+
+def worst_stress(devices, vectors, steady):
+    """Largest voltage across any two terminals: (steady value, where), (peak value, where)."""
+    time = vectors["time"]
     best_steady, best_peak = (-1.0, ""), (-1.0, "")
     for name, nets in devices:
         levels = [voltage(vectors, net) for net in nets]
@@ -173,7 +182,7 @@ def worst_stress(devices, vectors, steady_from):
     return best_steady, best_peak
 
 
-def stress_report(folder, steady_span=10e-6):
+def stress_report(folder):
     folder = Path(folder)
     devices = lv_devices(folder / "run.sp")
     records = sorted(folder.glob("stress[0-9]*"))
@@ -182,8 +191,11 @@ def stress_report(folder, steady_span=10e-6):
     lines, steady_all, peak_all = [f"lv_devices = {len(devices)}"], [], []
     for record in records:
         vectors = read_raw(record)
-        steady, peak = worst_stress(devices, vectors, vectors["time"][-1] - steady_span)
-        lines.append(f"{record.stem}: steady {steady[0]:.4f} V at {steady[1]}, peak {peak[0]:.4f} V at {peak[1]}")
+        window = steady_window(vectors)
+        steady, peak = worst_stress(devices, vectors, window)
+        span = vectors["time"][window]
+        lines.append(f"{record.stem}: steady {steady[0]:.4f} V at {steady[1]} ({span[0] * 1e6:.1f} to {span[-1] * 1e6:.1f} us), "
+                     f"peak {peak[0]:.4f} V at {peak[1]}")
         steady_all.append(steady[0])
         peak_all.append(peak[0])
     lines += [f"lv_stress_v = {max(steady_all):.4f}", f"lv_stress_peak_v = {max(peak_all):.4f}"]

@@ -28,11 +28,12 @@ def test_devices_found_through_the_hierarchy():
 def test_worst_pair_known_answer(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     vectors = {"time": time, "v(mid)": np.full(11, 0.5), "v(rail)": np.full(11, 3.3),
-               "v(xtop.inner)": np.full(11, 2.1)}
+               "v(xtop.inner)": np.full(11, 2.1), "v(steady)": (time >= 0.5e-6).astype(float)}
     vectors["v(xtop.inner)"][3] = 0.3
     write_raw(tmp_path / "stress0", vectors)
     devices = stress.lv_devices(f"{CASES}/stress_deck.sp")
-    steady, peak = stress.worst_stress(devices, stress.read_raw(tmp_path / "stress0"), 0.5e-6)
+    record = stress.read_raw(tmp_path / "stress0")
+    steady, peak = stress.worst_stress(devices, record, stress.steady_window(record))
     assert steady[0] == pytest.approx(2.1) and steady[1] == "xtop.xlow gs"
     assert peak[0] == pytest.approx(3.0) and peak[1] == "xtop.xup ds"
 
@@ -41,12 +42,36 @@ def test_worst_pair_known_answer(tmp_path):
 def test_worst_of_two_records_in_both_orders(tmp_path, low, high):
     time = np.linspace(0, 1e-6, 5)
     for index, level in enumerate((low, high)):
-        write_raw(tmp_path / f"stress{index}", {"time": time, "v(mid)": np.full(5, level),
-                                                     "v(rail)": np.full(5, 1.0), "v(xtop.inner)": np.full(5, 1.0)})
+        write_raw(tmp_path / f"stress{index}", {"time": time, "v(mid)": np.full(5, level), "v(rail)": np.full(5, 1.0),
+                                                "v(xtop.inner)": np.full(5, 1.0), "v(steady)": np.ones(5)})
     (tmp_path / "run.sp").write_text(open(f"{CASES}/stress_deck.sp").read())
     (tmp_path / "stress_cells.spice").write_text(open(f"{CASES}/stress_cells.spice").read())
     report = stress.stress_report(tmp_path)
     assert "lv_stress_v = 1.0000" in report
+
+
+def test_steady_window_inside_the_record(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    inner = np.full(11, 0.5)
+    inner[9:] = 1.5
+    write_raw(tmp_path / "stress0", {"time": time, "v(mid)": np.full(11, 0.5), "v(rail)": np.full(11, 1.0),
+                                     "v(xtop.inner)": inner, "v(steady)": ((time > 0.3e-6) & (time < 0.8e-6)).astype(float)})
+    (tmp_path / "run.sp").write_text(open(f"{CASES}/stress_deck.sp").read())
+    (tmp_path / "stress_cells.spice").write_text(open(f"{CASES}/stress_cells.spice").read())
+    report = stress.stress_report(tmp_path)
+    assert "lv_stress_v = 0.5000" in report and "lv_stress_peak_v = 1.5000" in report
+    assert "(0.4 to 0.7 us)" in report
+
+
+@pytest.mark.parametrize("marker", [None, np.zeros(5)])
+def test_missing_or_empty_window_fails(tmp_path, marker):
+    time = np.linspace(0, 1e-6, 5)
+    vectors = {"time": time, "v(mid)": np.zeros(5), "v(rail)": np.zeros(5), "v(xtop.inner)": np.zeros(5)}
+    if marker is not None:
+        vectors["v(steady)"] = marker
+    write_raw(tmp_path / "stress0", vectors)
+    with pytest.raises(MeasureError, match="steady"):
+        stress.steady_window(stress.read_raw(tmp_path / "stress0"))
 
 
 def test_missing_net_fails(tmp_path):
