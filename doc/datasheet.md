@@ -52,7 +52,7 @@ The channel has no feedback amplifier and no self-biased block. Every bias curre
 
 ### Start-up
 
-Bring up VDD, VSTIM and IREF in any order and hold rst_n low until all three are up. Until the logic is reset every switch stays open, since each level shifter powers up with its switch off. After rst_n rises the logic takes no request for 64 clocks, while VCN and VCP settle (about 42 us to within 5 mV at the slow corner). A trim_start raised in that time is kept, and its search starts when the hold-off ends. A drive request raised in that time is refused until it falls.
+Bring up VDD, VSTIM and IREF in any order and hold rst_n low until all three are up. Until the logic is reset every switch stays open, since each level shifter powers up with its switch off. After rst_n rises the logic takes no request for 64 clocks, while VCN and VCP settle (about 42 us to within 5 mV at the slow corner). The DAC cascode gate VBPC, which carries 1 pF to VDD, is within 5 mV of its rest level about 5 us after IREF rises (start-up bench, tt and fast). A trim_start raised in that time is kept, and its search starts when the hold-off ends. A drive request raised in that time is refused until it falls.
 
 ### Pulses
 
@@ -132,6 +132,8 @@ Every figure comes from one run of `signoff run` on signoff/simtrode.toml and si
 | sink output against the feed at code 31, against 10; with the source ratio it must stay well inside the 6% trim range | % | -0.144 | -0.0469 | -0.025 | ≥ -2, ≤ 2 | pass | tt, slow, fast | extracted | core, 0095233 |
 | source output against its 31 uA input at the reset code, against 10.04 | % | -0.448 | -0.276 | -0.237 | ≥ -2, ≤ 2 | pass | tt, slow, fast | extracted | core, 0095233 |
 <!-- end of generated characteristics -->
+
+LV stress is read by the start-up bench from every terminal pair of each sg13_lv device, in a record of every node of each case. The highest voltage inside a case's steady window is judged against the steady row and the highest over the whole record against the transient row. The cases with no request, with the reference missing, with a search and with the core supply lost read their window from 90 to 100 us. Two more cases hold a code-31 cathodic and a code-31 anodic phase from 61 to 95 us with both supplies up at a 3.6 V rail, and read their window from 84 to 94 us inside the phase, so the DAC enable and the switch edges at both ends of the phase fall in the transient reading. These two cases feed neither the electrode current with no request nor the core-lost figure. When all 31 DAC cells switch on, VBPC dips by 60 mV at tt and 75 mV at fast, held by its 1 pF to VDD, and the transient figure comes from the enable gate inside the sink mirror, whose inner node rises about 0.1 V over VDD as a search starts.
 
 ![Transfer curve, INL and DNL of both sides, transistors and model](transfer.png)
 
