@@ -80,10 +80,17 @@ pulse: rtl extracted
 	$(SIGNOFF) sim signoff/simtrode.toml function --corner tt
 	$(PYTHON) -m simtrode.plot pulse build/signoff/simtrode.sim.function/spec/function doc/pulse.png
 
+# The core's RC runs take about 30 CPU minutes on at most three cores, so they run on two cores
+# beside the channel's benches on the other six rather than before them.
 test: tables rtl gates extracted
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
-	cat signoff/pending; exit $$status
+	@test -z "$(filter-out signoff/core.toml signoff/simtrode.toml,$(RUNS))" \
+	  || { echo "configurations that make test does not run: $(filter-out signoff/core.toml signoff/simtrode.toml,$(RUNS))"; exit 1; }
+	status=0; \
+	$(SIGNOFF) run -j 2 signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run -j 6 signoff/simtrode.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/core_signoff.log; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
 crossings: rtl extracted

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from a review of the plan against the specification, made before design work by hand calculation with no simulation. Each changed the plan as stated, and each has the test or run that covers it. A run named here is a bench of ``signoff/simtrode.toml``. Where the run does not exist yet, the entry says so and why.
+The findings R1 to R12 come from a review of the plan against the specification, made before design work by hand calculation with no simulation. R13 to R24 come from a review of the first cut as built, and R25 to R31 from a review of the channel as built with its core drawn, at commit 64db9ad. Each changed the design as stated, and each has the test or run that covers it. A run named here is a bench of ``signoff/simtrode.toml``. Where the run does not exist yet, the entry says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,38 @@ The findings below come from a review of the plan against the specification, mad
      - Minor
      - Each trim group's inner node and rail node are held at the rail by small HV PMOS keepers while the group is off. LV stress is taken over every terminal pair of every sg13_lv device, found from the run's netlist.
      - Start-up bench with the trim bits stepping through a search and the rail stepped to 3.6 V (rows lv_stress, lv_stress_transient). A run with rshunt a thousand times larger gave the same figures.
+   * - R25
+     - A drive request refused in the hold-off or a search was refused only until it fell, so the other phase of the same pulse was delivered alone: a code-31 pulse started 60 clocks after reset or 10 clocks into a search left a whole anodic phase, 31 nC, on the electrode.
+     - Serious
+     - The pulse is the unit of refusal. Once a drive request is refused, every drive request is refused until a shorting request closes sw_short outside a search, or reset.
+     - Logic bench (row logic_bench): whole pulses started in the hold-off and in a search, cathodic first and anodic first, with the width checks on, each delivering neither phase, the next pulse after shorting delivered whole, and shorting requests of one and two clocks that leave the refusal in place (18,585 checks, 0 failures, commit 36b3a60).
+   * - R26
+     - The gated clock ran through a held shorting phase, the state the part rests in: 3.04 uW of logic and 10.76 uW in all against 10 uW.
+     - Serious
+     - The clock runs only while a register is due to change (hold-off, search, request edges, a switch not yet following its request, an armed or driving phase, the DAC on) and stops in every steady state.
+     - Logic bench checks the gated clock silent through held shorting after pulses, searches and refused pulses. Power bench (row idle_power) takes the worse of all switches open and shorting held, each with the gate netlist: 8.056 and 8.060 uW at tt, logic 0.341 and 0.342 uW (mirrors extracted, commit 36abfe9).
+   * - R27
+     - The drawn sink mirror met its rows only without wire resistance. On Magic's RC netlist the N10 bottom devices, reaching their switches through shared rails, were degenerated about seven times as much per unit of current as N1, and the sink ratio read -15.8% at tt, outside the 6% trim range.
+     - Serious
+     - Each sink bottom finger has its own switch island and strap, the inner nodes have straps in proportion to their current, the three switches share one ground plate, and the source array's inner nodes get metal 4 straps. signoff/core.toml simulates the RC netlist, with its rows tightened to 0.5% and 0.55%.
+     - signoff/core.toml on the RC netlist (rows sink_ratio and source_ratio): sink -0.105% to -0.255%, source -0.267% to -0.493% over tt, slow and fast (commit 78af8a3), where the layout at 64db9ad read -14.6% to -16.6% and -0.57% to -0.79%. Planted fault narrowed_n10_source moves the sink ratio to -4.3% to -4.9% and is caught. ``make rc`` runs trim and linearity at tt on the RC netlist beside the merged netlist (datasheet, Layout).
+   * - R28
+     - In a fresh clone ``make pulse`` and ``make test`` stopped on the missing venv and extracted netlists.
+     - Minor
+     - The Makefile makes the venv, the tables, the logic, the drawn core and its netlists as each target needs them, and .ci/run installs missing Debian packages and calls ``make test``.
+     - ``make pulse`` and ``make test`` in fresh clones, with their wall times in the README.
+   * - R29
+     - A refused trim_start left the old trim_done high, so a controller could not tell that its search had not run.
+     - Minor
+     - Every trim_start edge clears trim_done.
+     - Logic bench checks trim_done low and trim_code unchanged after starts refused in the gap, after a pulse with no shorting and inside a phase.
+   * - R30
+     - No steady LV-stress window saw a drive phase with both supplies up.
+     - Minor
+     - The start-up bench holds a code-31 phase of each polarity at a 3.6 V rail, each case marking its own steady window.
+     - Start-up bench at every corner (rows lv_stress and lv_stress_transient). Held phases read 1.20 V steady and 1.22 V peak at tt, 1.32 V and 1.341 V at fast (commit 54a59c1).
+   * - R31
+     - Every DAC enable edge kicked VBPC to -0.16 V, putting 1.36 V from gate to body on the DAC cascodes, and set the start-up bench's transient peak of 1.488 V at fast.
+     - Minor
+     - A 1 pF cap_cmim from VBPC to VDD holds the dip to 59 mV at tt and 75 mV at fast.
+     - Start-up bench: transient peak 1.403 V at fast, 1.304 V at tt (commit 54a59c1). Settling bench: edge charge +0.0334% at fast against +0.0347% before.

@@ -218,3 +218,13 @@ The core as drawn at commit 64db9ad met its rows only on Magic's capacitance-onl
 Fix: the sink's switch row is drawn as 24 islands of two fingers, each under one bottom finger's source and joined to it by its own 0.8 um metal 3 strap with two cuts at each end, so N1, N2 and N10 see the same path per finger (sources at 5.41, 5.39 and 5.40 mV). Each bottom drain gets a metal 4 strap across the four top rows with its width in proportion to the fingers it serves (n10i drop 9.4 mV to 0.38 mV), and a metal 2 and 3 plate over the switch row's tap strip joins the three switches' ground sides. In the source array each unit's inner node gets a metal 4 strap from its bus below the bottom row to the same net's bus above the top row. The capacitance-only figures did not move. signoff/core.toml now simulates the RC netlist, with its rows tightened from 2% to 0.5% (sink) and 0.55% (source), which the layout at 64db9ad fails at every corner.
 
 Narrowing each N10 strap to 0.2 um with one cut moved the sink ratio by only 0.6%, since the straps are short, so the planted layout fault instead joins the N10 fingers to their straps through the thin n10s rail and a 0.2 um metal 3 bar. At the two-cut pads the neighbouring straps are only 0.9 um apart, so the pads are one column wide at island ends and 2 by 2 on shared diffusions, and the rails beside the gate channel keep 0.55 um of margin for metal 2 spacing.
+
+## DAC cascode gate at the enable edges
+
+An off DAC cell leaves its inner nodes floating up to VDD with its cascode on and carrying no current. When the cells are enabled those nodes fall about 0.65 V and pull the shared cascode gate VBPC, held only by its weak diode branch, from 0.39 V to -0.16 V at tt and from 0.54 V to -0.17 V at fast, for 4 to 6 ns (R31). That put 1.36 V and 1.49 V from gate to body on the cascodes, XMREFC and XMBPC, and set the start-up bench's transient peak of 1.488 V at fast, 12 mV under the 1.5 V row. Fix: a 1 pF cap_cmim from VBPC to VDD in bias, after which the dip is 59 mV at tt and 75 mV at fast (start-up and settling benches, mirrors extracted, commit 54a59c1). Capacitors of 2 and 3 pF gave smaller dips but more cathodic edge charge (+0.0350% at fast with 2 pF, against +0.0334% with 1 pF and +0.0347% with none), and 0.5 pF left a 0.14 V dip. When the DAC turns off VBPC now rises 52 mV (65 mV at fast) and returns in about 2 us, and at start-up it is within 5 mV of rest about 5 us after IREF rises, well inside the hold-off. The start-up bench's transient peak is 1.403 V at fast, now across an inner node of the sink's enable gate.
+
+With VBPC held, the code-1 source current read 1.0 to 1.5 us after its step is lower at fast (11.48 against 11.61 uA), so the nominal DNL at fast rose from 0.133 to 0.146 LSB and the 8-sample worst from 0.141 to 0.163 LSB (linearity bench, mirrors extracted, commits 64db9ad and 54a59c1). A 0.5 pF capacitor gave the same 0.146 LSB, so the cause is the code-1 settling tail of R33 rather than the capacitor's size. The samples of the two runs are not the same draw, since one more device moves the mismatch draws.
+
+## LV stress in a drive phase
+
+The start-up bench's steady window (90 to 100 us) fell after the core supply had dropped in its drive cases and after the search signals had stopped, so a normal phase was judged only against the transient limit (R30). Two cases now hold a code-31 phase of each polarity from 61 to 95 us with both supplies up at a 3.6 V rail, with the DAC and feed armed at 60 us and off at 96 us, so both edges fall in the transient reading and the steady reading is 84 to 94 us. Each case marks its own steady window with a bench node, v(steady), which the stress script requires. At tt the held cases read 1.20 V steady and 1.22 V peak, at fast 1.32 V and 1.341 V (start-up bench, commit 54a59c1). With the old bias the same cases at fast read 1.488 V at XMREFC, so they see the kick that they guard. The anodic case delivers 289 uA, not 310, since the bench holds the trim at 0000 with the half step off.
