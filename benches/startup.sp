@@ -1,5 +1,9 @@
 simtrode start-up in either supply order, reference missing, rail stepped during a search, core lost in a phase, held phases
 .param vdd=1.2 vstim=3.3
+* Latches that power up with the rail stopped the default step control at slow on "timestep
+* too small" 3.4 us into the ramp; the step control that ngspice uses with XSPICE devices
+* takes them
+.option trtol=1
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/buffers.spice

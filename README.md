@@ -4,7 +4,7 @@ simtrode is one biphasic current-stimulator channel for a retinal implant on IHP
 
 Precision sits in thin-oxide sg13_lv mirrors, and thick-oxide sg13_hv cascodes take the high drain voltage only at the outputs. The source-side LV PMOS mirror sits in an n-well tied to the stimulus rail, fed from the sink side through an HV cascode. The core runs from 1.08 to 1.32 V and the stimulus rail from 3.0 to 3.6 V, over 0 to 70 C.
 
-The sink and source mirrors (the core) are drawn by a gdstk script, common-centroid with dummies, and every channel bench simulates them from Magic's extracted netlist, with parallel fingers merged. The DAC, bias, level shifters, switches and comparator are simulated from their schematics.
+The sink and source mirrors (the core) are drawn by a gdstk script, common-centroid with dummies. The core is signed off on Magic's netlist with wire resistance, and every channel bench simulates it from Magic's capacitance-only netlist, with parallel fingers merged. The DAC, bias, level shifters, switches and comparator are simulated from their schematics.
 
 ## Block diagram
 
@@ -118,18 +118,24 @@ Measured in the same run on this machine (8 cores, one ngspice thread a run). Th
 
 ## Set-up
 
-The main job, the full-scale pulse after a trim search at the typical corner, which prints its figures and writes doc/pulse.png:
+The two commands below do the whole set-up in a fresh clone. Each target makes what it needs: the venv under build/ with the Python packages, the logic's Icarus images, the drawn core and its extracted netlists. The main job, the full-scale pulse after a trim search at the typical corner, which prints its figures and writes doc/pulse.png:
 
     make pulse
 
-The drawn core, written to build/layout/ with its picture in doc/core.png, and its extracted netlists with parallel fingers merged, in build/extracted/:
+The tests, which make the gm/ID tables, draw and extract the core, run pytest, then `signoff run` on signoff/core.toml (on two cores) beside signoff/simtrode.toml (on the other six), then print the open items:
+
+    make test
+
+FRESH_CLONE_TIMES
+
+The drawn core, written to build/layout/ with its picture in doc/core.png, and its capacitance-only netlists with parallel fingers merged, in build/extracted/:
 
     make layout
     make extracted
 
-The tests, which draw and extract the core, run pytest, then `signoff run` on every configuration in signoff/, then print the open items:
+The trim and linearity benches once at tt without mismatch on the core's RC netlist, every finger its own device, beside the same benches on the merged capacitance-only netlist, outside CI since each RC run takes about an hour (the datasheet's Layout section has the figures):
 
-    make test
+    make rc
 
 Each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.md:
 

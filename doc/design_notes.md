@@ -228,3 +228,7 @@ With VBPC held, the code-1 source current read 1.0 to 1.5 us after its step is l
 ## LV stress in a drive phase
 
 The start-up bench's steady window (90 to 100 us) fell after the core supply had dropped in its drive cases and after the search signals had stopped, so a normal phase was judged only against the transient limit (R30). Two cases now hold a code-31 phase of each polarity from 61 to 95 us with both supplies up at a 3.6 V rail, with the DAC and feed armed at 60 us and off at 96 us, so both edges fall in the transient reading and the steady reading is 84 to 94 us. Each case marks its own steady window with a bench node, v(steady), which the stress script requires. At tt the held cases read 1.20 V steady and 1.22 V peak, at fast 1.32 V and 1.341 V (start-up bench, commit 54a59c1). With the old bias the same cases at fast read 1.488 V at XMREFC, so they see the kick that they guard. The anodic case delivers 289 uA, not 310, since the bench holds the trim at 0000 with the half step off.
+
+## Start-up bench at slow after the merge
+
+The clean-clone `.ci/run` at commit f432f29 (a trial run, with the core's RC runs of `make rc` beside it) lost every start-up case at slow whose rail ramps from 1 us: each stopped on "timestep too small" 4.42 us into the run, with the rail near 1.0 V and VDD still at 0, as the comparator's hold latch and a level shifter's latch powered up and resolved (the error names iref_in, but those nodes moved most in the last points). The same deck had passed at slow before the new core layout and the new logic were merged, so the merged netlist's capacitances only moved the solver onto a step it could not take. With the first case alone, `maxord=2` and `itl4=100` failed the same way and `trtol=1` passed, and the whole deck at slow passed with trtol at 1 (3.6 CPU minutes) and at 3 (3.1). The start-up deck now sets `trtol=1`, the step control that ngspice gives circuits with XSPICE devices.
