@@ -19,9 +19,9 @@ SOURCES = {
     "logic": "RTL, Icarus",
     "flow": "routed gates, OpenSTA",
     "model": "model, block figures from the extracted core",
-    "core": "extracted",
+    "core": "extracted with wire resistance",
 }
-CHANNEL = "extracted core, rest schematic"
+CHANNEL = "extracted core, capacitance only, rest schematic"
 
 
 def rows(config):

@@ -223,7 +223,7 @@ Narrowing each N10 strap to 0.2 um with one cut moved the sink ratio by only 0.6
 
 An off DAC cell leaves its inner nodes floating up to VDD with its cascode on and carrying no current. When the cells are enabled those nodes fall about 0.65 V and pull the shared cascode gate VBPC, held only by its weak diode branch, from 0.39 V to -0.16 V at tt and from 0.54 V to -0.17 V at fast, for 4 to 6 ns (R31). That put 1.36 V and 1.49 V from gate to body on the cascodes, XMREFC and XMBPC, and set the start-up bench's transient peak of 1.488 V at fast, 12 mV under the 1.5 V row. Fix: a 1 pF cap_cmim from VBPC to VDD in bias, after which the dip is 59 mV at tt and 75 mV at fast (start-up and settling benches, mirrors extracted, commit 54a59c1). Capacitors of 2 and 3 pF gave smaller dips but more cathodic edge charge (+0.0350% at fast with 2 pF, against +0.0334% with 1 pF and +0.0347% with none), and 0.5 pF left a 0.14 V dip. When the DAC turns off VBPC now rises 52 mV (65 mV at fast) and returns in about 2 us, and at start-up it is within 5 mV of rest about 5 us after IREF rises, well inside the hold-off. The start-up bench's transient peak is 1.403 V at fast, now across an inner node of the sink's enable gate.
 
-With VBPC held, the code-1 source current read 1.0 to 1.5 us after its step is lower at fast (11.48 against 11.61 uA), so the nominal DNL at fast rose from 0.133 to 0.146 LSB and the 8-sample worst from 0.141 to 0.163 LSB (linearity bench, mirrors extracted, commits 64db9ad and 54a59c1). A 0.5 pF capacitor gave the same 0.146 LSB, so the cause is the code-1 settling tail of R33 rather than the capacitor's size. The samples of the two runs are not the same draw, since one more device moves the mismatch draws.
+With VBPC held, the code-1 source current read 1.0 to 1.5 us after its step is lower at fast (11.48 against 11.61 uA), so the nominal DNL at fast rose from 0.133 to 0.146 LSB and the 8-sample worst from 0.141 to 0.163 LSB (linearity bench, mirrors extracted, commits 64db9ad and 54a59c1). A 0.5 pF capacitor gave the same 0.146 LSB, so the cause is the code-1 settling tail of R33 rather than the capacitor's size. The samples of the two runs are not the same draw, since one more device moves the mismatch draws. In the clean-clone run at commit aa6a1aa, which has both the capacitor and the redrawn core, the edge charge at slow read -0.0353% on the anodic edge against -0.0345% at commit c6f0773, now the worst of the three corners; the settling bench was not run at slow with either change alone. At tt the capacitor alone moved the anodic edge from -0.0143% to -0.0150%.
 
 ## LV stress in a drive phase
 
