@@ -232,3 +232,7 @@ The start-up bench's steady window (90 to 100 us) fell after the core supply had
 ## Start-up bench at slow after the merge
 
 The clean-clone `.ci/run` at commit f432f29 (a trial run, with the core's RC runs of `make rc` beside it) lost every start-up case at slow whose rail ramps from 1 us: each stopped on "timestep too small" 4.42 us into the run, with the rail near 1.0 V and VDD still at 0, as the comparator's hold latch and a level shifter's latch powered up and resolved (the error names iref_in, but those nodes moved most in the last points). The same deck had passed at slow before the new core layout and the new logic were merged, so the merged netlist's capacitances only moved the solver onto a step it could not take. With the first case alone, `maxord=2` and `itl4=100` failed the same way and `trtol=1` passed, and the whole deck at slow passed with trtol at 1 (3.6 CPU minutes) and at 3 (3.1). The start-up deck now sets `trtol=1`, the step control that ngspice gives circuits with XSPICE devices.
+
+## Strings in the logic bench
+
+In Icarus a conditional operator between two string literals pads the shorter one with leading spaces, and with `string'()` casts inside it only the last character was printed. The logic bench assigns its message strings with if and else instead.
