@@ -119,11 +119,14 @@ records: rtl extracted
 	$(SIGNOFF) sim benches/records/n2_offset.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_offset_run
 	$(SIGNOFF) sim signoff/simtrode.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_reference_run
 
-# the trim and linearity benches once at tt without mismatch on the drawn core's RC netlist, outside
-# CI for their time, beside the same benches on the merged capacitance-only netlist of the sign-off
+# the core's ratios at every code on its RC netlist and on Magic's capacitance-only one, then the
+# trim and linearity benches once at tt without mismatch on the RC netlist beside the merged
+# netlist of the sign-off, outside CI for their time (each RC channel run takes hours)
 rc: rtl extracted
-	$(SIGNOFF) sim -j 4 benches/records/rc.toml linearity trim --corner tt --samples 0 --out build/records/rc
-	$(SIGNOFF) sim -j 4 signoff/simtrode.toml linearity trim --corner tt --samples 0 --out build/records/merged
+	$(SIGNOFF) sim benches/records/core_codes.toml core_codes --corner tt --out build/records/core_codes_rc
+	$(SIGNOFF) sim -D parasitics=c benches/records/core_codes.toml core_codes --corner tt --out build/records/core_codes_c
+	$(SIGNOFF) sim -j 2 signoff/simtrode.toml linearity trim --corner tt --samples 0 --out build/records/merged
+	$(SIGNOFF) sim -j 2 benches/records/rc.toml linearity trim --corner tt --samples 0 --out build/records/rc
 
 # the model over 1,000 mismatch draws around a model-bench run at tt, against the tt samples of
 # a sign-off run, outside CI, into doc/montecarlo.md and its plots
