@@ -146,7 +146,7 @@ The findings R1 to R12 come from a review of the plan against the specification,
      - The drawn sink mirror met its rows only without wire resistance. On Magic's RC netlist the N10 bottom devices, reaching their switches through shared rails, were degenerated about seven times as much per unit of current as N1, and the sink ratio read -15.8% at tt, outside the 6% trim range.
      - Serious
      - Each sink bottom finger has its own switch island and strap, the inner nodes have straps in proportion to their current, the three switches share one ground plate, and the source array's inner nodes get metal 4 straps. signoff/core.toml simulates the RC netlist, with its rows tightened to 0.5% and 0.55%.
-     - signoff/core.toml on the RC netlist (rows sink_ratio and source_ratio): sink -0.105% to -0.255%, source -0.267% to -0.493% over tt, slow and fast (commit 78af8a3), where the layout at 64db9ad read -14.6% to -16.6% and -0.57% to -0.79%. Planted fault narrowed_n10_source moves the sink ratio to -4.3% to -4.9% and is caught. ``make rc`` runs trim and linearity at tt on the RC netlist beside the merged netlist (datasheet, Layout).
+     - signoff/core.toml on the RC netlist (rows sink_ratio and source_ratio): sink -0.105% to -0.255%, source -0.267% to -0.493% over tt, slow and fast (commit 78af8a3), where the layout at 64db9ad read -14.6% to -16.6% and -0.57% to -0.79%. Planted fault narrowed_n10_source moves the sink ratio to -4.3% to -4.9% and is caught. ``make rc`` sweeps the mirrors' ratios over every code on both netlists: the wire resistance moves them by at most 0.08% (sink) and 0.21% (source, code 1) at tt (commit c6ad9ae). Its trim and linearity runs at tt on the RC netlist had not finished after 145 CPU minutes each and stand open (rc_channel_runs in signoff/pending).
    * - R28
      - In a fresh clone ``make pulse`` and ``make test`` stopped on the missing venv and extracted netlists.
      - Minor

@@ -134,7 +134,7 @@ The drawn core, written to build/layout/ with its picture in doc/core.png, and i
     make layout
     make extracted
 
-The trim and linearity benches once at tt without mismatch on the core's RC netlist, every finger its own device, beside the same benches on the merged capacitance-only netlist, outside CI since each RC run takes about an hour (the datasheet's Layout section has the figures):
+The core's ratios at every code on its RC netlist and on its capacitance-only netlist, then the trim and linearity benches once at tt without mismatch on the merged capacitance-only netlist and on the RC netlist, every finger its own device, outside CI (the datasheet's Layout section has the figures; the RC channel runs had not finished after 145 CPU minutes each and stand in signoff/pending):
 
     make rc
 
