@@ -239,4 +239,4 @@ In Icarus a conditional operator between two string literals pads the shorter on
 
 ## Channel benches on the core's RC netlist
 
-The trim and linearity benches at tt without mismatch on the core's RC netlist (Magic's netlist with wire resistance, 1,460 MOS devices and their resistor networks, against 74 devices merged) had not finished after 145 CPU minutes each, where the merged netlist takes about a minute a run (`make rc` at commit 78af8a3). A copy of the linearity deck cut to 4 us of the 102 us staircase had not finished after 16 minutes either, so each run would take several hours, and both were stopped. The tiny RC time constants of the wire pieces, not only the number of devices, set the step. The comparison that does finish is a DC sweep of the mirrors alone over every code on both netlists (about 5 minutes on the RC netlist), in `make rc` ahead of the channel runs, and the channel runs stay open in signoff/pending.
+The trim and linearity benches at tt without mismatch on the core's RC netlist (Magic's netlist with wire resistance, 1,460 MOS devices and their resistor networks, against 74 devices merged) had not finished after 145 CPU minutes each, where the merged netlist takes about a minute a run (`make rc` at commit 78af8a3). A copy of the linearity deck cut to 4 us of the 102 us staircase had not finished after 16 minutes either, so each run would take several hours, and both were stopped. Whether the step is set by the small time constants of the wire pieces or the cost of a point by the number of devices was not measured. The comparison that does finish is a DC sweep of the mirrors alone over every code on both netlists (about 5 minutes on the RC netlist), in `make rc` ahead of the channel runs, and the channel runs stay open in signoff/pending.
