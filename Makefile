@@ -121,7 +121,8 @@ records: rtl extracted
 
 # the core's ratios at every code on its RC netlist and on Magic's capacitance-only one, then the
 # trim and linearity benches once at tt without mismatch on the RC netlist beside the merged
-# netlist of the sign-off, outside CI for their time (each RC channel run takes hours)
+# netlist of the sign-off, outside CI for their time (an RC channel run had not finished after
+# 145 CPU minutes)
 rc: rtl extracted
 	$(SIGNOFF) sim benches/records/core_codes.toml core_codes --corner tt --out build/records/core_codes_rc
 	$(SIGNOFF) sim -D parasitics=c benches/records/core_codes.toml core_codes --corner tt --out build/records/core_codes_c

@@ -137,7 +137,7 @@ Every figure comes from one run of `signoff run` on signoff/simtrode.toml and si
 | source output against its 31 uA input at the reset code, against 10.04, with wire resistance | % | -0.493 | -0.309 | -0.267 | ≥ -0.55, ≤ 0.55 | pass | tt, slow, fast | extracted with wire resistance | core, a4e039a |
 <!-- end of generated characteristics -->
 
-LV stress is read by the start-up bench from every terminal pair of each sg13_lv device, in a record of every node of each case. The highest voltage inside a case's steady window is judged against the steady row and the highest over the whole record against the transient row. The cases with no request, with the reference missing, with a search and with the core supply lost read their window from 90 to 100 us. Two more cases hold a code-31 cathodic and a code-31 anodic phase from 61 to 95 us with both supplies up at a 3.6 V rail, and read their window from 84 to 94 us inside the phase, so the DAC enable and the switch edges at both ends of the phase fall in the transient reading. These two cases feed neither the electrode current with no request nor the core-lost figure. When all 31 DAC cells switch on, VBPC dips by 60 mV at tt and 75 mV at fast, held by its 1 pF to VDD, and the transient figure comes from the enable gate inside the sink mirror, whose inner node rises about 0.1 V over VDD as a search starts.
+LV stress is read by the start-up bench from every terminal pair of each sg13_lv device, in a record of every node of each case. The highest voltage inside a case's steady window is judged against the steady row and the highest over the whole record against the transient row. The cases with no request, with the reference missing, with a search and with the core supply lost read their window from 90 to 100 us. Two more cases hold a code-31 cathodic and a code-31 anodic phase from 61 to 95 us with both supplies up at a 3.6 V rail, and read their window from 84 to 94 us inside the phase, so the DAC enable and the switch edges at both ends of the phase fall in the transient reading. These two cases feed neither the electrode current with no request nor the core-lost figure. When all 31 DAC cells switch on, VBPC dips by 60 mV at tt and 75 mV at fast, held by its 1 pF to VDD, and the transient figure comes from the enable gate inside the sink mirror, whose inner node rises about 0.1 V over VDD as a search starts (start-up bench, extracted core, rest schematic, commit 54a59c1).
 
 ![Transfer curve, INL and DNL of both sides, transistors and model](transfer.png)
 
