@@ -8,19 +8,23 @@ module simtrode_ctrl (
     input  logic        anod_req,
     input  logic        short_req,
     input  logic        trim_start,
+    input  logic        any_code,
     input  logic        comp_out,
     output logic [30:0] therm,
     output logic        feed_en,
+    output logic        boost,
     output logic        sw_cath,
     output logic        sw_anod,
     output logic        sw_short,
     output logic        test_conn,
     output logic        test_rst,
     output logic        comp_clk,
-    output logic [3:0]  trim,
+    output logic [4:0]  trim,
     output logic        trim_half,
     output logic        trim_done,
-    output logic [3:0]  trim_code
+    output logic [4:0]  trim_code,
+    output logic        code_ok,
+    output logic        off_code
 );
 
   typedef enum logic [1:0] {
@@ -30,14 +34,15 @@ module simtrode_ctrl (
     SHORTING = 2'd3
   } phase_t;
 
-  localparam int RESET_CLOCKS     = 2;
-  localparam int INTEGRATE_CLOCKS = 2;
-  localparam int READ_CLOCKS      = 2;
-  localparam int BIT_CLOCKS       = RESET_CLOCKS + INTEGRATE_CLOCKS + READ_CLOCKS;
-  localparam int SEARCH_CLOCKS    = 4 * BIT_CLOCKS;
-  localparam int STROBE_STEP      = RESET_CLOCKS + INTEGRATE_CLOCKS;
+  localparam int RESET_CLOCKS = 2;
+  localparam int READ_CLOCKS  = 2;
+  localparam int TRIM_BITS    = 5;
 
-  localparam logic [3:0] TRIM_RESET = 4'b1000;
+  localparam logic [4:0] TRIM_RESET = 5'b10000;
+
+  // codes 1 and 2 arm the DAC, the feed and the boost three clocks before the switch closes,
+  // since the pr gate at 1 uA settles in about 0.3 us per e-fold
+  localparam int LOW_LEAD_CODE = 2;
 
   // VCN and VCP settle to within 5 mV 42 us after the supplies at ss, 1.08 V, 0 C with a
   // 3.0 V rail (2 mV at 46 us), so 64 clocks at 1 MHz leave half as much again
@@ -52,18 +57,52 @@ module simtrode_ctrl (
     return phase == CATHODIC || phase == ANODIC;
   endfunction
 
-  // A drive request seen high while the bias is still rising or a search runs is refused
-  // until it falls. Every later drive request is then refused too, until a shorting request
-  // closes sw_short outside a search with no refused request still high, so that a pulse is
-  // delivered whole or not at all and never leaves one phase on the electrode alone.
+  // T must move about 0.1 V for 0.1% of the current, so the integration takes at least
+  // 50 us times 10 uA over the current: 2 clocks at code 31 and 50 at code 1
+  function automatic logic [5:0] integrate_clocks(input logic [4:0] value);
+    if (value >= 25)
+      return 6'd2;
+    else if (value >= 17)
+      return 6'd3;
+    else if (value >= 13)
+      return 6'd4;
+    else if (value >= 10)
+      return 6'd5;
+    else if (value >= 5)
+      return 6'(15 - value);
+    else if (value == 4)
+      return 6'd13;
+    else if (value == 3)
+      return 6'd17;
+    else if (value == 2)
+      return 6'd25;
+    else
+      return 6'd50;
+  endfunction
+
+  // A drive request seen high while the bias is still rising or a search runs, or at a code
+  // other than the searched one unless any_code is high, is refused until it falls. Every
+  // later drive request is then refused too, until a shorting request closes sw_short outside
+  // a search with no refused request still high, so that a pulse is delivered whole or not at
+  // all and never leaves one phase on the electrode alone.
   logic cath_sample, anod_sample, short_sample;
   logic cath_refused, anod_refused, pulse_refused;
   logic cath_refused_next, anod_refused_next, pulse_refused_next;
   logic start_sample, start_last;
   logic ready, searching, start_search;
   logic refusing, short_closes;
+  logic searched, code_refused;
+  logic [4:0] searched_code, pulse_code;
+  logic code_held;
+  logic [4:0] code_latched;
 
-  assign refusing = !ready || searching || start_search || pulse_refused;
+  // a pulse keeps the code it was armed with, whatever the pins do in its gap
+  assign pulse_code   = code_held ? code_latched : code;
+  assign code_ok      = searched && code == searched_code;
+  assign code_refused = !any_code && !(searched && pulse_code == searched_code);
+  assign off_code     = code_held && !(searched && code_latched == searched_code);
+
+  assign refusing = !ready || searching || start_search || pulse_refused || code_refused;
 
   assign cath_refused_next  = cath_req && (cath_refused || refusing);
   assign anod_refused_next  = anod_req && (anod_refused || refusing);
@@ -102,10 +141,27 @@ module simtrode_ctrl (
     endcase
   end
 
+  // At the low codes the switches follow the request two clocks later than at the others,
+  // both edges alike, while the DAC, the feed and the boost arm from the undelayed request.
+  // The feed waits for a cathodic phase to open, since it would kick VCN under the sink.
+  phase_t requested_ahead [2];
+  phase_t due;
+  logic   low_lead, arming;
+
+  assign low_lead = pulse_code != 0 && pulse_code <= 5'(LOW_LEAD_CODE);
+
+  always_comb
+    if (low_lead)
+      due = requested_ahead[1];
+    else
+      due = requested;
+
+  assign arming   = low_lead && (drives(requested) || drives(requested_ahead[0])
+                                 || drives(requested_ahead[1]));
+
   // phase sequencing
   phase_t closed, armed, next_closed, next_armed, requested_delayed;
-  logic   dac_on, code_held, driven;
-  logic   [4:0] code_latched;
+  logic   dac_on, driven;
 
   always_comb begin
     if (sw_cath)
@@ -120,7 +176,7 @@ module simtrode_ctrl (
 
   logic short_yields;
 
-  assign short_yields = drives(requested);
+  assign short_yields = drives(due);
   assign short_closes = !searching && !start_search && closed == NONE && next_closed == SHORTING;
 
   // Both switch edges follow the request two stages late, so a phase is as long as its
@@ -132,13 +188,13 @@ module simtrode_ctrl (
     if (closed != NONE && (closed != requested_delayed
                            || (closed == SHORTING && short_yields))) begin
       next_closed = NONE;
-      next_armed  = requested;
+      next_armed  = due;
     end else if (closed == NONE) begin
       if (armed != NONE && !(armed == SHORTING && short_yields)) begin
         next_closed = armed;
         next_armed  = NONE;
       end else begin
-        next_armed = requested;
+        next_armed = due;
       end
     end
   end
@@ -146,18 +202,23 @@ module simtrode_ctrl (
   logic dac_next, feed_next;
 
   assign dac_next  = drives(next_closed) || drives(next_armed)
-                  || (drives(closed) && next_closed == NONE);
+                  || (drives(closed) && next_closed == NONE) || arming;
   assign feed_next = next_closed == ANODIC || next_armed == ANODIC
-                  || (closed == ANODIC && next_closed == NONE);
+                  || (closed == ANODIC && next_closed == NONE)
+                  || (low_lead && next_closed != CATHODIC
+                      && (requested == ANODIC || requested_ahead[0] == ANODIC
+                          || requested_ahead[1] == ANODIC));
 
   // trim_start is taken on its rising edge only after a shorting phase or reset with no drive
-  // phase since, and with no drive request pending, so a search never overlaps a pulse. A
-  // rising edge in the hold-off waits for its end, since drive requests are refused until then.
+  // phase since, with no drive request pending and with a code other than 0 on the pins, so a
+  // search never overlaps a pulse. A rising edge in the hold-off waits for its end, since drive
+  // requests are refused until then.
   logic start_edge, start_waiting;
 
   assign start_edge   = start_sample && !start_last;
   assign start_search = (start_edge || start_waiting) && ready && !driven && !dac_on
-                     && !drives(requested) && !drives(armed);
+                     && code != 0 && !drives(requested) && !drives(armed)
+                     && !drives(requested_ahead[0]) && !drives(requested_ahead[1]);
 
   // The gated clock runs only while a register is due to change, and stops in every steady
   // state, a held shorting phase included. A phase change runs it until the switches follow
@@ -165,8 +226,10 @@ module simtrode_ctrl (
   logic clock_enable, gated_clk;
 
   assign clock_enable = !ready || start_waiting || start_edge || start_search || searching
-                     || requested != requested_delayed || closed != requested_delayed
-                     || armed != NONE || drives(closed) || dac_on;
+                     || requested != requested_ahead[0] || requested_ahead[0] != requested_ahead[1]
+                     || due != requested_delayed || closed != requested_delayed
+                     || armed != NONE || drives(closed) || dac_on
+                     || pulse_refused_next != pulse_refused;
 
   // hold-off after reset while VCN and VCP rise
   logic [$clog2(HOLDOFF_CLOCKS)-1:0] holdoff_count;
@@ -192,65 +255,74 @@ module simtrode_ctrl (
       .SCE  (1'b0)
   );
 
-  // pulse_refused needs no enable term of its own: it is set only while the hold-off or a
-  // search runs the clock, or when it is set already, and cleared only as sw_short closes
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
-      requested_delayed <= NONE;
-      pulse_refused     <= 1'b0;
+      requested_ahead[0] <= NONE;
+      requested_ahead[1] <= NONE;
+      requested_delayed  <= NONE;
+      pulse_refused      <= 1'b0;
     end else begin
-      requested_delayed <= requested;
-      pulse_refused     <= pulse_refused_next;
+      requested_ahead[0] <= requested;
+      requested_ahead[1] <= requested_ahead[0];
+      requested_delayed  <= due;
+      pulse_refused      <= pulse_refused_next;
     end
   end
 
-  // search sequencing
-  logic [1:0] bit_index;
-  logic [2:0] step;
+  // search sequencing, five decisions at the code on the pins
+  logic [2:0] bit_index;
+  logic [5:0] step, integration;
   logic       decision_step;
 
-  assign decision_step = searching && step == 3'(BIT_CLOCKS - 1);
+  assign integration   = integrate_clocks(searched_code);
+  assign decision_step = searching && step == 6'(RESET_CLOCKS + READ_CLOCKS - 1) + integration;
 
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
-      therm        <= '0;
-      feed_en      <= 1'b0;
-      sw_cath      <= 1'b0;
-      sw_anod      <= 1'b0;
-      sw_short     <= 1'b0;
-      test_conn    <= 1'b0;
-      test_rst     <= 1'b0;
-      comp_clk     <= 1'b0;
-      trim         <= TRIM_RESET;
-      trim_half    <= 1'b1;
-      trim_done    <= 1'b0;
-      trim_code    <= TRIM_RESET;
-      armed        <= NONE;
-      dac_on       <= 1'b0;
-      code_held    <= 1'b0;
-      code_latched <= '0;
-      driven       <= 1'b0;
-      searching    <= 1'b0;
-      bit_index    <= '0;
-      step         <= '0;
+      therm         <= '0;
+      feed_en       <= 1'b0;
+      boost         <= 1'b0;
+      sw_cath       <= 1'b0;
+      sw_anod       <= 1'b0;
+      sw_short      <= 1'b0;
+      test_conn     <= 1'b0;
+      test_rst      <= 1'b0;
+      comp_clk      <= 1'b0;
+      trim          <= TRIM_RESET;
+      trim_half     <= 1'b1;
+      trim_done     <= 1'b0;
+      trim_code     <= TRIM_RESET;
+      searched      <= 1'b0;
+      searched_code <= '0;
+      armed         <= NONE;
+      dac_on        <= 1'b0;
+      code_held     <= 1'b0;
+      code_latched  <= '0;
+      driven        <= 1'b0;
+      searching     <= 1'b0;
+      bit_index     <= '0;
+      step          <= '0;
     end else if (start_search) begin
-      therm     <= '1;
-      feed_en   <= 1'b1;
-      dac_on    <= 1'b1;
-      sw_cath   <= 1'b0;
-      sw_anod   <= 1'b0;
-      sw_short  <= 1'b1;
-      armed     <= NONE;
-      code_held <= 1'b0;
-      test_conn <= 1'b1;
-      test_rst  <= 1'b1;
-      comp_clk  <= 1'b0;
-      trim      <= TRIM_RESET;
-      trim_half <= 1'b0;
-      trim_done <= 1'b0;
-      searching <= 1'b1;
-      bit_index <= 2'd3;
-      step      <= '0;
+      therm         <= thermometer(code);
+      feed_en       <= 1'b1;
+      boost         <= 1'b1;
+      dac_on        <= 1'b1;
+      sw_cath       <= 1'b0;
+      sw_anod       <= 1'b0;
+      sw_short      <= 1'b1;
+      armed         <= NONE;
+      code_held     <= 1'b0;
+      test_conn     <= 1'b1;
+      test_rst      <= 1'b1;
+      comp_clk      <= 1'b0;
+      trim          <= TRIM_RESET;
+      trim_half     <= 1'b0;
+      trim_done     <= 1'b0;
+      searched      <= 1'b0;
+      searched_code <= code;
+      searching     <= 1'b1;
+      bit_index     <= 3'(TRIM_BITS - 1);
+      step          <= '0;
     end else if (decision_step) begin
       // a high comp_out means T rose, so the source was the stronger side
       if (comp_out)
@@ -264,24 +336,27 @@ module simtrode_ctrl (
       end else begin
         therm     <= '0;
         feed_en   <= 1'b0;
+        boost     <= 1'b0;
         dac_on    <= 1'b0;
         test_conn <= 1'b0;
         test_rst  <= 1'b0;
         trim_half <= 1'b1;
         trim_done <= 1'b1;
-        trim_code <= {trim[3:1], trim[0] && !comp_out};
+        trim_code <= {trim[4:1], trim[0] && !comp_out};
+        searched  <= 1'b1;
         searching <= 1'b0;
       end
     end else if (searching) begin
       step     <= step + 1'b1;
       test_rst <= step + 1 < RESET_CLOCKS;
-      comp_clk <= step + 1 == STROBE_STEP;
+      comp_clk <= step + 1 == RESET_CLOCKS + integration;
     end else begin
       sw_cath  <= next_closed == CATHODIC;
       sw_anod  <= next_closed == ANODIC;
       sw_short <= next_closed == SHORTING;
       armed    <= next_armed;
       dac_on   <= dac_next;
+      boost    <= dac_next;
       feed_en  <= feed_next;
 
       // every trim_start edge clears trim_done, so that a refused start shows

@@ -8,11 +8,11 @@ module simtrode_ctrl_reset_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [4:0]  code;
-  logic        cath_req, anod_req, short_req, trim_start, comp_out;
+  logic        cath_req, anod_req, short_req, trim_start, any_code, comp_out;
   logic [30:0] therm;
-  logic        feed_en, sw_cath, sw_anod, sw_short, test_conn, test_rst, comp_clk;
-  logic [3:0]  trim, trim_code;
-  logic        trim_half, trim_done;
+  logic        feed_en, boost, sw_cath, sw_anod, sw_short, test_conn, test_rst, comp_clk;
+  logic [4:0]  trim, trim_code;
+  logic        trim_half, trim_done, code_ok, off_code;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -22,16 +22,16 @@ module simtrode_ctrl_reset_tb;
   int unknown_outputs = 0;
 
   task automatic randomize_inputs();
-    {code, cath_req, anod_req, short_req, trim_start, comp_out} = 10'($random(seed));
+    {code, cath_req, anod_req, short_req, trim_start, any_code, comp_out} = 11'($random(seed));
   endtask
 
   task automatic count_unknowns(input string when);
-    logic [47:0] outputs;
+    logic [52:0] outputs;
     int          count = 0;
 
-    outputs = {therm, feed_en, sw_cath, sw_anod, sw_short, test_conn, test_rst, comp_clk,
-               trim, trim_half, trim_done, trim_code};
-    for (int i = 0; i < 48; i++)
+    outputs = {therm, feed_en, boost, sw_cath, sw_anod, sw_short, test_conn, test_rst, comp_clk,
+               trim, trim_half, trim_done, trim_code, code_ok, off_code};
+    for (int i = 0; i < 53; i++)
       if ($isunknown(outputs[i]))
         count++;
     if (count != 0)

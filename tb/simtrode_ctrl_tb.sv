@@ -9,11 +9,12 @@ module simtrode_ctrl_tb;
   logic [4:0]  code = 5'd0;
   logic        cath_req = 1'b0, anod_req = 1'b0, short_req = 1'b0;
   logic        trim_start = 1'b0;
+  logic        any_code = 1'b1;
   logic        comp_out = 1'b0;
   logic [30:0] therm;
-  logic        feed_en, sw_cath, sw_anod, sw_short, test_conn, test_rst, comp_clk;
-  logic [3:0]  trim, trim_code;
-  logic        trim_half, trim_done;
+  logic        feed_en, boost, sw_cath, sw_anod, sw_short, test_conn, test_rst, comp_clk;
+  logic [4:0]  trim, trim_code;
+  logic        trim_half, trim_done, code_ok, off_code;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -38,8 +39,8 @@ module simtrode_ctrl_tb;
   // analog side
   real mismatch = 0.0;
 
-  function automatic real source_ratio(input logic [3:0] setting, input logic half);
-    return (1.0 + mismatch) * (1.0 + 0.008 * (real'(setting) - 7.5) - (half ? 0.0 : 0.004));
+  function automatic real source_ratio(input logic [4:0] setting, input logic half);
+    return (1.0 + mismatch) * (1.0 + 0.008 * (real'(setting) - 15.5) - (half ? 0.0 : 0.004));
   endfunction
 
   always @(posedge comp_clk)
@@ -47,17 +48,33 @@ module simtrode_ctrl_tb;
 
   function automatic int expected_trim(input real untrimmed);
     int best = 0;
-    for (int setting = 0; setting < 16; setting++)
-      if ((1.0 + untrimmed) * (1.0 + 0.008 * (setting - 8)) <= 1.0)
+    for (int setting = 0; setting < 32; setting++)
+      if ((1.0 + untrimmed) * (1.0 + 0.008 * (setting - 16)) <= 1.0)
         best = setting;
     return best;
+  endfunction
+
+  // integration of each decision, at least 50 us times 10 uA over the code's current
+  function automatic int integration(input int value);
+    int clocks;
+    clocks = (50 + value - 1) / value;
+    return clocks < 2 ? 2 : clocks;
+  endfunction
+
+  function automatic int search_clocks(input int value);
+    return 5 * (4 + integration(value));
+  endfunction
+
+  // codes 1 and 2 close and open their switches two clocks later, the DAC armed three ahead
+  function automatic int lead(input int value);
+    return value == 1 || value == 2 ? 2 : 0;
   endfunction
 
   // per-clock history, sampled mid-cycle
   typedef struct packed {
     logic [30:0] therm;
-    logic        feed, cath, anod, shorting, conn, rst, strobe, half;
-    logic [3:0]  trim;
+    logic        feed, boost, cath, anod, shorting, conn, rst, strobe, half;
+    logic [4:0]  trim;
     logic [2:0]  requests;
   } snapshot_t;
 
@@ -65,7 +82,12 @@ module simtrode_ctrl_tb;
 
   snapshot_t        history [DEPTH];
   logic [DEPTH-1:0] rst_trace, strobe_trace;
-  logic [3:0]       trim_trace [DEPTH];
+  logic [4:0]       integrated_trim;
+  int               rst_high = 0, rst_low = 0, last_reset = 0;
+  int               search_code = 31;
+  bit               searched_known = 0;
+  int               searched_code = 0;
+  bit               held = 0;
   int        cycle = 0;
   int        expected_code = 0;
   int        off_run = 0;
@@ -81,6 +103,7 @@ module simtrode_ctrl_tb;
   bit        tracked [3];
   bit        pending [3];
   int        request_start [3];
+  int        request_lead [3];
   int        lost_clocks [3];
   int        expected_width [3];
   int        open_due [3];
@@ -122,15 +145,23 @@ module simtrode_ctrl_tb;
 
   always @(negedge clk) begin
     if (rst_n) begin
-      for (int i = DEPTH - 1; i > 0; i--) begin
-        history[i]    = history[i - 1];
-        trim_trace[i] = trim_trace[i - 1];
-      end
-      trim_trace[0] = trim;
+      for (int i = DEPTH - 1; i > 0; i--)
+        history[i] = history[i - 1];
       rst_trace     = {rst_trace[DEPTH-2:0], test_rst};
       strobe_trace  = {strobe_trace[DEPTH-2:0], comp_clk};
-      history[0] = '{therm, feed_en, sw_cath, sw_anod, sw_short, test_conn, test_rst,
+      history[0] = '{therm, feed_en, boost, sw_cath, sw_anod, sw_short, test_conn, test_rst,
                      comp_clk, trim_half, trim, {short_req, anod_req, cath_req}};
+      if (test_rst) begin
+        rst_high++;
+        rst_low = 0;
+      end else begin
+        if (rst_low == 0) begin
+          last_reset      = rst_high;
+          integrated_trim = trim;
+        end
+        rst_high = 0;
+        rst_low++;
+      end
       cycle++;
       if (sw_cath || sw_anod || (therm != 0 && !test_conn))
         drive_clocks++;
@@ -141,6 +172,8 @@ module simtrode_ctrl_tb;
       quiet_run      = 0;
       previous_known = 0;
       pulse_refused  = 0;
+      held           = 0;
+      searched_known = 0;
       foreach (tracked[s]) begin
         tracked[s] = 0;
         pending[s] = 0;
@@ -152,8 +185,17 @@ module simtrode_ctrl_tb;
     end
   end
 
+  // the code that a request rising now is judged by, and whether the lock lets it through
+  function automatic int pulse_code();
+    return held ? expected_code : code;
+  endfunction
+
+  function automatic bit code_accepted();
+    return any_code || (searched_known && pulse_code() == searched_code);
+  endfunction
+
   task automatic check_cycle();
-    snapshot_t now, last, earlier;
+    snapshot_t now, last, earlier, checked;
     now    = history[0];
     last   = history[1];
     earlier = history[2];
@@ -171,58 +213,108 @@ module simtrode_ctrl_tb;
       off_run++;
     end
 
-    // enables around each switch edge
+    // the code a pulse holds from its arming to the next shorting phase
+    if (drive(now))
+      held = 1;
+    if ((now.shorting && !last.shorting) || now.conn)
+      held = 0;
+
+    // enables around each switch edge, the DAC and the feed armed one clock ahead, or three
+    // at codes 1 and 2, and held one clock after; the boost goes with the DAC
+    check(now.boost == (now.therm != 0), "boost not with the DAC");
     if (drive(now) && !drive(last)) begin
+      snapshot_t armed;
+      armed = history[1 + lead(expected_code)];
       check(now.therm == thermometer(expected_code), "therm does not match the latched code");
-      check(last.therm == now.therm, "dac not enabled one clock before the switch closed");
+      check(armed.therm == now.therm, "dac not enabled ahead of the switch");
+      // the feed waits for a cathodic phase just before to open
       if (now.anod)
-        check(last.feed, "feed_en not set one clock before sw_anod closed");
+        for (int k = 1; k <= 1 + lead(expected_code); k++) begin
+          snapshot_t state;
+          state = history[k];
+          if (state.cath)
+            break;
+          check(state.feed, "feed_en not set ahead of sw_anod");
+        end
     end
     if (drive(earlier) && !drive(last)) begin
       check(last.therm == earlier.therm, "dac not held one clock after the switch opened");
       if (earlier.anod)
         check(last.feed, "feed_en not held one clock after sw_anod opened");
     end
-    if (!last.conn) begin
-      if (last.therm != 0)
-        check(drive(now) || drive(last) || drive(earlier), "dac on away from a drive phase");
-      if (last.feed)
-        check(now.anod || last.anod || earlier.anod, "feed_en on away from the anodic phase");
+    checked = history[3];
+    if (!earlier.conn && !checked.conn && cycle > DEPTH + 3) begin
+      int ahead;
+      bit near_drive, near_anodic;
+      snapshot_t state;
+
+      ahead = 1 + lead(expected_code);
+      near_drive = 0;
+      near_anodic = 0;
+      for (int k = 3 - ahead; k <= 4; k++) begin
+        state = history[k];
+        near_drive |= drive(state);
+        near_anodic |= state.anod;
+      end
+      if (checked.therm != 0)
+        check(near_drive, "dac on away from a drive phase");
+      if (checked.feed)
+        check(near_anodic, "feed_en on away from the anodic phase");
     end
 
     if (now.cath)
       check(!now.feed, "feed_en on in the cathodic phase");
     if (now.anod)
       check(now.feed && now.therm == thermometer(expected_code), "anodic phase without feed or code");
-    if (now.shorting && !now.conn)
+    if (now.shorting && !now.conn && lead(expected_code) == 0)
       check(now.therm == 0 && !now.feed, "dac on while shorting");
 
-    // search outputs
+    // search outputs, at the code on the pins when it started
+    if (now.conn && !last.conn) begin
+      search_code = code;
+      searched_known = 0;
+    end
+    if (last.conn && !now.conn) begin
+      searched_known = 1;
+      searched_code  = search_code;
+    end
     if (now.conn) begin
-      check(now.therm == '1 && now.feed && now.shorting && !drive(now),
-            "search without all cells, feed and short");
+      check(now.therm == thermometer(search_code) && now.feed && now.shorting && !drive(now),
+            "search without the code's cells, feed and short");
       check(!now.half, "trim_half high during the search");
+      check(!code_ok, "code_ok high during a search");
       search_run++;
     end else begin
       check(now.half && !now.rst && !now.strobe, "search outputs active outside the search");
       if (last.conn) begin
-        check(search_run == dut.SEARCH_CLOCKS, $sformatf("search took %0d clocks", search_run));
+        check(search_run == search_clocks(search_code),
+              $sformatf("search at code %0d took %0d clocks", search_code, search_run));
         search_run = 0;
       end
     end
 
     // strobe against test_rst
+    if (now.strobe && !last.strobe) begin
+      check(last_reset == 2, $sformatf("test_rst high for %0d clocks, not 2", last_reset));
+      check(rst_low == integration(search_code) + 1,
+            $sformatf("integration of %0d clocks at code %0d", rst_low - 1, search_code));
+    end
     if (strobe_trace[2] && !strobe_trace[3]) begin
       check(!strobe_trace[1], "comp_clk longer than one clock");
-      check(rst_trace[6] && rst_trace[5], "test_rst not high for 2 clocks before integration");
-      check(!rst_trace[4] && !rst_trace[3], "integration not 2 clocks before the strobe");
       check(!rst_trace[2] && !rst_trace[1], "test_rst rose before the decision was read");
       check(rst_trace[0] || !now.conn, "next bit did not reset T after the read");
-      check(trim_trace[6] == trim_trace[1], "trim moved during a decision");
+      check(integrated_trim == last.trim, "trim moved during a decision");
     end
 
+    // the status outputs against the searched code
+    check(code_ok === (searched_known && !now.conn && code == searched_code),
+          "code_ok does not compare the pins with the searched code");
+    if (drive(now))
+      check(off_code === !(searched_known && expected_code == searched_code),
+            "off_code does not flag a pulse at another code");
+
     if (expect_idle)
-      check(dut.clock_enable === 1'b0, "clock gate enabled in idle");
+      check(dut.clock_enable === 1'b0 && !boost, "clock gate or boost on in idle");
 
     // the hold-off ends at the clock edge that follows the release of reset by its count
     check(dut.ready === (edges_since_reset >= dut.HOLDOFF_CLOCKS),
@@ -265,12 +357,18 @@ module simtrode_ctrl_tb;
         previous_known = 0;
         if (tracked[s] && !pending[s]) begin
           logic gives_way;
-          gives_way         = s == SHORTING_INDEX && taken_now != 0;
-          expected_width[s] = cycle - request_start[s] - lost_clocks[s] - int'(gives_way);
+          int   fall_lead;
 
-          // sampled at the next edge, then two stages
-          open_due[s]       = cycle + 3 - int'(gives_way);
-          close_due[s]      = request_start[s] + 3 + lost_clocks[s];
+          // A shorting phase clears the held code as it closes, so its end follows the lead
+          // of the code on the pins.
+          fall_lead         = lead(pulse_code());
+          gives_way         = s == SHORTING_INDEX && taken_now != 0;
+          expected_width[s] = cycle - request_start[s] - lost_clocks[s] - int'(gives_way)
+                            + fall_lead - request_lead[s];
+
+          // sampled at the next edge, then two stages, and two more at codes 1 and 2
+          open_due[s]       = cycle + 3 + fall_lead - int'(gives_way);
+          close_due[s]      = request_start[s] + 3 + request_lead[s] + lost_clocks[s];
           pending[s]        = expected_width[s] > 0;
           previous_known    = pending[s];
         end
@@ -288,7 +386,7 @@ module simtrode_ctrl_tb;
       // the two stages behind it.
       if (s != SHORTING_INDEX) begin
         if (asked_now[s] && !asked_last[s]) begin
-          refused[s]     = now.conn || !dut.ready || pulse_refused;
+          refused[s]     = now.conn || !dut.ready || pulse_refused || !code_accepted();
           refused_end[s] = 0;
         end
         if (asked_last[s] && !earlier_asked[s] && now.conn && !last.conn)
@@ -297,7 +395,7 @@ module simtrode_ctrl_tb;
           pulse_refused = 1;
         if (refused[s] && !asked_now[s]) begin
           refused[s]     = 0;
-          refused_end[s] = cycle + 3;
+          refused_end[s] = cycle + 3 + lead(pulse_code());
         end
         if (refused[s] || cycle <= refused_end[s]) begin
           check(!closed_now[s], $sformatf("%s closed for a refused request", switch_names[s]));
@@ -310,6 +408,7 @@ module simtrode_ctrl_tb;
       // request rises
       if (asked_now[s] && !asked_last[s]) begin
         request_start[s] = cycle;
+        request_lead[s]  = lead(pulse_code());
         lost_clocks[s]   = 0;
         if (others_now != 0)
           tracked[s] = 0;
@@ -385,7 +484,7 @@ module simtrode_ctrl_tb;
     trim_start = 1'b1;
     clocks(2);
     trim_start = 1'b0;
-    while (!trim_done && waited < 40) begin
+    while (!trim_done && waited < search_clocks(code) + 10) begin
       clocks(1);
       waited++;
     end
@@ -396,7 +495,7 @@ module simtrode_ctrl_tb;
 
     residual = source_ratio(trim, 1'b1) - 1.0;
     bound = 0.004 * (1.0 + untrimmed) + 1e-9;
-    if (wanted > 0 && wanted < 15)
+    if (wanted > 0 && wanted < 31)
       check(residual < bound && residual >= -bound,
             $sformatf("mismatch %+.4f left %+.4f after trim", untrimmed, residual));
   endtask
@@ -495,6 +594,9 @@ module simtrode_ctrl_tb;
                     width_checks - checked_before));
   endtask
 
+  int  working_codes [5] = '{31, 10, 5, 2, 1};
+  real working_mismatches [5] = '{0.0312, -0.1150, 0.1180, -0.0071, 0.0238};
+
   real trial_mismatches [12] = '{-0.0800, -0.0500, -0.0312, -0.0120, -0.0047, -0.0015,
                                   0.0009, 0.0023, 0.0071, 0.0170, 0.0430, 0.0800};
 
@@ -504,8 +606,9 @@ module simtrode_ctrl_tb;
     // reset values
     #(3 * PERIOD + PERIOD / 5);
     check(therm == 0 && !feed_en && !sw_cath && !sw_anod && !sw_short, "outputs during reset");
-    check(trim == 4'b1000 && trim_half && !trim_done && !test_conn && !test_rst && !comp_clk,
+    check(trim == 5'b10000 && trim_half && !trim_done && !test_conn && !test_rst && !comp_clk,
           "trim outputs during reset");
+    check(!boost && !code_ok && !off_code, "status outputs during reset");
     rst_n = 1'b1;
 
     // A search asked for in the hold-off starts at its end, and a drive request held past
@@ -525,7 +628,7 @@ module simtrode_ctrl_tb;
     clocks(4);
     check(search_seen, "search asked for in the hold-off did not start at its end");
     request(0, 0, 0);
-    clocks(dut.SEARCH_CLOCKS);
+    clocks(search_clocks(31));
     check(trim_done && trim_code == expected_trim(0.0123), "search after the hold-off");
     check(!sw_cath && therm == 0, "drive request held over the hold-off delivered in part");
     go_idle(10);
@@ -605,7 +708,7 @@ module simtrode_ctrl_tb;
 
     // two requests at once open every switch
     request(1, 1, 0);
-    clocks(4);
+    clocks(6);
     check(!sw_cath && !sw_anod && !sw_short && therm == 0, "switch closed under two requests");
     request(0, 0, 1);
     clocks(4);
@@ -700,7 +803,7 @@ module simtrode_ctrl_tb;
         waited++;
       end
       trim_start = 1'b0;
-      clocks(dut.SEARCH_CLOCKS - 3);
+      clocks(search_clocks(31) - 3);
       check(test_conn, "search ended early");
       request(1, 0, 0);
       clocks(10);
@@ -778,6 +881,107 @@ module simtrode_ctrl_tb;
     end
     go_idle(6);
 
+    // searches at the working codes, each decision integrating for 50 us times 10 uA over
+    // the code's current, and out to both ends of the widened range
+    hold(0, 0, 1, 4);
+    foreach (working_codes[i]) begin
+      code = working_codes[i];
+      search(working_mismatches[i]);
+      clocks(3);
+    end
+
+    // a search at code 0 is refused, and the trim and the searched code stay
+    begin
+      code = 5'd0;
+      search_seen = 0;
+      trim_start = 1'b1;
+      clocks(2);
+      trim_start = 1'b0;
+      clocks(8);
+      check(!search_seen && !trim_done && trim_code == expected_trim(working_mismatches[4]),
+            "search at code 0 ran or lost the trim");
+      check(!code_ok, "code_ok high at code 0");
+      code = 5'd1;
+      clocks(1);
+      check(code_ok, "searched code lost after a search refused at code 0");
+    end
+
+    // With the lock on, a pulse at a code other than the searched one is refused whole, and
+    // code_ok shows it before any request. A code written in a pulse's gap does not stop
+    // its second phase.
+    begin
+      int driven_before, checked_before;
+
+      any_code = 1'b0;
+      code = 5'd31;
+      clocks(1);
+      check(!code_ok, "code_ok high at a code other than the searched one");
+      driven_before = drive_clocks;
+      expected_code = 31;
+      whole_pulse(1);
+      hold(1, 0, 0, 2);
+      hold(0, 0, 0, 4);
+      hold(0, 0, 1, 4);
+      check(drive_clocks == driven_before, "pulse at an unsearched code delivered");
+
+      code = 5'd1;
+      expected_code = 1;
+      clocks(1);
+      check(code_ok, "code_ok low at the searched code");
+      checked_before = width_checks;
+      hold(1, 0, 0, 100);
+      hold(0, 0, 0, 5);
+      code = 5'd31;
+      hold(0, 0, 0, 5);
+      hold(0, 1, 0, 100);
+      hold(0, 0, 1, 10);
+      // each phase with the DAC on three clocks before it and one after
+      check(drive_clocks == driven_before + 208,
+            $sformatf("code-1 pulse drove %0d clocks, expected 208", drive_clocks - driven_before));
+      check(width_checks == checked_before + 3,
+            $sformatf("%0d of 3 phase widths checked at code 1", width_checks - checked_before));
+
+      // with the lock off the pulse is delivered, and off_code flags it
+      any_code = 1'b1;
+      expected_code = 31;
+      whole_pulse(0);
+      check(drive_clocks == driven_before + 208 + 204,
+            "pulse at an unsearched code not delivered with the lock off");
+    end
+
+    // phase widths at code 2, where both switch edges come two clocks later
+    begin
+      int checked_before;
+
+      code = 5'd2;
+      search(0.0047);
+      any_code = 1'b0;
+      expected_code = 2;
+      checked_before = width_checks;
+      hold(0, 0, 1, 4);
+      hold(0, 0, 0, 3);
+      hold(1, 0, 0, 3);
+      hold(0, 0, 0, 2);
+      hold(0, 1, 0, 5);
+      hold(0, 0, 0, 3);
+      hold(0, 0, 1, 2);
+      hold(0, 0, 0, 2);
+      hold(1, 0, 0, 1);
+      hold(0, 0, 0, 2);
+      hold(0, 1, 0, 4);
+      hold(0, 0, 0, 1);
+      hold(1, 0, 0, 6);
+      hold(0, 0, 0, 1);
+      hold(0, 0, 1, 3);
+      hold(0, 0, 0, 1);
+      hold(0, 1, 0, 2);
+      hold(0, 0, 1, 6);
+      check(width_checks == checked_before + 8,
+            $sformatf("%0d of 8 phase widths checked at code 2", width_checks - checked_before));
+      any_code = 1'b1;
+    end
+    go_idle(6);
+
     // asynchronous reset in a phase
     code = 5'd31;
     expected_code = 31;
@@ -785,7 +989,7 @@ module simtrode_ctrl_tb;
     clocks(5);
     rst_n = 1'b0;
     #(PERIOD / 10);
-    check(therm == 0 && !sw_cath && !feed_en && trim == 4'b1000 && !trim_done,
+    check(therm == 0 && !sw_cath && !feed_en && trim == 5'b10000 && !trim_done,
           "reset did not clear the outputs");
     request(0, 0, 0);
     clocks(2);
