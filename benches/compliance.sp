@@ -36,7 +36,7 @@ Vhigh dhigh 0 {vdd}
 
 XRIG dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
 + dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
-+ dfeed dcath danod dlow dlow dlow dcclk dlow dlow dlow dhigh dhigh vdd vstim vmid iref elec comp_out bench_channel
++ dfeed dcode dcath danod dlow dlow dlow dcclk dlow dlow dlow dlow dhigh dhigh vdd vstim vmid iref elec comp_out bench_channel
 
 
 .control

@@ -1,5 +1,5 @@
 .subckt bench_channel D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30
-+ DFEED DCATH DANOD DSHORT DCONN DRST DCCLK DTR0 DTR1 DTR2 DTR3 DHALF VDD VSTIM VMID IREF ELEC COMP_OUT
++ DFEED DBOOST DCATH DANOD DSHORT DCONN DRST DCCLK DTR0 DTR1 DTR2 DTR3 DTR4 DHALF VDD VSTIM VMID IREF ELEC COMP_OUT
 
 * 1 kohm source impedance of each drive, as the logic benches have
 RD0 D0 d0_in 1k
@@ -34,6 +34,7 @@ RD28 D28 d28_in 1k
 RD29 D29 d29_in 1k
 RD30 D30 d30_in 1k
 RDFEED DFEED dfeed_in 1k
+RDBOOST DBOOST dboost_in 1k
 RDCATH DCATH dcath_in 1k
 RDANOD DANOD danod_in 1k
 RDSHORT DSHORT dshort_in 1k
@@ -44,17 +45,18 @@ RDTR0 DTR0 dtr0_in 1k
 RDTR1 DTR1 dtr1_in 1k
 RDTR2 DTR2 dtr2_in 1k
 RDTR3 DTR3 dtr3_in 1k
+RDTR4 DTR4 dtr4_in 1k
 RDHALF DHALF dhalf_in 1k
 
 * kit buffers between the drive and the channel
 XBUF d0_in d1_in d2_in d3_in d4_in d5_in d6_in d7_in d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in
 + d16_in d17_in d18_in d19_in d20_in d21_in d22_in d23_in d24_in d25_in d26_in d27_in d28_in d29_in d30_in dfeed_in
-+ dcath_in danod_in dshort_in dconn_in drst_in dcclk_in dtr0_in dtr1_in dtr2_in dtr3_in dhalf_in
++ dboost_in dcath_in danod_in dshort_in dconn_in drst_in dcclk_in dtr0_in dtr1_in dtr2_in dtr3_in dtr4_in dhalf_in
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half VDD 0 ctrl_buffers
++ feed_en boost sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim4 trim_half VDD 0 ctrl_buffers
 
 XCH VDD 0 VSTIM VMID IREF ELEC t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half COMP_OUT channel
++ feed_en boost sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim4 trim_half COMP_OUT channel
 
 * comparator output load
 XCOMPBUF comp_buffered COMP_OUT VDD 0 sg13g2_buf_2

@@ -53,7 +53,7 @@ Vsteady steady 0 pwl(0 0 {steady_from} 0 {steady_from+1n} 1 {steady_to-1n} 1 {st
 
 XRIG dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
 + dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode dcode
-+ dfeed dcath danod dsearch dsearch drst dcclk dtr0 dtr1 dtr2 dsearch dlow vdd vstim vmid iref elec comp_out bench_channel
++ dfeed dcode dcath danod dsearch dsearch drst dcclk dtr0 dtr1 dtr2 dsearch dsearch dlow vdd vstim vmid iref elec comp_out bench_channel
 
 .control
 save all

@@ -38,6 +38,8 @@ Vshort short_source 0 pwl(0 0 {start} 0 {start+tr} {vdd} {start+3u} {vdd} {start
 Rshort short_source short_req 1k
 Vtrim trim_source 0 pwl(0 0 {search} 0 {search+tr} {vdd} {search+2u} {vdd} {search+2u+tr} 0)
 Rtrim trim_source trim_start 1k
+* pulses at codes other than the searched one
+Vany_code any_code 0 {vdd}
 Vcath cath_source 0 pwl(0 0 {first+0*block+3u} 0 {first+0*block+3u+tr} {vdd} {first+0*block+3u+phase} {vdd}
 + {first+0*block+3u+phase+tr} 0 {first+1*block+3u} 0 {first+1*block+3u+tr} {vdd} {first+1*block+3u+phase}
 + {vdd} {first+1*block+3u+phase+tr} 0 {first+2*block+3u} 0 {first+2*block+3u+tr} {vdd}
@@ -69,13 +71,15 @@ Rcode3 code3_source code3 1k
 Vcode4 code4_source 0 pwl(0 {vdd} {first+1*block+1u} {vdd} {first+1*block+1u+tr} 0)
 Rcode4 code4_source code4 1k
 
-XLOGIC rst_n code0 code1 code2 code3 code4 cath_req anod_req short_req trim_start comp_out
+XLOGIC rst_n code0 code1 code2 code3 code4 cath_req anod_req short_req trim_start any_code comp_out
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half
-+ trim_done trim_code0 trim_code1 trim_code2 trim_code3 vdd 0 simtrode_logic
++ feed_en boost sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim4
++ trim_half trim_done trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 code_ok off_code
++ vdd 0 simtrode_logic
 
 XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half comp_out channel
++ feed_en boost sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim4 trim_half
++ comp_out channel
 
 .control
 save i(vmeas) v(sw_cath) v(sw_anod)

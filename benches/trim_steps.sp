@@ -33,27 +33,31 @@ Vtr2 tr2 0 0
 Vtr2b tr2b 0 {vstim}
 Vtr3 tr3 0 0
 Vtr3b tr3b 0 {vstim}
+Vtr4 tr4 0 0
+Vtr4b tr4b 0 {vstim}
 Vhalf half 0 {vstim}
 Vhalfb halfb 0 0
 
-XSOURCE prg s vcp anodb connb tr0 tr0b tr1 tr1b tr2 tr2b tr3 tr3b half halfb vstim 0 mirror_source
+XSOURCE prg s vcp anodb connb tr0 tr0b tr1 tr1b tr2 tr2b tr3 tr3b tr4 tr4b half halfb vstim 0 mirror_source
 
 .control
-let current = vector(16)
-let step_pct = vector(15)
+let current = vector(32)
+let step_pct = vector(31)
 let code = 0
 let k = 0
 op
 let rail_level = v(vstim)
 set rail = "$&rail_level"
-while code < 16
+while code < 32
   let bits = code
   let b0 = bits - 2*floor(bits/2)
   let bits = floor(bits/2)
   let b1 = bits - 2*floor(bits/2)
   let bits = floor(bits/2)
   let b2 = bits - 2*floor(bits/2)
-  let b3 = floor(bits/2)
+  let bits = floor(bits/2)
+  let b3 = bits - 2*floor(bits/2)
+  let b4 = floor(bits/2)
   let level = b0*$rail
   alter vtr0 dc = $&level
   let level = (1 - b0)*$rail
@@ -70,14 +74,18 @@ while code < 16
   alter vtr3 dc = $&level
   let level = (1 - b3)*$rail
   alter vtr3b dc = $&level
+  let level = b4*$rail
+  alter vtr4 dc = $&level
+  let level = (1 - b4)*$rail
+  alter vtr4b dc = $&level
   op
   let current[code] = abs(i(vmeas))
   let code = code + 1
 end
 
 * each step against the reset code's current, and its worst departure from 0.8%
-let reference = current[8]
-while k < 15
+let reference = current[16]
+while k < 31
   let step_pct[k] = (current[k+1] - current[k])/reference*100
   let value = step_pct[k]
   echo "trim_step$&k = $&value"
@@ -87,7 +95,7 @@ let error = step_pct - 0.8
 let largest = vecmax(abs(error))
 let positive = vecmax(error) ge largest
 let step_error_pct = positive*largest - (1 - positive)*largest
-let ratio_reset = current[8]/31u/10
+let ratio_reset = current[16]/31u/10
 print step_error_pct ratio_reset
 .endc
 .end

@@ -1,5 +1,5 @@
 .subckt channel VDD VSS VSTIM VMID IREF ELEC THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30
-+ FEED_EN SW_CATH SW_ANOD SW_SHORT TEST_CONN TEST_RST COMP_CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM_HALF COMP_OUT
++ FEED_EN BOOST SW_CATH SW_ANOD SW_SHORT TEST_CONN TEST_RST COMP_CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF COMP_OUT
 
 * bias and dac
 XBIAS IREF VBPC VCN VCP DIN PRG FEED_EN VDD VSTIM VSS bias
@@ -7,7 +7,7 @@ XDAC DIN THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 T
 
 * output mirrors
 XSINK DIN K PRG VCN FEED_EN SW_CATH TEST_CONN VDD VSS mirror_sink
-XSOURCE PRG S VCP ANODB CONNB TR0 TR0B TR1 TR1B TR2 TR2B TR3 TR3B HALF HALFB VSTIM VSS mirror_source
+XSOURCE PRG S VCP ANODB CONNB TR0 TR0B TR1 TR1B TR2 TR2B TR3 TR3B TR4 TR4B HALF HALFB VSTIM VSS mirror_source
 
 * level shifters
 XLS_CATH SW_CATH CATH CATHB VDD VSTIM VSS level_shifter
@@ -20,6 +20,7 @@ XLS_TR0 TRIM0 TR0 TR0B VDD VSTIM VSS level_shifter
 XLS_TR1 TRIM1 TR1 TR1B VDD VSTIM VSS level_shifter
 XLS_TR2 TRIM2 TR2 TR2B VDD VSTIM VSS level_shifter
 XLS_TR3 TRIM3 TR3 TR3B VDD VSTIM VSS level_shifter
+XLS_TR4 TRIM4 TR4 TR4B VDD VSTIM VSS level_shifter
 XLS_HALF TRIM_HALF HALF HALFB VDD VSTIM VSS level_shifter
 
 * electrode and test switches

@@ -31,6 +31,8 @@ Vcodeb codeb_source 0 pwl(0 {vdd} 208.2u {vdd} 208.205u 0)
 Rcodeb codeb_source codeb 1k
 Vtrim trim_source 0 pwl(0 0 6.2u 0 6.205u {vdd} 8.2u {vdd} 8.205u 0)
 Rtrim trim_source trim_start 1k
+* pulses at codes other than the searched one
+Vany_code any_code 0 {vdd}
 Vshort short_source 0 pwl(0 0 3.2u 0 3.205u {vdd} 104.2u {vdd} 104.205u 0 314.2u 0 314.205u {vdd})
 Rshort short_source short_req 1k
 Vcath cath_source 0 pwl(0 0 104.2u 0 104.205u {vdd} 204.2u {vdd} 204.205u 0)
@@ -38,13 +40,15 @@ Rcath cath_source cath_req 1k
 Vanod anod_source 0 pwl(0 0 214.2u 0 214.205u {vdd} 314.2u {vdd} 314.205u 0)
 Ranod anod_source anod_req 1k
 
-XLOGIC rst_n codeb code codeb code codeb cath_req anod_req short_req trim_start comp_out
+XLOGIC rst_n codeb code codeb code codeb cath_req anod_req short_req trim_start any_code comp_out
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half
-+ trim_done trim_code0 trim_code1 trim_code2 trim_code3 vdd 0 simtrode_logic
++ feed_en boost sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim4
++ trim_half trim_done trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 code_ok off_code
++ vdd 0 simtrode_logic
 
 XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim_half comp_out channel
++ feed_en boost sw_cath sw_anod sw_short test_conn test_rst comp_clk trim0 trim1 trim2 trim3 trim4 trim_half
++ comp_out channel
 
 .control
 save i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_done)
