@@ -1,4 +1,4 @@
-.subckt bias IREF VBPC VCN VCP DIN PRG FEED_EN VDD VSTIM VSS
+.subckt bias IREF VBPC VCN VCP DIN PRG FEED_EN BOOST VDD VSTIM VSS
 
 * reference, same unit as the dac cell
 * same unit as the dac cell, 1 uA/um, gm/ID 6.0, Vdsat 0.27 (lv_pmos tt L 4u)
@@ -19,21 +19,38 @@ XMBPCN VBPC nb VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 XCBPC VBPC VDD cap_cmim w=25.8u l=25.8u
 
 * rail reference
-* 0.5 uA/um, 0.25 uA branch from the rail
+* 0.125 uA at rest, 0.5 uA boosted; 0.25 and 1 uA/um, gm/ID 9.4 and 5.1 (hv_pmos tt L 2u)
 XMHREF hp hp VSTIM VSTIM sg13_hv_pmos w=0.5u l=2u ng=1
 * gate at VDD keeps the lv sink under VDD - 0.5 V
 XMHPROT hp VDD hs VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMHSNK hs nb VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* twice the copy's L for half its current (0.126 uA at tt in simulation)
+XMHSNK hs nb VSS VSS sg13_lv_nmos w=0.5u l=12u ng=1
+
+* boost leg, three more sink fingers
+* The switch sits in the source, where its gate sees the whole of VDD, and drops well under
+* 1 mV. No level shifter is needed, since the protection device keeps hs under VDD - 0.5 V.
+XMHBST hs nb hbs VSS sg13_lv_nmos w=1.5u l=12u ng=3
+XMHSW hbs BOOST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * vcn, hv diode over lv diode
-* 1 uA, four times the other chains, so VCN recovers from the cascode's channel charge within a few us
-XMCNP VCN hp VSTIM VSTIM sg13_hv_pmos w=2u l=2u ng=1
-* 0.83 uA/um like the sink cascode at 310 uA (hv_nmos tt L 1u)
-XMCNH VCN VCN cnl VSS sg13_hv_nmos w=1.2u l=1u ng=1
-* lv diode adds about 0.45 V so d10 sits near 0.4 V
-XMCNL cnl cnl VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1
+* two fingers of the rail reference, 0.25 uA at rest and 1 uA boosted
+XMCNP VCN hp VSTIM VSTIM sg13_hv_pmos w=1u l=2u ng=2
+* 0.83 uA/um like the sink cascode at 310 uA, gm/ID 12.6 (hv_nmos tt L 1u)
+XMCNH VCN VCN cnl VSS sg13_hv_nmos w=0.3u l=1u ng=1
+* W/L near a quarter of the 1.2u/4u diode that ran the whole 1 uA; L 21u rather than 16u
+* because the long device sits about 20 mV lower at equal W/L
+* The stack at 0.25 uA has VCN within 1 mV of the 1 uA stack's level at tt, but it moves more
+* with temperature and VDD (16 mV higher at slow, 19 mV lower at fast).
+XMCNL cnl cnl VSS VSS sg13_lv_nmos w=1.2u l=21u ng=1
 * 5 pF holds VCN against the cascode's gate-drain kick
 XCCN VCN VSS cap_cmim w=57.7u l=57.7u
+
+* boosted vcn legs
+* Three more fingers of each diode at the same current density, so a boost lowers VCN's
+* impedance and leaves its level within 3 mV. Off, the legs float below VCN and pull no current.
+XMCNHB VCN VCN cnlb VSS sg13_hv_nmos w=0.9u l=1u ng=3
+XMCNLB cnlb cnlb cnsb VSS sg13_lv_nmos w=3.6u l=21u ng=3
+XMCNSW cnsb BOOST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * vcp, lv and hv diodes under the rail
 XMCPL cpl cpl VSTIM VSTIM sg13_lv_pmos w=0.5u l=2u ng=1
