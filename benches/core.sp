@@ -12,7 +12,7 @@ Vstim vstim 0 {vstim}
 Iref 0 iref_in 1u
 XREF iref iref_in 0 bench_reference
 Vfeed_en feed_en 0 {vdd}
-XBIAS iref vbpc vcn vcp din prg feed_en vdd vstim 0 bias
+XBIAS iref vbpc vcn vcp din prg feed_en vdd vdd vstim 0 bias
 
 * sink mirror, 31 uA in, both outputs held at their working levels
 Iin vdd din 31u

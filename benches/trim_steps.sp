@@ -14,7 +14,7 @@ XREF iref iref_in 0 bench_reference
 * bias for VCP, with the feed on so the pr gate keep-alive is off
 Vdin din 0 0.3
 Vfeed feed_en 0 {vdd}
-XBIAS iref vbpc vcn vcp din prg_bias feed_en vdd vstim 0 bias
+XBIAS iref vbpc vcn vcp din prg_bias feed_en vdd vdd vstim 0 bias
 Vprg_bias prg_bias prg 0
 
 * code-31 feed out of the pr gate, output held at mid-rail

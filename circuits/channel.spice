@@ -2,7 +2,7 @@
 + FEED_EN BOOST SW_CATH SW_ANOD SW_SHORT TEST_CONN TEST_RST COMP_CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF COMP_OUT
 
 * bias and dac
-XBIAS IREF VBPC VCN VCP DIN PRG FEED_EN VDD VSTIM VSS bias
+XBIAS IREF VBPC VCN VCP DIN PRG FEED_EN BOOST VDD VSTIM VSS bias
 XDAC DIN THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 IREF VBPC VDD VSS dac
 
 * output mirrors

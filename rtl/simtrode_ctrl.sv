@@ -40,7 +40,7 @@ module simtrode_ctrl (
 
   localparam logic [4:0] TRIM_RESET = 5'b10000;
 
-  // codes 1 and 2 arm the DAC, the feed and the boost three clocks before the switch closes,
+  // codes 1 and 2 arm the DAC and the feed three clocks before the switch closes,
   // since the pr gate at 1 uA settles in about 0.3 us per e-fold
   localparam int LOW_LEAD_CODE = 2;
 
@@ -142,7 +142,7 @@ module simtrode_ctrl (
   end
 
   // At the low codes the switches follow the request two clocks later than at the others,
-  // both edges alike, while the DAC, the feed and the boost arm from the undelayed request.
+  // both edges alike, while the DAC and the feed arm from the undelayed request.
   // The feed waits for a cathodic phase to open, since it would kick VCN under the sink.
   phase_t requested_ahead [2];
   phase_t due;
@@ -269,6 +269,10 @@ module simtrode_ctrl (
     end
   end
 
+  // The VCN chain runs at its full current from the clock a drive request is sampled until
+  // the DAC turns off, and through a search, since its boost edge takes about 3 us to settle.
+  assign boost = dac_on || drives(requested);
+
   // search sequencing, five decisions at the code on the pins
   logic [2:0] bit_index;
   logic [5:0] step, integration;
@@ -281,7 +285,6 @@ module simtrode_ctrl (
     if (!rst_n) begin
       therm         <= '0;
       feed_en       <= 1'b0;
-      boost         <= 1'b0;
       sw_cath       <= 1'b0;
       sw_anod       <= 1'b0;
       sw_short      <= 1'b0;
@@ -305,7 +308,6 @@ module simtrode_ctrl (
     end else if (start_search) begin
       therm         <= thermometer(code);
       feed_en       <= 1'b1;
-      boost         <= 1'b1;
       dac_on        <= 1'b1;
       sw_cath       <= 1'b0;
       sw_anod       <= 1'b0;
@@ -336,7 +338,6 @@ module simtrode_ctrl (
       end else begin
         therm     <= '0;
         feed_en   <= 1'b0;
-        boost     <= 1'b0;
         dac_on    <= 1'b0;
         test_conn <= 1'b0;
         test_rst  <= 1'b0;
@@ -356,7 +357,6 @@ module simtrode_ctrl (
       sw_short <= next_closed == SHORTING;
       armed    <= next_armed;
       dac_on   <= dac_next;
-      boost    <= dac_next;
       feed_en  <= feed_next;
 
       // every trim_start edge clears trim_done, so that a refused start shows

@@ -220,13 +220,19 @@ module simtrode_ctrl_tb;
       held = 0;
 
     // enables around each switch edge, the DAC and the feed armed one clock ahead, or three
-    // at codes 1 and 2, and held one clock after; the boost goes with the DAC
-    check(now.boost == (now.therm != 0), "boost not with the DAC");
+    // at codes 1 and 2, and held one clock after; the boost on with the DAC and from the
+    // clock a drive request is sampled
+    if (now.therm != 0)
+      check(now.boost, "boost off with the DAC on");
+    else if (now.boost)
+      check(last.requests[1:0] != 0, "boost on with neither the DAC nor a drive request");
     if (drive(now) && !drive(last)) begin
       snapshot_t armed;
       armed = history[1 + lead(expected_code)];
       check(now.therm == thermometer(expected_code), "therm does not match the latched code");
       check(armed.therm == now.therm, "dac not enabled ahead of the switch");
+      armed = history[2 + lead(expected_code)];
+      check(armed.boost, "boost not on two clocks ahead of the switch");
       // the feed waits for a cathodic phase just before to open
       if (now.anod)
         for (int k = 1; k <= 1 + lead(expected_code); k++) begin

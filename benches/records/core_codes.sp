@@ -11,7 +11,7 @@ Vstim vstim 0 {vstim}
 Iref 0 iref_in 1u
 XREF iref iref_in 0 bench_reference
 Vfeed_en feed_en 0 {vdd}
-XBIAS iref vbpc vcn vcp din prg feed_en vdd vstim 0 bias
+XBIAS iref vbpc vcn vcp din prg feed_en vdd vdd vstim 0 bias
 
 * sink mirror, the swept code in uA, both outputs held at their working levels
 Iin vdd din_sense 31u
@@ -30,7 +30,7 @@ Vs s_level 0 {vstim/2}
 Vsource s s_level 0
 Vlow low 0 0
 Vhigh high 0 {vstim}
-XSOURCE prg s vcp low high low high low high low high high low high low vstim 0 mirror_source
+XSOURCE prg s vcp low high low high low high low high low high high low high low vstim 0 mirror_source
 
 .control
 dc Iin 31u 1u -1u
