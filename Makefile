@@ -13,7 +13,7 @@ CORE_CELLS = mirror_sink mirror_source
 MODEL_RUN ?= build/signoff/simtrode.sim.model
 TRANSISTOR_RUNS ?= build/signoff/simtrode
 
-.PHONY: all venv tables rtl gates pulse logic flow layout extracted crossings records rc datasheet montecarlo test clean
+.PHONY: all venv tables rtl gates pulse logic flow layout extracted crossings records rc working_corners datasheet montecarlo test clean
 
 all: tables rtl
 
@@ -128,6 +128,11 @@ rc: rtl extracted
 	$(SIGNOFF) sim -D parasitics=c benches/records/core_codes.toml core_codes --corner tt --out build/records/core_codes_c
 	$(SIGNOFF) sim -j 2 signoff/simtrode.toml linearity trim --corner tt --samples 0 --out build/records/merged
 	$(SIGNOFF) sim -j 2 benches/records/rc.toml linearity trim --corner tt --samples 0 --out build/records/rc
+
+# the balance after a search at each of codes 10, 5, 2 and 1 at the slow and fast corners, with
+# the row's 8 mismatch samples, outside CI for its time (about 70 CPU minutes)
+working_corners: rtl extracted
+	$(SIGNOFF) sim -j 6 signoff/simtrode.toml trim_working --corner slow,fast --out build/records/working_corners
 
 # the model over 1,000 mismatch draws around a model-bench run at tt, against the tt samples of
 # a sign-off run, outside CI, into doc/montecarlo.md and its plots

@@ -4,7 +4,8 @@ simtrode logic at rest: the flow's synthesised gate netlist on the kit's cell ne
 * high). The logic starts in the rest state after the hold-off. The power bench writes that
 * state as .ic lines on each flip-flop's slave latch, from the gate netlist: every flip-flop at
 * its reset state and ready set, and for shorting held also short_sample, sw_short and both bits
-* of requested_delayed (the SHORTING code), which a held short_req leaves set. The first 10
+* of requested_delayed and of each stage of requested_ahead (the SHORTING code), which a held
+* short_req leaves set. The first 10
 * clocks after reset, with the clock gate open, took 332 CPU seconds here, so the 64 hold-off
 * clocks would take about 35 CPU minutes. At rest the clock gate stays shut, so only the request
 * samplers and the clock gate's latch see the 1 MHz clock. The logic bench and the reset test
@@ -23,11 +24,11 @@ Vrst rst_n 0 {vdd}
 Vshort short_req 0 {shorting*vdd}
 Vlow low 0 0
 
-XLOGIC clk rst_n low low low low low low low short_req low low
+XLOGIC clk rst_n low low low low low low low short_req low low low
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
-+ t26 t27 t28 t29 t30 feed_en sw_cath sw_anod sw_short test_conn test_rst comp_clk
-+ trim0 trim1 trim2 trim3 trim_half trim_done trim_code0 trim_code1 trim_code2 trim_code3
-+ vlogic 0 simtrode_ctrl
++ t26 t27 t28 t29 t30 feed_en boost sw_cath sw_anod sw_short test_conn test_rst comp_clk
++ trim0 trim1 trim2 trim3 trim4 trim_half trim_done trim_code0 trim_code1 trim_code2 trim_code3
++ trim_code4 code_ok off_code vlogic 0 simtrode_ctrl
 
 .control
 save i(vlogic) v(vlogic) v(xlogic.ready) v(xlogic.gated_clk) v(sw_short)
