@@ -69,6 +69,7 @@ XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 
 .control
 save i(vmeas) v(sw_cath) v(sw_anod) v(trim_done) v(off_code)
+save v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4)
 * ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices; the time steps here are
 * chosen as in the benches without the logic
 set xtrtol=7
@@ -76,6 +77,7 @@ tran 200n 708u
 
 * each reading is the last 3 us before its switch opens, and each search must have run
 let balance = vector(4)
+let trim_codes = vector(4)
 let searched = vector(4)
 let flagged = vector(4)
 let k = 0
@@ -94,17 +96,31 @@ while k < 4
   let balance[k] = (abs(source)/abs(sink) - 1)*100
   let searched[k] = done gt 0.6
   let flagged[k] = off gt 0.6
+  let trim_codes[k] = 0
+  let bit = 0
+  let weight = 1
+  while bit < 5
+    meas tran level find v(trim_code$&bit) at=$&to
+    let trim_codes[k] = trim_codes[k] + (level gt 0.6)*weight
+    let bit = bit + 1
+    let weight = 2*weight
+  end
   let k = k + 1
 end
 let balance_10_pct = balance[0]
 let balance_5_pct = balance[1]
 let balance_2_pct = balance[2]
 let balance_1_pct = balance[3]
+let trim_10 = trim_codes[0]
+let trim_5 = trim_codes[1]
+let trim_2 = trim_codes[2]
+let trim_1 = trim_codes[3]
 let largest = vecmax(abs(balance))
 let positive = vecmax(balance) ge largest
 let balance_working_pct = positive*largest - (1 - positive)*largest
 let searches_missed = 4 - 4*mean(searched)
 let off_code_pulses = 4*mean(flagged)
-print balance_10_pct balance_5_pct balance_2_pct balance_1_pct balance_working_pct searches_missed off_code_pulses
+print balance_10_pct balance_5_pct balance_2_pct balance_1_pct balance_working_pct
+print trim_10 trim_5 trim_2 trim_1 searches_missed off_code_pulses
 .endc
 .end
