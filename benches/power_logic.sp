@@ -11,6 +11,10 @@ simtrode logic at rest: the flow's synthesised gate netlist on the kit's cell ne
 * samplers and the clock gate's latch see the 1 MHz clock. The logic bench and the reset test
 * show the RTL reaching both states.
 .param vdd=1.2 shorting=0
+* With the project's 1 Tohm node shunts the operating point under the .ic lines failed gmin
+* stepping and needed source stepping, and a state took 8 CPU minutes; 300 Gohm shunts halve
+* that and add about 0.01 uW of shunt current to the logic's figure at tt.
+.option rshunt=3e11
 .include $ROOT/build/gates/simtrode_ctrl.spice
 
 * the logic's own supply, so that its current is read apart from the channel's

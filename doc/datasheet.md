@@ -1,6 +1,6 @@
 # simtrode
 
-simtrode is one biphasic current-stimulator channel for a retinal implant on IHP SG13G2. It sinks, then sources, a 5-bit current of 10 to 310 uA in 10 uA steps into the electrode, and shorts the electrode to mid-rail between pulses. A trim search before stimulation matches the source to the sink, so that each pulse leaves little net charge on the tissue.
+simtrode is one biphasic current-stimulator channel for a retinal implant on IHP SG13G2. It sinks, then sources, a 5-bit current of 10 to 310 uA in 10 uA steps into the electrode, and shorts the electrode to mid-rail between pulses. A trim search before stimulation matches the source to the sink at the code that the pulses will use, so that each pulse leaves little net charge on the tissue.
 
 The core runs from VDD (1.08 to 1.32 V) on thin-oxide sg13_lv devices, and the electrode is driven from the stimulus rail VSTIM (3.0 to 3.6 V) through thick-oxide sg13_hv cascodes and switches, over 0 to 70 C. Precision sits in the LV mirrors. The source mirror's LV PMOS devices sit in an n-well tied to VSTIM and are fed from the sink side through an HV cascode, so no LV device carries more than the core supply.
 
@@ -19,19 +19,19 @@ The channel has no feedback amplifier and no self-biased block. Every bias curre
                |  VCP (from VSTIM)   LV PMOS  PR10 x10 + trim units -- HV cascode --> S -- tg anodic ---------------+
                |                              trim gates <- HV PMOS switches            VMID -- tg shorting ---------+
  K, S -- tg test_conn x2 --> T (MIM 5 pF to VMID) -- tg test_rst -- VMID     T, VMID --> comparator (HV StrongARM) --> comp_out
- simtrode_ctrl (SystemVerilog) -- therm[30:0], feed_en, sw_*, test_*, comp_clk, trim[3:0], trim_half --> level shifters x11
+ simtrode_ctrl (SystemVerilog) -- therm[30:0], feed_en, boost, sw_*, test_*, comp_clk, trim[4:0], trim_half --> level shifters x12
 ```
 
 | Block | Function |
 |---|---|
-| bias | IREF input, DAC cascode gate, keep-alive into N1 and out of the PR gate, VCN and VCP cascode gates from VSTIM |
+| bias | IREF input, DAC cascode gate, keep-alive into N1 and out of the PR gate, VCN and VCP cascode gates from VSTIM, the VCN chain boosted while driving |
 | dac | 31 unit cells of 1 uA, thermometer-coded, on VDD |
 | mirror_sink | N1 diode, N10 sink output (x10) and N2 source feed (x1), both under HV cascodes |
-| mirror_source | PR1 diode (25 units), PR10 output (234 units plus trim units of 2, 4, 8 and 16 units and a 1-unit half step), HV cascode |
+| mirror_source | PR1 diode (25 units), PR10 output (218 units plus trim units of 2, 4, 8, 16 and 32 units and a 1-unit half step), HV cascode |
 | level_shifter | VDD to VSTIM latch with true and complement outputs, open at power-up |
 | tg | HV transmission gate for the electrode, shorting and test switches |
 | comparator | HV StrongARM latch comparing T with VMID |
-| simtrode_ctrl | phase sequencing, code latch, trim search, clock gate |
+| simtrode_ctrl | phase sequencing, code latch, trim search at the working code, code check, clock gate |
 
 ## Ports
 
@@ -45,8 +45,11 @@ The channel has no feedback amplifier and no self-biased block. Every bias curre
 | clk, rst_n | input | VDD | 1 MHz clock, active-low asynchronous reset |
 | code[4:0] | input | VDD | stimulus amplitude, 10 uA a step, sampled on the rising clock edge |
 | cath_req, anod_req, short_req | input | VDD | phase requests, one at a time |
-| trim_start | input | VDD | starts a trim search on its rising edge |
-| trim_done, trim_code[3:0] | output | VDD | search finished (cleared at every trim_start edge), searched code |
+| trim_start | input | VDD | starts a trim search at the code on code[4:0] on its rising edge |
+| any_code | input | VDD | high lets pulses run at a code other than the searched one |
+| trim_done, trim_code[4:0] | output | VDD | search finished (cleared at every trim_start edge), searched trim code |
+| code_ok | output | VDD | code[4:0] equals the code of the last finished search, no search running |
+| off_code | output | VDD | the pulse being driven holds a code other than the searched one (any_code high) |
 
 ## Operation
 
@@ -56,7 +59,7 @@ Bring up VDD, VSTIM and IREF in any order and hold rst_n low until all three are
 
 ### Pulses
 
-Requests are sampled on the rising clock edge. A drive request arms the DAC (and, for the anodic phase, the N2 feed) one clock before its switch closes, and the switch opens two clocks after the request falls, so the delivered phase is as long as its request. Every change of switch passes through one clock with all switches open. The code is latched at the first drive phase after a shorting phase or reset and held until the next shorting phase, so a code written in the gap between the two phases of a pulse applies to the next pulse. Two drive phases need a gap of at least one clock between their requests; with no gap the later phase loses its first clock to the all-off clock. Two requests high at once are taken as none.
+Requests are sampled on the rising clock edge. A drive request arms the DAC (and, for the anodic phase, the N2 feed) one clock before its switch closes, and the switch opens two clocks after the request falls, so the delivered phase is as long as its request. At codes 1 and 2 both switch edges come two clocks later and the DAC and feed arm three clocks ahead, so that the PR gate, which settles with a time constant of about 0.3 us at 1 uA, has settled when the anodic switch closes. The feed never comes on while the cathodic switch is closed. The VCN chain is boosted from the clock at which a drive request is sampled until the DAC turns off, and through every search. Every change of switch passes through one clock with all switches open. The code is latched at the first drive phase after a shorting phase or reset and held until the next shorting phase, so a code written in the gap between the two phases of a pulse applies to the next pulse. Two drive phases need a gap of at least one clock between their requests; with no gap the later phase loses its first clock to the all-off clock. Two requests high at once are taken as none.
 
 | State | DAC cells | feed_en | sw_cath | sw_anod | sw_short | test_conn | test_rst |
 |---|---|---|---|---|---|---|---|
@@ -64,16 +67,28 @@ Requests are sampled on the rising clock edge. A drive request arms the DAC (and
 | cathodic | code | 0 | 1 | 0 | 0 | 0 | 0 |
 | anodic | code | 1 | 0 | 1 | 0 | 0 | 0 |
 | shorting | off | 0 | 0 | 0 | 1 | 0 | 0 |
-| trim, reset | all 31 | 1 | 0 | 0 | 1 | 1 | 1 |
-| trim, integrate and read | all 31 | 1 | 0 | 0 | 1 | 1 | 0 |
+| trim, reset | code | 1 | 0 | 0 | 1 | 1 | 1 |
+| trim, integrate and read | code | 1 | 0 | 0 | 1 | 1 | 0 |
 
-The pulse is the unit of refusal. A drive request that is high during the hold-off, during a search or at the clock edge that starts a search is refused, and so is every drive request after it, until a shorting request closes sw_short outside a search with no refused request still high, or until reset. A refused request closes no switch and leaves the DAC off, so a phase is never delivered without its partner. A drive request first sampled at the clock edge that closes sw_short is still refused, which sets the shortest shorting request that ends a refusal (see Timing). The refusal is not signalled.
+The pulse is the unit of refusal. A drive request that is high during the hold-off, during a search or at the clock edge that starts a search is refused, and so is one at a code other than that of the last finished search, or before any search, while any_code is low, and so is every drive request after it, until a shorting request closes sw_short outside a search with no refused request still high, or until reset. A refused request closes no switch and leaves the DAC off, so a phase is never delivered without its partner. A drive request first sampled at the clock edge that closes sw_short is still refused, which sets the shortest shorting request that ends a refusal (see Timing). The refusal is not signalled, but code_ok shows before any request whether a pulse at the code on the pins will be taken. The code check uses the code a pulse was armed with, so a code written in the gap between its phases refuses neither phase. With any_code high, pulses at any code are delivered, and off_code is high from the arming of such a pulse to its shorting phase.
 
 ### Trim search
 
-A search runs at code 31 with the electrode shorted and the half-step unit off. For each trim bit from the MSB, the test node T is held at VMID for two clocks, released for two clocks while the source and sink drive it together, and then strobed. The bit is cleared when T rose, which means that the source was the stronger side. After the fourth bit the half-step unit is switched on, which centres the residual between two steps, and trim_done rises with the searched code on trim_code. A search is taken only when no drive phase has run since the last shorting phase or reset, no drive request is pending and the DAC is off. A drive request that is high at any time during a search is refused with the rest of its pulse. trim_done falls at the second clock edge after every rising edge of trim_start, whether or not the search is taken, and rises 24 clocks later when the search ends. A trim_done still low after that shows that the search was refused, and trim_code then keeps the earlier result. Reset sets the trim to 1000 with the half step on.
+A search runs at the code on code[4:0] when it starts, with the electrode shorted and the half-step unit off. For each of the five trim bits from the MSB, the test node T is held at VMID for two clocks, released for N clocks while the source and sink drive it together, and then strobed. N is the smallest number of clocks, and at least two, for which N us times the code's current reaches 500 pC, so that T moves about 0.1 V for 0.1% of the current at every code and the comparator's offset stays near 0.01% of it. The bit is cleared when T rose, which means that the source was the stronger side. After the fifth bit the half-step unit is switched on, which centres the residual between two steps, and trim_done rises with the searched code on trim_code. A search is taken only when no drive phase has run since the last shorting phase or reset, no drive request is pending, the DAC is off and the code is not 0. A drive request that is high at any time during a search is refused with the rest of its pulse. trim_done falls at the second clock edge after every rising edge of trim_start, whether or not the search is taken, and rises when the search ends. A trim_done still low after that shows that the search was refused, and trim_code, the searched code and code_ok then keep their earlier state. Reset sets the trim to 10000 with the half step on, and no code is searched until the first search ends.
 
-During the search the trim spans -6.4% to +5.6% of the source current in 0.8% steps, and the half step adds 0.4% after it. One search at code 31 sets the trim for every code. The source-to-sink ratio drifts with code, and N2 against N10 matters more at low currents, so the lowest codes are left less well balanced than code 31 (row balance_low_codes, which is not met).
+| Code | Integration a bit | Search |
+|---|---|---|
+| 25 to 31 | 2 clocks | 30 clocks |
+| 17 to 24 | 3 clocks | 35 clocks |
+| 13 to 16 | 4 clocks | 40 clocks |
+| 10 to 12 | 5 clocks | 45 clocks |
+| 5 to 9 | 15 - code clocks | 50 to 70 clocks |
+| 4 | 13 clocks | 85 clocks |
+| 3 | 17 clocks | 105 clocks |
+| 2 | 25 clocks | 145 clocks |
+| 1 | 50 clocks | 270 clocks |
+
+During the search the trim spans -12.8% to +12.0% of the source current in 0.8% steps, and the half step adds 0.4% after it, so that the trim covers the mismatch of N2 against N10 at code 1 (about 2.3% sigma at tt). The source-to-sink ratio drifts by about 0.5% from code 31 to code 1, so a search holds only for the code it ran at. A controller that changes the code must search again at the new code before the next pulse, which code_ok shows low until then. The logic holds one searched code, and a controller that alternates between codes searches at each change. A search at code 31 followed by pulses at the low codes leaves those codes less well balanced (row balance_low_codes, which is not met and is kept to show this). Pulses at the searched code meet the balance at codes 10, 5, 2 and 1 (row balance_working_code).
 
 ### Timing
 
@@ -81,18 +96,19 @@ During the search the trim spans -6.4% to +5.6% of the source current in 0.8% st
 |---|---|---|
 | clock | 1 MHz | |
 | hold-off after rst_n rises | 64 clocks | drive requests refused |
-| request to switch closed | 2 clocks | DAC armed one clock before |
-| request fallen to switch open | 2 clocks | |
+| request to switch closed | 2 clocks, 4 at codes 1 and 2 | DAC armed one clock before, three at codes 1 and 2 |
+| request fallen to switch open | 2 clocks, 4 at codes 1 and 2 | |
+| VCN chain boosted before the switch closes | 2 clocks, 4 at codes 1 and 2 | from the sampling of the drive request |
 | minimum gap between two drive requests | 1 clock | |
 | shorting request that ends a refused pulse | 3 clocks minimum | |
 | trim_start rising to trim_done low | 2 clocks | at every rising edge |
-| trim search | 24 clocks | 4 bits of 6 clocks |
+| trim search | 30 clocks at code 31, 270 at code 1 | 5 bits of 4 + N clocks, table above |
 | settling of the electrode current to 5% | 136 ns worst | settling bench, slow, extracted core, commit 0095233 |
 | level shifter delay | 3.6 ns worst | level_shifter bench, slow at a 3.6 V rail, schematic, commit 0095233 |
 
 ### Interface requirements
 
-VMID must be a low-impedance mid-rail. The comparator's test capacitor returns to VMID, so a VMID that moves at the strobe moves T with it; the comparator bench decides correctly at 2 mV with VMID driven through 1 kohm (tt, slow and fast, schematic, commit 0095233). IREF must be a current drawn out of the pin by a source that cannot pull the pin below ground, such as an NMOS mirror; the pin settles near 0.58 V with the benches' 1.5u/40u NMOS mirror. rst_n must be low until both supplies and IREF are up. The controller must end every pulse with a shorting request at least as long as the one that ends a refused pulse, because only such a request lets the next pulse through. After trim_start it must keep its drive requests low until trim_done rises, or for the 26 clocks from trim_start to the end of a search when the search is refused.
+VMID must be a low-impedance mid-rail. The comparator's test capacitor returns to VMID, so a VMID that moves at the strobe moves T with it; the comparator bench decides correctly at 2 mV with VMID driven through 1 kohm (tt, slow and fast, schematic, commit 0095233). IREF must be a current drawn out of the pin by a source that cannot pull the pin below ground, such as an NMOS mirror; the pin settles near 0.58 V with the benches' 1.5u/40u NMOS mirror. rst_n must be low until both supplies and IREF are up. The controller must end every pulse with a shorting request at least as long as the one that ends a refused pulse, because only such a request lets the next pulse through. After trim_start it must keep its drive requests low until trim_done rises, or for the search's length and two clocks from trim_start when the search is refused. It must search at each code it will pulse at, or hold any_code high and accept the balance of another code's search.
 
 ## Electrical characteristics
 
