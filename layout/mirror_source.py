@@ -7,7 +7,7 @@ from layout import devices as dev
 NAME = "mirror_source"
 
 PORTS = ["PRG", "S", "VCP", "OUT_ENB", "TEST_ENB", "TRIM0", "TRIM0B", "TRIM1", "TRIM1B",
-         "TRIM2", "TRIM2B", "TRIM3", "TRIM3B", "HALF", "HALFB", "VSTIM", "VSS"]
+         "TRIM2", "TRIM2B", "TRIM3", "TRIM3B", "TRIM4", "TRIM4B", "HALF", "HALFB", "VSTIM", "VSS"]
 
 # the unit devices: rail (bottom source), inner node, drain of the top finger, gate, switch gate
 UNITS = {
@@ -17,13 +17,14 @@ UNITS = {
     "T1": ("pt1", "t1i", "pd", "g1", "off"),
     "T2": ("pt2", "t2i", "pd", "g2", "off"),
     "T3": ("pt3", "t3i", "pd", "g3", "off"),
+    "T4": ("pt4", "t4i", "pd", "g4", "off"),
     "TH": ("pth", "thi", "pd", "gh", "off"),
 }
-COUNTS = {"PR1": 25, "PR10": 234, "T0": 2, "T1": 4, "T2": 8, "T3": 16, "TH": 1}
+COUNTS = {"PR1": 25, "PR10": 218, "T0": 2, "T1": 4, "T2": 8, "T3": 16, "T4": 32, "TH": 1}
 DUMMY = "D"
 
 PAIRS = 6          # row pairs
-SLOTS = 25         # slots of two units in each row
+SLOTS = 26         # slots of two units in each row
 TAP_LINE = 0.6     # height of the n-well tap lines between the row pairs
 # finger width and length (um)
 BOTTOM = (1.0, 2.0)
@@ -482,13 +483,16 @@ def draw(lib):
                             ("fet", "TRIM1", "VSTIM", "g1"), ("fet", "TRIM1B", "g1", "PRG"),
                             ("fet", "TRIM2B", "PRG", "g2"), ("fet", "TRIM2", "g2", "VSTIM"),
                             ("fet", "TRIM3", "VSTIM", "g3"), ("fet", "TRIM3B", "g3", "PRG"),
-                            ("fet", "HALFB", "PRG", "gh"), ("fet", "HALF", "gh", "VSTIM"),
+                            ("fet", "TRIM4B", "PRG", "g4"), ("fet", "TRIM4", "g4", "VSTIM"),
+                            ("fet", "HALF", "VSTIM", "gh"), ("fet", "HALFB", "gh", "PRG"),
+                            ("tap",),
                             ("fet", "OUT_ENB", "VSTIM", "nd"), ("fet", "TEST_ENB", "nd", "VSTIM"),
                             ("tap",)]),
         ("hvp", 0.3, 0.45, [("tap",), ("fet", "TRIM0", "t0i", "VSTIM"),
                             ("fet", "TRIM1", "VSTIM", "t1i"), ("fet", "TRIM2", "t2i", "VSTIM"),
-                            ("fet", "TRIM3", "VSTIM", "t3i"), ("fet", "HALF", "thi", "VSTIM"),
-                            ("fet", "HALF", "VSTIM", "pth"), ("fet", "TRIM3", "pt3", "VSTIM"),
+                            ("fet", "TRIM3", "VSTIM", "t3i"), ("fet", "TRIM4", "t4i", "VSTIM"),
+                            ("fet", "HALF", "VSTIM", "thi"), ("fet", "HALF", "pth", "VSTIM"),
+                            ("fet", "TRIM4", "VSTIM", "pt4"), ("fet", "TRIM3", "pt3", "VSTIM"),
                             ("fet", "TRIM2", "VSTIM", "pt2"), ("fet", "TRIM1", "pt1", "VSTIM"),
                             ("fet", "TRIM0", "VSTIM", "pt0"), ("tap",)]),
         ("hvp", 3.0, 0.45, [("tap",)] + fingers(2, "nd", "off", "VSTIM") + [("tap",)]),

@@ -30,7 +30,7 @@ Vs s_level 0 {vstim/2}
 Vsource s s_level 0
 Vlow low 0 0
 Vhigh high 0 {vstim}
-XSOURCE prg s vcp low high low high low high low high high low high low vstim 0 mirror_source
+XSOURCE prg s vcp low high low high low high low high low high high low high low vstim 0 mirror_source
 
 .control
 dc Iin 31u 1u -1u
