@@ -68,28 +68,34 @@ XCH vdd 0 vstim vmid iref elec t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + comp_out channel
 
 .control
-save i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(trim_done)
+save i(vmeas) v(elec) v(xch.t) v(comp_clk) v(sw_cath) v(sw_anod) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(trim_done)
 * ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices; the time steps here are
 * chosen as in the benches without the logic (same figures in the trim bench, 40% fewer points)
 set xtrtol=7
 let late = search_clocks*1u - 30u
 let stop = 416u + late
 tran 200n $&stop
-let from = 104u + late
-let to = 210u + late
+* windows from the switch edges, so that codes 1 and 2, whose switches follow their requests two
+* clocks later, are read alike
+meas tran cath_close when v(sw_cath)=0.6 rise=1
+meas tran cath_open when v(sw_cath)=0.6 fall=1
+meas tran anod_close when v(sw_anod)=0.6 rise=1
+meas tran anod_open when v(sw_anod)=0.6 fall=1
+let from = cath_close - 2.5u
+let to = cath_open + 3.5u
 meas tran qcath integ i(vmeas) from=$&from to=$&to
-let from = 210u + late
-let to = 317u + late
+let from = to
+let to = anod_open + 0.5u
 meas tran qanod integ i(vmeas) from=$&from to=$&to
-let from = 108u + late
-let to = 205.5u + late
+let from = cath_close + 1.5u
+let to = cath_open - 1u
 meas tran cathodic_phase avg i(vmeas) from=$&from to=$&to
-let from = 195.5u + late
+let from = to - 10u
 meas tran cathodic_settled avg i(vmeas) from=$&from to=$&to
-let from = 218u + late
-let to = 315.5u + late
+let from = anod_close + 1.5u
+let to = anod_open - 1u
 meas tran anodic_phase avg i(vmeas) from=$&from to=$&to
-let from = 305.5u + late
+let from = to - 10u
 meas tran anodic_settled avg i(vmeas) from=$&from to=$&to
 let at = 414u + late
 meas tran code0 find v(trim_code0) at=$&at
@@ -110,6 +116,6 @@ let recovery_pct = abs(cathodic_recovery_pct) gt abs(anodic_recovery_pct) ? cath
 let trim_code = (code0 gt 0.55) + 2*(code1 gt 0.55) + 4*(code2 gt 0.55) + 8*(code3 gt 0.55) + 16*(code4 gt 0.55)
 let trim_done = done gt 0.55
 print balance_pct cathodic_error_pct anodic_error_pct phase_error_pct cathodic_recovery_pct anodic_recovery_pct recovery_pct trim_code trim_done
-wrdata pulse.txt i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3)
+wrdata pulse.txt i(vmeas) v(elec) v(xch.t) v(comp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .endc
 .end

@@ -13,7 +13,7 @@ from simtrode.measure import MeasureError, linearity, phase_edges, phase_settlin
 
 def pulse(folder, out):
     record = Path(folder) / "tt" / "pulse.txt"
-    time, current, electrode, test_node, strobe, *bits = read_columns(record, 8)
+    time, current, electrode, test_node, strobe, *bits = read_columns(record, 9)
     code = sum(bit * 2 ** index for index, bit in enumerate(bit > 0.5 for bit in bits))
     us = time * 1e6
 
@@ -23,9 +23,9 @@ def pulse(folder, out):
     search.set_xlim(60, 100)
     search.set_ylabel("V")
     code_axis = search.twinx()
-    code_axis.step(us, code, color="black", where="post", label="trim[3:0]")
-    code_axis.set_ylim(-0.5, 15.5)
-    code_axis.set_ylabel("trim[3:0]")
+    code_axis.step(us, code, color="black", where="post", label="trim[4:0]")
+    code_axis.set_ylim(-0.5, 31.5)
+    code_axis.set_ylabel("trim[4:0]")
     search.legend(loc="upper left", fontsize=8)
     search.set_title("trim search")
 

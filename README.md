@@ -1,6 +1,6 @@
 # simtrode
 
-simtrode is one biphasic current-stimulator channel for a retinal implant on IHP SG13G2. A 5-bit code sets the stimulus current from 10 uA to 310 uA in 10 uA steps. The channel sinks that current from the electrode in the cathodic phase, sources it in the anodic phase, and then shorts the electrode to mid-rail. Before stimulation a successive-approximation search trims the source against the sink, so that each pulse leaves little net charge on the tissue.
+simtrode is one biphasic current-stimulator channel for a retinal implant on IHP SG13G2. A 5-bit code sets the stimulus current from 10 uA to 310 uA in 10 uA steps. The channel sinks that current from the electrode in the cathodic phase, sources it in the anodic phase, and then shorts the electrode to mid-rail. Before stimulation a successive-approximation search trims the source against the sink at the code that the pulses will use, so that each pulse leaves little net charge on the tissue. The logic refuses a pulse at a code that was not searched, unless told otherwise, and shows before any request whether the code on its pins was searched. The cascode-gate chain of the sink runs at its full current only while a phase is armed or driving and during a search.
 
 Precision sits in thin-oxide sg13_lv mirrors, and thick-oxide sg13_hv cascodes take the high drain voltage only at the outputs. The source-side LV PMOS mirror sits in an n-well tied to the stimulus rail, fed from the sink side through an HV cascode. The core runs from 1.08 to 1.32 V and the stimulus rail from 3.0 to 3.6 V, over 0 to 70 C.
 
@@ -19,7 +19,7 @@ The sink and source mirrors (the core) are drawn by a gdstk script, common-centr
                |  VCP (from VSTIM)   LV PMOS  PR10 x10 + trim units -- HV cascode --> S -- tg anodic ---------------+
                |                              trim gates <- HV PMOS switches            VMID -- tg shorting ---------+
  K, S -- tg test_conn x2 --> T (MIM 5 pF) -- tg test_rst -- VMID        T, VMID --> comparator (HV StrongARM) --> comp_out
- simtrode_ctrl (SystemVerilog) -- therm[30:0], feed_en, sw_*, test_*, comp_clk, trim[3:0], trim_half --> kit buffers --> level shifters x11
+ simtrode_ctrl (SystemVerilog) -- therm[30:0], feed_en, boost, sw_*, test_*, comp_clk, trim[4:0], trim_half --> kit buffers --> level shifters x12
 ```
 
 ## Results

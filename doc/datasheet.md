@@ -311,7 +311,7 @@ These figures come from the power bench at tt (mirrors extracted, rest schematic
 
 ## Layout
 
-The sink and source mirrors are drawn by layout/core.py. In the sink cell (160 by 65 um) the top devices of N1, N2 and N10 fill four rows of 48 fingers of 5u/2u in two-finger units, and their bottom devices one row of 24 fingers of 5u/2.2u. Each row's pattern is mirrored about the cell's centre line, and the rows above and below the bottom row are mirrored in y, so every device has its centroid on the centre. The switch row below the array is drawn as 24 islands of two fingers, one under each bottom finger's source and joined to it by its own metal 3 strap, so that N1, N2 and N10 see the same source path per finger, and a metal 2 and 3 plate over the row's tap strip returns all three switches to ground at one potential. Each bottom drain has a metal 4 strap across the four top rows, its width in proportion to the fingers it serves. The enable gate sits beside the switch row, and the HV cascodes in two rows above the array. The source cell (147 by 228 um) builds PR1, PR10 and the trim units from one unit device, a 1u/2u bottom finger under a 4u/1u top finger on its own 0.4u HV PMOS rail switch finger. It holds 6 row pairs of 25 slots of two units, and slot (k, p) and slot (5 - k, 24 - p) hold the same devices, so every device but PR1 and the half step, which share the slot nearest the centre, has its centroid at the centre. The whole LV array sits in one n-well on VSTIM with tap lines between the row pairs, and the HV cascode, gate switches, keepers, enable gate and clamp sit in two bands below it. Each source unit's inner node has a metal 4 strap from its bus below the bottom row to the same net's bus above the top row. In both cells dummy fingers close every row, and every port is labelled on metal 3.
+The sink and source mirrors are drawn by layout/core.py. In the sink cell (160 by 65 um) the top devices of N1, N2 and N10 fill four rows of 48 fingers of 5u/2u in two-finger units, and their bottom devices one row of 24 fingers of 5u/2.2u. Each row's pattern is mirrored about the cell's centre line, and the rows above and below the bottom row are mirrored in y, so every device has its centroid on the centre. The switch row below the array is drawn as 24 islands of two fingers, one under each bottom finger's source and joined to it by its own metal 3 strap, so that N1, N2 and N10 see the same source path per finger, and a metal 2 and 3 plate over the row's tap strip returns all three switches to ground at one potential. Each bottom drain has a metal 4 strap across the four top rows, its width in proportion to the fingers it serves. The enable gate sits beside the switch row, and the HV cascodes in two rows above the array. The source cell (152 by 247 um) builds PR1, PR10 and the five trim groups from one unit device, a 1u/2u bottom finger under a 4u/1u top finger on its own 0.4u HV PMOS rail switch finger. It holds 6 row pairs of 26 slots of two units (306 units and 6 dummies), and slot (k, p) and slot (5 - k, 25 - p) hold the same devices, so every device but PR1 and the half step, which share the slot nearest the centre, has its centroid at the centre. The whole LV array sits in one n-well on VSTIM with tap lines between the row pairs, and the HV cascode, gate switches, keepers, enable gate and clamp sit in two bands below it. Each source unit's inner node has a metal 4 strap from its bus below the bottom row to the same net's bus above the top row. In both cells dummy fingers close every row, and every port is labelled on metal 3.
 
 The core is signed off on Magic's RC netlist, every finger its own device, in signoff/core.toml, whose DC bench reads both ratios at code 31 (rows sink_ratio and source_ratio). The channel benches simulate the capacitance-only netlist with parallel fingers merged, which runs about thirty times faster. `make rc` compares the two. Its DC sweep of the mirrors alone (benches/records/core_codes.sp, the core bench with the source input following the sink input from 31 uA down to 1 uA) gives the ratios at each code on both netlists, at tt, commit c6ad9ae:
 
