@@ -11,9 +11,15 @@ from simtrode import measure
 RESET_RATIO = 251 / 250
 CODES = 32
 UNITS = CODES - 1
-TRIM_CODES = 16
-TRIM_RESET = 8
+TRIM_BITS = 5
+TRIM_CODES = 2 ** TRIM_BITS
+TRIM_RESET = 16
 LSB_UA = 10.0
+WORKING_CODES = (10, 5, 2, 1)
+
+# the code-31 search integrates T for 2 clocks, and a search at a lower code for about 50/code
+SHORTEST_INTEGRATION = 2
+INTEGRATION_CODE_CLOCKS = 50
 
 
 class ModelError(ValueError):
@@ -34,7 +40,7 @@ class Parameters:
     feed_ratio: tuple
     source_input_ua: tuple
     source_ratio: tuple
-    trim_input_ua: float
+    trim_input_ua: tuple
     trim_ratio: tuple
     trim_ratio_half_off: tuple
     source_rout_mohm: float
@@ -45,7 +51,8 @@ class Parameters:
     comparator_offset_ua: float = 0.0
 
     def __post_init__(self):
-        lengths = {"unit_ua": UNITS, "trim_ratio": TRIM_CODES, "trim_ratio_half_off": TRIM_CODES}
+        lengths = {"unit_ua": UNITS}
+        tables = ("trim_ratio", "trim_ratio_half_off")
         for item in fields(self):
             value = getattr(self, item.name)
             if isinstance(value, (list, tuple, np.ndarray)):
@@ -53,13 +60,19 @@ class Parameters:
                     array = np.asarray(value, dtype=float)
                 except (TypeError, ValueError):
                     raise ModelError(f"{item.name}: not a list of numbers") from None
-                if array.ndim != 1:
+                if item.name in tables:
+                    if array.ndim != 2 or array.shape[1] != TRIM_CODES:
+                        raise ModelError(f"{item.name}: expected a row of {TRIM_CODES} ratios at each input current")
+                elif array.ndim != 1:
                     raise ModelError(f"{item.name}: not a flat list")
                 if item.name in lengths and array.size != lengths[item.name]:
                     raise ModelError(f"{item.name}: {array.size} values, expected {lengths[item.name]}")
                 if not np.all(np.isfinite(array)):
                     raise ModelError(f"{item.name}: holds a value that is not a finite number")
-                object.__setattr__(self, item.name, tuple(float(x) for x in array))
+                if array.ndim == 2:
+                    object.__setattr__(self, item.name, tuple(tuple(float(x) for x in row) for row in array))
+                else:
+                    object.__setattr__(self, item.name, tuple(float(x) for x in array))
             else:
                 if isinstance(value, bool) or not isinstance(value, (int, float)):
                     raise ModelError(f"{item.name}: {value!r} is not a number")
@@ -73,9 +86,19 @@ class Parameters:
                 raise ModelError(f"{inputs} and {values}: need two or more points of equal count")
             if np.any(np.diff(grid) <= 0):
                 raise ModelError(f"{inputs}: input currents must rise")
-        for name in ("sink_rout_mohm", "source_rout_mohm", "trim_input_ua"):
+        if not isinstance(self.trim_input_ua, tuple) or not self.trim_input_ua:
+            raise ModelError("trim_input_ua: expected the input current of each trim table row")
+        for name in ("trim_ratio", "trim_ratio_half_off"):
+            if len(getattr(self, name)) != len(self.trim_input_ua):
+                raise ModelError(f"{name}: {len(getattr(self, name))} rows, expected one for each of "
+                                 f"{len(self.trim_input_ua)} trim_input_ua")
+        if np.any(np.diff(self.trim_input_ua) <= 0):
+            raise ModelError("trim_input_ua: input currents must rise")
+        for name in ("sink_rout_mohm", "source_rout_mohm"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name}: must be positive")
+        if min(self.trim_input_ua) <= 0:
+            raise ModelError("trim_input_ua: must be positive")
         for name, size in (("sink_gm_id", len(self.sink_input_ua)), ("source_gm_id", len(self.source_input_ua))):
             if len(getattr(self, name)) != size:
                 raise ModelError(f"{name}: {len(getattr(self, name))} values, expected {size}")
@@ -147,13 +170,15 @@ def feed(params, code):
 def array_ratio(params, trim, half, current):
     """Source array's ratio at a trim code and half step, at its own input current.
 
-    The trim table is taken at trim_input_ua, and the ratio's change with input current is that of
-    the reset code."""
+    Each row of the trim table is divided by the reset code's ratio at its input current; that
+    quotient is interpolated between the rows and held beyond the end rows, and the reset code's
+    ratio at the given current is multiplied back in."""
     trim = check_trim(trim)
-    table = params.trim_ratio if half else params.trim_ratio_half_off
-    level = interpolate(current, params.source_input_ua, params.source_ratio)
-    level_at_table = interpolate(params.trim_input_ua, params.source_input_ua, params.source_ratio)
-    return float(table[trim] * level / level_at_table)
+    table = np.asarray(params.trim_ratio if half else params.trim_ratio_half_off)
+    rows = np.asarray(params.trim_input_ua)
+    levels = interpolate(rows, params.source_input_ua, params.source_ratio)
+    relative = np.interp(current, rows, table[:, trim] / levels)
+    return float(relative * interpolate(current, params.source_input_ua, params.source_ratio))
 
 
 def source_at_mid(params, code, trim=TRIM_RESET, half=True):
@@ -202,20 +227,30 @@ def linearity(params, trim=TRIM_RESET, half=True):
     return figures
 
 
+def integration_clocks(code):
+    return max(SHORTEST_INTEGRATION, math.ceil(INTEGRATION_CODE_CLOCKS / code))
+
+
 def source_stronger(params, trim, code=UNITS):
-    """The comparator's decision during a search: T rises when the source beats the sink."""
+    """The comparator's decision during a search: T rises when the source beats the sink.
+
+    The offset is given as a current at the 2-clock integration of the code-31 search, and a longer
+    integration divides it down."""
     difference = source_at_mid(params, code, trim, half=False) - sink_at_mid(params, code)
-    return difference > params.comparator_offset_ua
+    offset = params.comparator_offset_ua * SHORTEST_INTEGRATION / integration_clocks(code)
+    return difference > offset
 
 
 def search(params, code=UNITS):
-    """The SAR of the logic: from the reset code, each bit from the MSB is cleared when the source was stronger."""
-    trim = TRIM_RESET
-    for bit in (3, 2, 1, 0):
+    """The SAR of the logic at the code on the code pins, half step off: each bit from the MSB is
+    set, and cleared again when the source was stronger."""
+    if not 1 <= int(code) <= UNITS or int(code) != code:
+        raise ModelError(f"a search at code {code} is refused, it runs at codes 1 to {UNITS}")
+    trim = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trim |= 1 << bit
         if source_stronger(params, trim, code):
             trim &= ~(1 << bit)
-        if bit:
-            trim |= 1 << (bit - 1)
     return trim
 
 
@@ -229,10 +264,15 @@ def untrimmed_pct(params, code):
     return (ratio / RESET_RATIO - 1) * 100
 
 
+def searched_balance_pct(params, code):
+    """Balance at a code after a search at that same code."""
+    return balance_pct(params, code, search(params, code))
+
+
 def summary(params):
     trim = search(params)
     linear = linearity(params)
-    return {
+    figures = {
         "trim_code": trim,
         "inl_lsb": max(abs(linear["sink"][0]), abs(linear["source"][0])),
         "dnl_lsb": max(abs(linear["sink"][1]), abs(linear["source"][1])),
@@ -240,5 +280,9 @@ def summary(params):
         "source_inl_lsb": linear["source"][0], "source_dnl_lsb": linear["source"][1],
         "balance_pct": balance_pct(params, UNITS, trim),
         "untrimmed_pct": untrimmed_pct(params, UNITS),
-        "balance_low_pct": measure.worst([balance_pct(params, code, trim) for code in (10, 5, 2, 1)]),
+        "balance_low_pct": measure.worst([balance_pct(params, code, trim) for code in WORKING_CODES]),
+        "balance_working_pct": measure.worst([searched_balance_pct(params, code) for code in WORKING_CODES]),
     }
+    for code in WORKING_CODES:
+        figures[f"trim_code_{code}"] = search(params, code)
+    return figures

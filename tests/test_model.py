@@ -9,10 +9,36 @@ from simtrode.measure import MeasureError
 CASES = "tests/cases"
 # 250 units make the sink's ratio of 10 with a feed of 1
 BALANCED_UNITS = 250
+FIXED_UNITS = 218
+INPUT_UNITS = 25
+STEPS = (2, 4, 8, 16, 32)
+SEARCHED = (1, 2, 5, 10, 31)
+# feed at each searched code of the ideal channel, 1 uA a unit and 0.1 uA of keep-alive
+TRIM_INPUTS = [code + 0.1 for code in SEARCHED]
+
+
+def trim_tables(scale=1.0, steps=STEPS):
+    """Source array ratios from unit counts, every unit scaled alike, one row for each searched code.
+
+    A scale may be given for each row."""
+    scales = np.broadcast_to(scale, len(SEARCHED))
+
+    def ratio(trim, half, row):
+        units = FIXED_UNITS + sum(count for bit, count in enumerate(steps) if trim >> bit & 1) + half
+        return scales[row] * units / INPUT_UNITS
+    return ([[ratio(trim, 1, row) for trim in range(32)] for row in range(len(SEARCHED))],
+            [[ratio(trim, 0, row) for trim in range(32)] for row in range(len(SEARCHED))])
+
+
+def ideal_data():
+    # the stored case still holds the 4-bit table, so the 5-bit one is built here from unit counts
+    data = json.loads(open(f"{CASES}/model_ideal.json").read())
+    on, off = trim_tables()
+    return dict(data, trim_input_ua=TRIM_INPUTS, trim_ratio=on, trim_ratio_half_off=off)
 
 
 def ideal():
-    return model.Parameters.load(f"{CASES}/model_ideal.json")
+    return model.Parameters.from_dict(ideal_data())
 
 
 def with_figures(params, **changes):
@@ -21,12 +47,16 @@ def with_figures(params, **changes):
     return model.Parameters.from_dict(data)
 
 
-def trim_tables(scale=1.0, steps=(2, 4, 8, 16)):
-    """Source array ratios from unit counts, every unit scaled alike."""
-    def ratio(trim, half):
-        units = 234 + sum(count for bit, count in enumerate(steps) if trim >> bit & 1) + half
-        return scale * units / 25
-    return ([ratio(trim, 1) for trim in range(16)], [ratio(trim, 0) for trim in range(16)])
+def with_trim(params, scale, steps=STEPS):
+    on, off = trim_tables(scale, steps)
+    return with_figures(params, trim_ratio=on, trim_ratio_half_off=off)
+
+
+def rule(params, code):
+    """The trim that a SAR reaches on a rising table: the highest code at which the source is not stronger."""
+    sink = model.sink_at_mid(params, code)
+    weaker = [trim for trim in range(32) if model.source_at_mid(params, code, trim, half=False) - sink <= 0]
+    return max(weaker, default=0)
 
 
 def test_ideal_staircases():
@@ -39,13 +69,42 @@ def test_ideal_staircases():
 def test_zero_mismatch_balance_after_search():
     # the search compares with the half step off, so at the reset code the sides tie exactly (250 of
     # 250 units); T does not rise, the MSB stays, every later bit finds the source stronger and is
-    # cleared, and the search ends at 8; the half step then adds one unit, so every code is 1/250
+    # cleared, and the search ends at 16; the half step then adds one unit, so every code is 1/250
     # (+0.4%) high, the same at every code as a matched channel must be
     params = ideal()
-    assert model.search(params) == 8
+    assert model.search(params) == 16
     for code in range(model.CODES):
-        assert model.balance_pct(params, code, 8) == pytest.approx(100 / BALANCED_UNITS, abs=1e-9)
+        assert model.balance_pct(params, code, 16) == pytest.approx(100 / BALANCED_UNITS, abs=1e-9)
         assert model.untrimmed_pct(params, code) == pytest.approx(0.0, abs=1e-9)
+    for code in SEARCHED:
+        assert model.search(params, code) == 16
+    figures = model.summary(params)
+    assert figures["balance_working_pct"] == pytest.approx(100 / BALANCED_UNITS, abs=1e-9)
+    assert figures["balance_low_pct"] == pytest.approx(100 / BALANCED_UNITS, abs=1e-9)
+
+
+def test_integration_clocks():
+    assert [model.integration_clocks(code) for code in (31, 10, 5, 2, 1)] == [2, 5, 10, 25, 50]
+    assert model.integration_clocks(26) == 2
+    assert model.integration_clocks(24) == 3
+
+
+# source drift from code 31 down to code 1 at zero mismatch, one scale for each table row, and the
+# search that each code's own row gives: 250/(s x 2) - 109 is the highest trim still weaker, floored
+DRIFT = (1.0185, 1.0105, 0.9975, 0.9935, 0.9850)
+DRIFT_TRIMS = {1: 13, 2: 14, 5: 16, 10: 16, 31: 17}
+
+
+@pytest.mark.parametrize("code", SEARCHED)
+def test_known_answer_search_at_working_code(code):
+    params = with_trim(ideal(), DRIFT)
+    trim = model.search(params, code)
+    assert trim == DRIFT_TRIMS[code] == rule(params, code)
+    # half a step is one unit of 250, and the table of these scales is its own step error: a step of
+    # two units scaled by the row's scale, off the nominal 0.8% by up to 0.015%
+    row = SEARCHED.index(code)
+    step_error = abs(DRIFT[row] - 1) * 0.8
+    assert abs(model.balance_pct(params, code, trim)) <= 0.4 + step_error + 1e-9
 
 
 def test_doubled_unit_dnl():
@@ -68,23 +127,60 @@ def test_doubled_unit_dnl():
 
 def test_step_error_moves_searched_code():
     # source 1% weak: 252 x 0.99 = 249.5 is still short of 250, 254 x 0.99 = 251.5 is past it
-    weak_on, weak_off = trim_tables(0.99)
-    assert model.search(with_figures(ideal(), trim_ratio=weak_on, trim_ratio_half_off=weak_off)) == 9
-    # a bit-0 step of 3 units instead of 2 puts code 9 at 253 x 0.99 = 250.5, so bit 0 is cleared
-    big_on, big_off = trim_tables(0.99, steps=(3, 4, 8, 16))
-    assert model.search(with_figures(ideal(), trim_ratio=big_on, trim_ratio_half_off=big_off)) == 8
-    # source 1% strong ends at 6 (248 x 1.01 = 250.5); a bit-0 step of 1 unit gives 247 x 1.01 = 249.5
-    strong_on, strong_off = trim_tables(1.01)
-    assert model.search(with_figures(ideal(), trim_ratio=strong_on, trim_ratio_half_off=strong_off)) == 6
-    small_on, small_off = trim_tables(1.01, steps=(1, 4, 8, 16))
-    assert model.search(with_figures(ideal(), trim_ratio=small_on, trim_ratio_half_off=small_off)) == 7
+    assert model.search(with_trim(ideal(), 0.99)) == 17
+    # a bit-0 step of 3 units instead of 2 puts code 17 at 253 x 0.99 = 250.5, so bit 0 is cleared
+    assert model.search(with_trim(ideal(), 0.99, steps=(3, 4, 8, 16, 32))) == 16
+    # source 1% strong ends at 14 (248 x 1.01 = 250.5); a bit-0 step of 1 unit gives 247 x 1.01 = 249.5
+    assert model.search(with_trim(ideal(), 1.01)) == 14
+    assert model.search(with_trim(ideal(), 1.01, steps=(1, 4, 8, 16, 32))) == 15
 
 
 def test_comparator_offset_sign():
-    # a step is 2.488 uA at code 31 (311 uA), so an offset of +3 uA keeps bit 0 at code 9, while
+    # a step is 2.488 uA at code 31 (311 uA), so an offset of +3 uA keeps bit 0 at code 17, while
     # any negative offset turns the tie at the reset code into a stronger source
-    assert model.search(with_figures(ideal(), comparator_offset_ua=3.0)) == 9
-    assert model.search(with_figures(ideal(), comparator_offset_ua=-0.01)) == 7
+    assert model.search(with_figures(ideal(), comparator_offset_ua=3.0)) == 17
+    assert model.search(with_figures(ideal(), comparator_offset_ua=-0.01)) == 15
+
+
+def test_comparator_offset_shrinks_with_integration():
+    # at code 10 a step is 0.808 uA; 3 uA over 5 clocks instead of 2 is 1.2 uA, still past one step,
+    # and 1.5 uA is 0.6 uA, short of it
+    assert model.search(with_figures(ideal(), comparator_offset_ua=3.0), 10) == 17
+    assert model.search(with_figures(ideal(), comparator_offset_ua=1.5), 10) == 16
+
+
+def test_search_at_code_zero_refused():
+    with pytest.raises(model.ModelError, match="refused"):
+        model.search(ideal(), 0)
+    with pytest.raises(model.ModelError):
+        model.search(ideal(), 32)
+
+
+@pytest.mark.parametrize("code", SEARCHED)
+def test_trim_range_ends(code):
+    params = ideal()
+    # 219 and 281 units of 250, 0.876 and 1.124 with the half step on
+    assert model.source(params, code, 0) / model.sink(params, code) == pytest.approx(0.876, abs=1e-12)
+    assert model.source(params, code, 31) / model.sink(params, code) == pytest.approx(1.124, abs=1e-12)
+    # a source 13% weak or 15% strong is past either end, and the search stops there
+    weak, strong = with_trim(params, 0.87), with_trim(params, 1.15)
+    assert model.search(weak, code) == 31
+    assert model.balance_pct(weak, code, 31) == pytest.approx((0.87 * 281 / 250 - 1) * 100, abs=1e-9)
+    assert model.search(strong, code) == 0
+    assert model.balance_pct(strong, code, 0) == pytest.approx((1.15 * 219 / 250 - 1) * 100, abs=1e-9)
+    # a source just inside either end stops one code short of it (279 and 221 units, half step off)
+    assert model.search(with_trim(params, 250 / 279), code) == 30
+    assert model.search(with_trim(params, 250 / 221), code) == 1
+
+
+def test_table_rows_apply_at_their_own_code():
+    # rows differ only at code 5's feed; codes 4 and 6 lie between rows and take part of it
+    scales = (1.0, 1.0, 0.98, 1.0, 1.0)
+    params = with_trim(ideal(), scales)
+    assert model.source(params, 5) / model.sink(params, 5) == pytest.approx(0.98 * 251 / 250, abs=1e-12)
+    assert model.source(params, 4) / model.sink(params, 4) == pytest.approx((1 - 0.02 * 2 / 3) * 251 / 250,
+                                                                         abs=1e-12)
+    assert model.source(params, 31) / model.sink(params, 31) == pytest.approx(251 / 250, abs=1e-12)
 
 
 def test_output_resistance_signs():
@@ -131,11 +227,15 @@ def test_bad_parameters_fail_naming_the_figure(name, figure):
 
 
 def test_wrong_count_and_unknown_figure_fail():
-    data = json.loads(open(f"{CASES}/model_ideal.json").read())
+    data = ideal_data()
     with pytest.raises(model.ModelError, match="unit_ua"):
         model.Parameters.from_dict(dict(data, unit_ua=[1.0] * 30))
     with pytest.raises(model.ModelError, match="trim_ratio"):
-        model.Parameters.from_dict(dict(data, trim_ratio=[10.0] * 15))
+        model.Parameters.from_dict(dict(data, trim_ratio=[[10.0] * 31] * 5))
+    with pytest.raises(model.ModelError, match="trim_ratio_half_off"):
+        model.Parameters.from_dict(dict(data, trim_ratio_half_off=data["trim_ratio_half_off"][:4]))
+    with pytest.raises(model.ModelError, match="trim_input_ua"):
+        model.Parameters.from_dict(dict(data, trim_input_ua=31.1))
     with pytest.raises(model.ModelError, match="sink_rout_mohm"):
         model.Parameters.from_dict(dict(data, sink_rout_mohm=float("nan")))
     with pytest.raises(model.ModelError, match="sink_gain"):
@@ -148,7 +248,7 @@ def test_bad_code_or_trim_fails():
     with pytest.raises(model.ModelError):
         model.sink(ideal(), 32)
     with pytest.raises(model.ModelError):
-        model.source(ideal(), 31, trim=16)
+        model.source(ideal(), 31, trim=32)
 
 
 def test_gm_id_of_exponential():
@@ -183,7 +283,7 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 def test_montecarlo_without_mismatch_repeats_nominal(monkeypatch):
     monkeypatch.setattr(montecarlo, "MISMATCH", {"nmos": (0, 0, 0, 0), "pmos": (0, 0, 0, 0)})
     results = montecarlo.run(ideal(), draws=5)
-    assert results["trim_code"] == pytest.approx([8] * 5)
+    assert results["trim_code"] == pytest.approx([16] * 5)
     assert results["trimmed_31"] == pytest.approx([100 / BALANCED_UNITS] * 5, abs=1e-9)
     assert results["untrimmed_1"] == pytest.approx([0.0] * 5, abs=1e-9)
 
