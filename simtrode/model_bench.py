@@ -11,9 +11,16 @@ from simtrode.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 STAIRCASE = ROOT / "benches" / "linearity.sp"
+RIG = ROOT / "benches" / "rig.spice"
 UNITS = 31
-TRIM_CODES = 16
-TRIM_INPUT = 31e-6
+TRIM_BITS = 5
+TRIM_CODES = 2 ** TRIM_BITS
+
+# the feed at each searched code, 1 uA a unit and 0.1 uA of keep-alive, rising
+SEARCHED_CODES = (1, 2, 5, 10, 31)
+TRIM_INPUTS = tuple((code + 0.1) * 1e-6 for code in SEARCHED_CODES)
+# reset code with the half step on, in the sweep of half step and trim code
+RESET_SWEEP = TRIM_CODES + 16
 OPEN = "1e15"
 HELD = "0.01"
 TIMEOUT = 900
@@ -78,6 +85,16 @@ def corner_parameters(header):
     return [line for line in text.splitlines() if line.lower().startswith(".param")]
 
 
+def trim_nodes():
+    """The rig's drive nodes of the trim bits, LSB first, then the half step."""
+    text = RIG.read_text().lower() if RIG.is_file() else ""
+    nodes = [f"dtr{bit}_in" for bit in range(TRIM_BITS)] + ["dhalf_in"]
+    missing = [node for node in nodes if node not in text]
+    if missing:
+        raise BenchError(f"{RIG}: no drive node {missing[0]}, so the rig does not drive all {TRIM_BITS} trim bits")
+    return nodes
+
+
 def drives(vdd):
     """Bench sources for the block measurements, held off the channel by 1e15 ohm or at 0 A during the staircase."""
     lines = ["* block drives, open during the staircase",
@@ -91,7 +108,7 @@ def drives(vdd):
     for unit in range(UNITS):
         lines.append(f"Bunit{unit} unit{unit} 0 v = v(code) > {unit + 0.5} ? {vdd} : 0")
         lines.append(f"Runit{unit} unit{unit} xrig.d{unit}_in {OPEN}")
-    for bit, node in enumerate(("dtr0_in", "dtr1_in", "dtr2_in", "dtr3_in", "dhalf_in")):
+    for bit, node in enumerate(trim_nodes()):
         level = f"floor((v(trim) + 0.5)/{2 ** bit}) - 2*floor((v(trim) + 0.5)/{2 ** (bit + 1)})"
         lines.append(f"Btrim{bit} trim{bit} 0 v = {vdd}*({level})")
         lines.append(f"Rtrim{bit} trim{bit} xrig.{node} {OPEN}")
@@ -106,7 +123,7 @@ def block_commands(vdd, vstim):
     """Control lines of the block measurements, all on the staircase's own netlist."""
     vmid = f"{vstim / 2:.6g}"
     units = [f"runit{unit}" for unit in range(UNITS)]
-    trims = [f"rtrim{bit}" for bit in range(5)]
+    trims = [f"rtrim{bit}" for bit in range(TRIM_BITS + 1)]
     swing = f"{vstim / 2 - SWING_LOW:.6g} {vstim / 2 + SWING_HIGH:.6g} {SWING_LOW + SWING_HIGH:.6g}"
     lines = ["set wr_singlescale", "set wr_vecnames",
              "save i(velec_hold) i(vmeas) i(vdin_hold) i(vprg_hold) v(xrig.xch.din) v(xrig.xch.prg)",
@@ -128,31 +145,33 @@ def block_commands(vdd, vstim):
              f"wrdata dac.txt i(vdin_hold) {UNIT_SOURCE}[ids] {UNIT_SOURCE}[gm] {KEEPALIVE}[ids] {KEEPALIVE}[gm]",
              *hold(units, OPEN),
              "",
-             "* source array at every trim code with n2 off, fed from the bench",
+             "* source array at every trim code with n2 off, fed from the bench at each searched code's feed",
              "alter vcath dc = 0", f"alter vfeed dc = {vdd}", f"alter vanod dc = {vdd}",
-             "alter vdin_hold dc = 0", f"alter iprg dc = {TRIM_INPUT}", *hold(trims, HELD),
-             f"dc vtrim 0 {2 * TRIM_CODES - 1} 1",
-             "wrdata source_trim.txt i(velec_hold) i(vmeas) v(xrig.xch.prg)",
-             "let level = v(xrig.xch.prg)[24]", 'set prg_level = "$&level"',
-             "alter vtrim dc = 24",
-             "dc iprg 0.1u 32.1u 1u",
-             "wrdata source_level.txt i(velec_hold) i(vmeas) v(xrig.xch.prg)",
-             f"dc velec_hold {swing}",
-             "wrdata source_rout.txt i(velec_hold) i(vmeas)",
-             "",
-             "* feed into a held pr gate, first with n2 off, then against its input",
-             "alter vanod dc = 0", "alter iprg dc = 0",
-             "alter vprg_hold dc = $prg_level", f"alter rprg_hold = {HELD}",
-             "dc iin 0 0 1",
-             "wrdata feed_off.txt i(vprg_hold)",
-             f"alter rdin_hold = {OPEN}",
-             "dc iin 0 31u 1u",
-             f"wrdata feed.txt i(vprg_hold) v(xrig.xch.din) {KEEPALIVE}[ids]",
-             "",
-             "* back to the staircase's own circuit",
-             *hold(("relec_hold", "rdin_hold", "rprg_hold", *trims), OPEN),
-             "alter vtrim dc = 0", "alter vfeed dc = 0",
-             ""]
+             "alter vdin_hold dc = 0", *hold(trims, HELD)]
+    for code, current in zip(SEARCHED_CODES, TRIM_INPUTS):
+        lines += [f"alter iprg dc = {current:.6g}",
+                  f"dc vtrim 0 {2 * TRIM_CODES - 1} 1",
+                  f"wrdata source_trim_{code}.txt i(velec_hold) i(vmeas) v(xrig.xch.prg)"]
+    lines += [f"let level = v(xrig.xch.prg)[{RESET_SWEEP}]", 'set prg_level = "$&level"',
+              f"alter vtrim dc = {RESET_SWEEP}",
+              "dc iprg 0.1u 32.1u 1u",
+              "wrdata source_level.txt i(velec_hold) i(vmeas) v(xrig.xch.prg)",
+              f"dc velec_hold {swing}",
+              "wrdata source_rout.txt i(velec_hold) i(vmeas)",
+              "",
+              "* feed into a held pr gate, first with n2 off, then against its input",
+              "alter vanod dc = 0", "alter iprg dc = 0",
+              "alter vprg_hold dc = $prg_level", f"alter rprg_hold = {HELD}",
+              "dc iin 0 0 1",
+              "wrdata feed_off.txt i(vprg_hold)",
+              f"alter rdin_hold = {OPEN}",
+              "dc iin 0 31u 1u",
+              f"wrdata feed.txt i(vprg_hold) v(xrig.xch.din) {KEEPALIVE}[ids]",
+              "",
+              "* back to the staircase's own circuit",
+              *hold(("relec_hold", "rdin_hold", "rprg_hold", *trims), OPEN),
+              "alter vtrim dc = 0", "alter vfeed dc = 0",
+              ""]
     return lines
 
 
@@ -226,10 +245,15 @@ def block_figures(folder, vstim):
     code, din_hold, unit_ids, unit_gm, dac_keepalive, dac_keepalive_gm = columns(folder, "dac.txt", 5)
     if code.size != UNITS + 1:
         raise BenchError(f"dac.txt: {code.size} codes, expected {UNITS + 1}")
-    trim, trim_hold, trim_load, _ = columns(folder, "source_trim.txt", 3)
-    if trim.size != 2 * TRIM_CODES:
-        raise BenchError(f"source_trim.txt: {trim.size} codes, expected {2 * TRIM_CODES}")
-    trim_current = trim_hold + trim_load
+    half_on, half_off = [], []
+    for code, current in zip(SEARCHED_CODES, TRIM_INPUTS):
+        name = f"source_trim_{code}.txt"
+        trim, trim_hold, trim_load, _ = columns(folder, name, 3)
+        if trim.size != 2 * TRIM_CODES:
+            raise BenchError(f"{name}: {trim.size} codes, expected {2 * TRIM_CODES}")
+        ratio = (trim_hold + trim_load) / current
+        half_off.append(ratio[:TRIM_CODES])
+        half_on.append(ratio[TRIM_CODES:])
     iprg, level_hold, level_load, prg = columns(folder, "source_level.txt", 3)
     source_current = level_hold + level_load
     _, source_hold, source_load = columns(folder, "source_rout.txt", 2)
@@ -250,9 +274,9 @@ def block_figures(folder, vstim):
         feed_ratio=feed_current / feed_input,
         source_input_ua=iprg * micro,
         source_ratio=source_current / iprg,
-        trim_input_ua=TRIM_INPUT * micro,
-        trim_ratio=trim_current[TRIM_CODES:] / TRIM_INPUT,
-        trim_ratio_half_off=trim_current[:TRIM_CODES] / TRIM_INPUT,
+        trim_input_ua=[current * micro for current in TRIM_INPUTS],
+        trim_ratio=half_on,
+        trim_ratio_half_off=half_off,
         source_rout_mohm=float((low[-1] - low[0]) / (source_swing[0] - source_swing[-1])) / 1e6,
         unit_gm_id=float(unit_gm[-1] / unit_ids[-1]),
         keepalive_gm_id=float(dac_keepalive_gm[middle] / dac_keepalive[middle]),
@@ -287,7 +311,10 @@ def report(params, transistors):
     lines += [f"trim_code = {figures['trim_code']}",
               f"balance_pct = {figures['balance_pct']:.4f}",
               f"untrimmed_pct = {figures['untrimmed_pct']:.4f}",
-              f"balance_low_pct = {figures['balance_low_pct']:.4f}"]
+              f"balance_low_pct = {figures['balance_low_pct']:.4f}",
+              f"balance_working_pct = {figures['balance_working_pct']:.4f}"]
+    for code in model.WORKING_CODES:
+        lines.append(f"trim_code_{code} = {figures[f'trim_code_{code}']}")
     for side, (currents, _) in (("sink", transistors["nk"]), ("source", transistors["rc"])):
         inl, dnl = measure.linearity(currents)
         lines += [f"transistor_{side}_inl_lsb = {measure.worst(inl):.4f}",

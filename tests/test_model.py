@@ -316,3 +316,23 @@ def test_transistor_values_incomplete_fails(tmp_path, text):
         montecarlo.transistor_values([tmp_path])
     with pytest.raises(montecarlo.MonteCarloError):
         montecarlo.transistor_values([tmp_path / "missing"])
+
+
+def test_trim_drives_need_five_bits(tmp_path, monkeypatch):
+    rig = tmp_path / "rig.spice"
+    rig.write_text(" ".join(f"dtr{bit}_in" for bit in range(4)) + " dhalf_in\n")
+    monkeypatch.setattr(model_bench, "RIG", rig)
+    with pytest.raises(model_bench.BenchError, match="dtr4_in"):
+        model_bench.drives(1.2)
+    rig.write_text(" ".join(f"dtr{bit}_in" for bit in range(5)) + " dhalf_in\n")
+    lines = model_bench.drives(1.2)
+    assert sum(line.startswith("Btrim") for line in lines) == 6
+    assert any("xrig.dhalf_in" in line for line in lines if line.startswith("Rtrim5"))
+
+
+def test_trim_table_swept_at_each_searched_feed():
+    lines = model_bench.block_commands(1.2, 3.3)
+    feeds = [float(line.split()[-1]) for line in lines if line.startswith("alter iprg dc = ")]
+    assert feeds[:-1] == pytest.approx([(code + 0.1) * 1e-6 for code in SEARCHED], rel=1e-6)
+    assert sum(line == "dc vtrim 0 63 1" for line in lines) == len(SEARCHED)
+    assert "alter vtrim dc = 48" in lines
