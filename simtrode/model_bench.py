@@ -26,6 +26,7 @@ HELD = "0.01"
 TIMEOUT = 900
 SWING_LOW = 0.62
 SWING_HIGH = 0.31
+SWING_STEPS = 10
 KEEPALIVE = "@n.xrig.xch.xbias.xmkan.nsg13_lv_pmos"
 UNIT_SOURCE = "@n.xrig.xch.xdac.xu0.xmsrc.nsg13_lv_pmos"
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -125,6 +126,10 @@ def block_commands(vdd, vstim):
     units = [f"runit{unit}" for unit in range(UNITS)]
     trims = [f"rtrim{bit}" for bit in range(TRIM_BITS + 1)]
     swing = f"{vstim / 2 - SWING_LOW:.6g} {vstim / 2 + SWING_HIGH:.6g} {SWING_LOW + SWING_HIGH:.6g}"
+    # the boosted bias finds no operating point with the sink at 31 uA and the electrode held
+    # straight at the low end, so the sink's sweep walks down to it from the high end
+    swing_down = (f"{vstim / 2 + SWING_HIGH:.6g} {vstim / 2 - SWING_LOW:.6g} "
+                  f"{-(SWING_LOW + SWING_HIGH) / SWING_STEPS:.6g}")
     lines = ["set wr_singlescale", "set wr_vecnames",
              "save i(velec_hold) i(vmeas) i(vdin_hold) i(vprg_hold) v(xrig.xch.din) v(xrig.xch.prg)",
              f"save {KEEPALIVE}[ids] {KEEPALIVE}[gm] {UNIT_SOURCE}[ids] {UNIT_SOURCE}[gm]",
@@ -135,7 +140,7 @@ def block_commands(vdd, vstim):
              f"wrdata sink.txt i(velec_hold) i(vmeas) v(xrig.xch.din) {KEEPALIVE}[ids]",
              "let level = v(xrig.xch.din)[16]", 'set din_level = "$&level"',
              "alter iin dc = 31u",
-             f"dc velec_hold {swing}",
+             f"dc velec_hold {swing_down}",
              "wrdata sink_rout.txt i(velec_hold) i(vmeas)",
              "alter iin dc = 0",
              "",
@@ -240,7 +245,7 @@ def block_figures(folder, vstim):
     iin, hold, load, din, keepalive = columns(folder, "sink.txt", 4)
     sink_input = iin + keepalive
     sink_current = -(hold + load)
-    low, hold_low, load_low = columns(folder, "sink_rout.txt", 2)
+    sink_v, hold_low, load_low = columns(folder, "sink_rout.txt", 2)
     sink_swing = -(hold_low + load_low)
     code, din_hold, unit_ids, unit_gm, dac_keepalive, dac_keepalive_gm = columns(folder, "dac.txt", 5)
     if code.size != UNITS + 1:
@@ -256,7 +261,7 @@ def block_figures(folder, vstim):
         half_on.append(ratio[TRIM_CODES:])
     iprg, level_hold, level_load, prg = columns(folder, "source_level.txt", 3)
     source_current = level_hold + level_load
-    _, source_hold, source_load = columns(folder, "source_rout.txt", 2)
+    source_v, source_hold, source_load = columns(folder, "source_rout.txt", 2)
     source_swing = source_hold + source_load
     _, feed_off = columns(folder, "feed_off.txt", 1)
     feed_iin, feed_hold, _, feed_keepalive = columns(folder, "feed.txt", 3)
@@ -269,7 +274,7 @@ def block_figures(folder, vstim):
         keepalive_ua=float(dac_keepalive[middle]) * micro,
         sink_input_ua=sink_input * micro,
         sink_ratio=sink_current / sink_input,
-        sink_rout_mohm=float((low[-1] - low[0]) / (sink_swing[-1] - sink_swing[0])) / 1e6,
+        sink_rout_mohm=float((sink_v[-1] - sink_v[0]) / (sink_swing[-1] - sink_swing[0])) / 1e6,
         feed_input_ua=feed_input * micro,
         feed_ratio=feed_current / feed_input,
         source_input_ua=iprg * micro,
@@ -277,7 +282,7 @@ def block_figures(folder, vstim):
         trim_input_ua=[current * micro for current in TRIM_INPUTS],
         trim_ratio=half_on,
         trim_ratio_half_off=half_off,
-        source_rout_mohm=float((low[-1] - low[0]) / (source_swing[0] - source_swing[-1])) / 1e6,
+        source_rout_mohm=float((source_v[-1] - source_v[0]) / (source_swing[0] - source_swing[-1])) / 1e6,
         unit_gm_id=float(unit_gm[-1] / unit_ids[-1]),
         keepalive_gm_id=float(dac_keepalive_gm[middle] / dac_keepalive[middle]),
         sink_gm_id=gm_id(sink_input, din),
