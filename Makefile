@@ -132,8 +132,8 @@ rc: rtl extracted
 # the model over 1,000 mismatch draws around a model-bench run at tt, against the tt samples of
 # a sign-off run, outside CI, into doc/montecarlo.md and its plots
 montecarlo: extracted
-	$(SIGNOFF) sim signoff/simtrode.toml model --corner tt --out $(MODEL_RUN)
-	$(PYTHON) -m simtrode.montecarlo $(MODEL_RUN)/spec/model/tt/model.json $(TRANSISTOR_RUNS)
+	$(SIGNOFF) sim -j 2 signoff/simtrode.toml model --corner tt,slow,fast --samples 0 $(SIM_FLAGS) --out $(MODEL_RUN)
+	$(PYTHON) -m simtrode.montecarlo $(MODEL_RUN) $(wildcard $(TRANSISTOR_RUNS))
 	$(PYTHON) -m simtrode.low_codes $(MODEL_RUN)/spec/model/tt/model.json
 
 clean:
