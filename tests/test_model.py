@@ -31,10 +31,7 @@ def trim_tables(scale=1.0, steps=STEPS):
 
 
 def ideal_data():
-    # the stored case still holds the 4-bit table, so the 5-bit one is built here from unit counts
-    data = json.loads(open(f"{CASES}/model_ideal.json").read())
-    on, off = trim_tables()
-    return dict(data, trim_input_ua=TRIM_INPUTS, trim_ratio=on, trim_ratio_half_off=off)
+    return json.loads(open(f"{CASES}/model_ideal.json").read())
 
 
 def ideal():
