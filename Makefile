@@ -135,8 +135,9 @@ rc: rtl extracted
 working_corners: rtl extracted
 	$(SIGNOFF) sim -j 6 signoff/simtrode.toml trim_working --corner slow,fast --out build/records/working_corners
 
-# the model over 1,000 mismatch draws around a model-bench run at tt, against the tt samples of
-# a sign-off run, outside CI, into doc/montecarlo.md and its plots
+# the model over 1,000 mismatch draws around model-bench runs at tt, slow and fast, each code
+# searched at its own code, against the tt samples of a sign-off run where one exists, outside
+# CI, into doc/montecarlo.md and its plots
 montecarlo: extracted
 	$(SIGNOFF) sim -j 2 signoff/simtrode.toml model --corner tt,slow,fast --samples 0 $(SIM_FLAGS) --out $(MODEL_RUN)
 	$(PYTHON) -m simtrode.montecarlo $(MODEL_RUN) $(wildcard $(TRANSISTOR_RUNS))
