@@ -130,10 +130,13 @@ rc: rtl extracted
 	$(SIGNOFF) sim -j 2 signoff/simtrode.toml linearity trim --corner tt --samples 0 --out build/records/merged
 	$(SIGNOFF) sim -j 2 benches/records/rc.toml linearity trim --corner tt --samples 0 --out build/records/rc
 
-# the balance after a search at each of codes 10, 5, 2 and 1 at the slow and fast corners, with
-# the row's 8 mismatch samples, outside CI for its time (about 70 CPU minutes)
+# the rows of the working-code search at the slow and fast corners, outside CI for their time:
+# the balance after a search at each of codes 10, 5, 2 and 1 with 8 mismatch samples (about 70
+# CPU minutes), the pulse at codes 5 and 1 and the edge charge at codes 1 and 2
 working_corners: rtl extracted
 	$(SIGNOFF) sim -j 6 signoff/simtrode.toml trim_working --corner slow,fast --out build/records/working_corners
+	$(SIGNOFF) sim -j 6 signoff/simtrode.toml function --corner slow,fast --at pulse_code=5,1 --out build/records/working_function
+	$(SIGNOFF) sim -j 6 signoff/simtrode.toml settling --corner slow,fast --at code=1,2 --out build/records/working_settling
 
 # the model over 1,000 mismatch draws around model-bench runs at tt, slow and fast, each code
 # searched at its own code, against the tt samples of a sign-off run where one exists, outside
