@@ -240,3 +240,31 @@ In Icarus a conditional operator between two string literals pads the shorter on
 ## Channel benches on the core's RC netlist
 
 The trim and linearity benches at tt without mismatch on the core's RC netlist (Magic's netlist with wire resistance, 1,460 MOS devices and their resistor networks, against 74 devices merged) had not finished after 145 CPU minutes each, where the merged netlist takes about a minute a run (`make rc` at commit 78af8a3). A copy of the linearity deck cut to 4 us of the 102 us staircase had not finished after 16 minutes either, so each run would take several hours, and both were stopped. Whether the step is set by the small time constants of the wire pieces or the cost of a point by the number of devices was not measured. The comparison that does finish is a DC sweep of the mirrors alone over every code on both netlists (about 5 minutes on the RC netlist), in `make rc` ahead of the channel runs, and the channel runs stay open in signoff/pending.
+
+## Trim range for the working-code search
+
+At code 1 the untrimmed balance has a sigma of about 2.3% at tt (model Monte Carlo, mostly N2 against N10), and the four-bit trim of plus or minus 6% left about 0.5% of parts out of reach there (R32). A fifth trim group of 32 units was added and the fixed part of PR10 cut from 234 to 218 units, so the reset code 10000 keeps the ratio of 10.04 and the range is about 12% either way in the same 0.8% steps. The 306 units no longer fit the array's 6 row pairs of 25 two-unit slots, so each row was widened to 26 slots, which leaves one point-symmetric couple of dummies and keeps every even group's centroid at the centre. On the RC netlist the source ratio reads -0.291% at 10000, -0.276% at 00000 and -0.311% at 11111 against the nominal unit counts (hand runs of the core bench at tt, layout of commit 5d0b0e9), and the sign-off rows read -0.248% to -0.475% over the corners, where the four-group array read -0.267% to -0.493%.
+
+## Boost of the VCN chain
+
+The VCN chain now runs at 0.25 uA at rest and 1 uA while the logic's boost is high. The rail reference under nb runs 0.126 uA at rest and about 0.5 uA with a switched leg, XMCNP mirrors it 2:1, and three more legs of the diode stack at the same current density are switched in under VCN, so that the boost changes mostly the node's impedance. The first sizing built the rest stack from 0.3 um LV fingers at the old density and put VCN 23 mV high at tt, since narrow LV devices have a higher threshold. The LV diode is therefore 1.2 um wide with L 21 um, and XMCNP is two 0.5 um fingers, since one 1 um finger mirrored 1.77:1 against the 0.5 um reference.
+
+The rest level still does not track the old chain over the corners. VCN is 16 mV higher at slow and 19 mV lower at fast than with the fixed 1 uA chain, because the old L 4 um sink under nb let the chain current follow VDD and the stiffer L 12 um sink does not (boost bench, schematic, branch commit e292a98). The sink's output resistance at fast fell from 5.25 to 3.84 Mohm against the 3 Mohm row (compliance bench, schematic).
+
+Switching the legs in dips VCN by 7 to 9 mV, since the legs conduct at once while hp slews for about 100 ns, and VCN is back within 0.5 mV 2.6 to 3.1 us later. With the boost one clock ahead of the switch, VCN was still about 3 mV off as the switch closed, and the boost bench's recovery figure at fast read -0.0433% against -0.0397% with the fixed chain. The logic therefore raises the boost from the clock at which a drive request is sampled, two clocks before the switch closes (four at codes 1 and 2). The boost bench keeps the harder one-clock case.
+
+## Feed armed over a cathodic phase
+
+The first cut of the early arming at codes 1 and 2 armed the feed from the undelayed request, so an anodic request one or two clocks after a cathodic one turned the feed on while the cathodic switch was still closed. The logic bench caught it ("feed_en on in the cathodic phase") in its phase-width sequence at code 2. The feed now waits for the cathodic switch to open, which shortens its lead only when the gap between the two requests is under three clocks.
+
+## Function bench windows at the low codes
+
+At codes 1 and 2 both switch edges come two clocks later than at the other codes, and the function bench's fixed windows, set for code 31, then cut off the last 1.5 us of the anodic phase and took 0.5 us of each phase before its switch closed. The pulse at code 1 read a net charge of -1.73% and a phase recovery of -0.74% at tt. The bench now takes every window from the switch edges, with the same offsets as before, and the code-1 pulse reads -0.12% and +0.030% (function bench at tt, extracted core, rest schematic, commit 83943a3), against -1.73% and -0.74% before on the schematic (commit b754c25). The code-31 figures did not move.
+
+## Edge charge at the low codes
+
+At codes 1 and 2, with the DAC and feed armed three clocks ahead, the settling bench reads a cathodic edge charge of +0.48% and +0.26% of a 100 us phase at tt (5.5 and 5.7 pC), against +0.029% (9.1 pC) at code 31, and an anodic edge charge of +0.17% and +0.05% (schematic, commit b754c25). The cathodic charge is nearly the same number of coulombs at every code, so it comes from the switch edge rather than from the settling that the early arming removes, and it weighs 27 times more against a code-1 phase. The rows at codes 1 and 2 are reported and gate nothing.
+
+## Logic gate netlist at rest
+
+The logic grew from 497 to 774 cells with the working-code search. The power bench's operating point of the gate netlist under its `.ic` lines then failed gmin stepping and fell back to source stepping, and each rest state took 8 CPU minutes. With 300 Gohm node shunts in benches/power_logic.sp gmin stepping succeeds and a state takes 3.4 CPU minutes. The shunts add about 0.008 uW to the logic's figure at tt (0.392 against 0.383 uW, hand runs of the power bench's open-state deck at commit 9e684fc).
