@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R12 come from a review of the plan against the specification, made before design work by hand calculation with no simulation. R13 to R24 come from a review of the first cut as built, and R25 to R31 from a review of the channel as built with its core drawn, at commit 64db9ad. Each changed the design as stated, and each has the test or run that covers it. A run named here is a bench of ``signoff/simtrode.toml``. Where the run does not exist yet, the entry says so and why.
+The findings R1 to R12 come from a review of the plan against the specification, made before design work by hand calculation with no simulation. R13 to R24 come from a review of the first cut as built, R25 to R31 from a review of the channel as built with its core drawn, at commit 64db9ad, and R32 to R34 from a review of the plan of the working-code search and the bias boost, worked by hand from the project's figures. Each changed the design as stated, and each has the test or run that covers it. A run named here is a bench of ``signoff/simtrode.toml``. Where the run does not exist yet, the entry says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,18 @@ The findings R1 to R12 come from a review of the plan against the specification,
      - Minor
      - A 1 pF cap_cmim from VBPC to VDD holds the dip to 59 mV at tt and 75 mV at fast.
      - Start-up bench: transient peak 1.403 V at fast, 1.304 V at tt (commit 54a59c1). Settling bench: edge charge +0.0334% at fast against +0.0347% before.
+   * - R32
+     - At code 1 the untrimmed balance has about 2.3% sigma at tt (2.6% at slow), and the four-bit trim of plus or minus 6% could reach a residual inside 0.6% only for mismatch between -6.2% and +7.0%, leaving about 0.5% of parts at tt and 1% at slow out of reach.
+     - Serious
+     - A fifth trim group of 32 units and a fifth decision, with the fixed part of PR10 cut to 218 units, for about 12% either way in the same 0.8% steps. The model bench measures the trim table at the feed of each searched code.
+     - ``make montecarlo``: the model's search at codes 31, 10, 5, 2 and 1 at tt, slow and fast over 1,000 draws, printing the share of draws at either end of the trim range and beyond 0.6% at each code (doc/montecarlo.md). ``make records`` searches at codes 10, 5, 2 and 1 with plus and minus 3 mV on N2. Row balance_working_code in CI at tt with 8 samples, ``make working_corners`` at slow and fast.
+   * - R33
+     - At code 1 the anodic switch closed one clock after the DAC and feed armed, before the PR gate had settled, which leaves about 0.06% of the source charge missing that a static search cannot see.
+     - Serious
+     - At codes 1 and 2 both switch edges follow the request two clocks later, and the DAC and feed arm three clocks ahead of the switch. The feed waits for a cathodic switch to open.
+     - Settling bench at codes 1 and 2 (row edge_charge_low_codes, reported) and function bench at codes 5 and 1, each after a search at its own code (row function_low_codes). The logic bench checks the lead at every switch edge and the phase widths at code 2.
+   * - R34
+     - A pulse at a code other than the searched one was flagged only after the logic had taken it, so a controller that dropped its request on the flag still delivered a short phase with no partner.
+     - Serious
+     - The logic holds the searched code. code_ok compares the code pins with it before any request, and a pulse at another code, or before any search, is refused whole unless any_code is high. off_code flags a pulse at another code that any_code let through. A search at code 0 is refused and keeps the old trim and searched code.
+     - Logic bench: a search at code 1 and then code 31 written, with code_ok low before the request and the whole pulse refused, a request dropped one clock after it would have armed, the same pulse delivered and flagged with any_code high, a code written in a pulse's gap, and a search at code 0 refused.
