@@ -142,9 +142,13 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
 
     make crossings
 
-The model's Monte Carlo, outside CI, from a model-bench run at tt and against the tt mismatch samples of a sign-off run (TRANSISTOR_RUNS, by default build/signoff/simtrode), into doc/montecarlo.md and its plots:
+The model's Monte Carlo, outside CI, from model-bench runs at tt, slow and fast, with the search at codes 31, 10, 5, 2 and 1, and against the tt mismatch samples of a sign-off run where one exists (TRANSISTOR_RUNS, by default build/signoff/simtrode), into doc/montecarlo.md and its plots:
 
     make montecarlo
+
+The rows of the working-code search at the slow and fast corners, outside CI for their time (the balance after a search at each of codes 10, 5, 2 and 1 with 8 mismatch samples, the pulse at codes 5 and 1 and the edge charge at codes 1 and 2), into build/records; the datasheet's Trim search section has the figures:
+
+    make working_corners
 
 The logic through the PDK's stock OpenROAD flow (ihp-sg13g2), timed at the slow and fast corners with a 5% derate, which prints the worst setup and hold slack and the violations of the routed block:
 
@@ -154,7 +158,7 @@ The logic's gate netlist for the power bench: the flow's synthesis step alone, w
 
     make gates
 
-The design review's one-off runs, outside CI (the code changed in the interphase gap, and the linearity at slow with a 3 mV offset on N2):
+The design review's one-off runs, outside CI (the code changed in the interphase gap, the linearity at slow with a 3 mV offset on N2, and the searches at codes 10, 5, 2 and 1 with 3 mV on N2 in either sign):
 
     make records
 
