@@ -77,7 +77,7 @@ flow: | $(VENV)
 	$(PYTHON) flow/flow.py
 
 pulse: rtl extracted
-	$(SIGNOFF) sim signoff/simtrode.toml function --corner tt
+	$(SIGNOFF) sim -j 5 signoff/simtrode.toml function --corner tt
 	$(PYTHON) -m simtrode.plot pulse build/signoff/simtrode.sim.function/spec/function doc/pulse.png
 
 # The core's RC runs take about 30 CPU minutes on at most three cores, so they run on two cores
