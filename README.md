@@ -119,7 +119,7 @@ Measured in the same run on this machine (8 cores, one ngspice thread a run). Th
 
 ## Set-up
 
-The two commands below do the whole set-up in a fresh clone. Each target makes what it needs: the venv under build/ with the Python packages, the logic's Icarus images, the drawn core and its extracted netlists. The main job, the full-scale pulse after a trim search at the typical corner, which prints its figures and writes doc/pulse.png:
+The two commands below do the whole set-up in a fresh clone. Each target makes what it needs: the venv under build/ with the Python packages, the logic's Icarus images, the drawn core and its extracted netlists. The main job, the full-scale pulse after a trim search at the typical corner, with the same pulse at rails of 3.0 and 3.6 V and the pulses at codes 5 and 1 after searches at their own codes run beside it, which prints its figures and writes doc/pulse.png:
 
     make pulse
 
