@@ -179,12 +179,12 @@ The sink output and the N2 feed mirror this input with ratios that change with i
     Ifeed(c) = F(Iin) Iin
     Isource(c, t, h) = A(t, h) L(Ifeed) / L(Itrim) Ifeed
 
-A(t, h) is the array's ratio (output against PR1's input) at each trim code with Itrim = 31 uA into PR1, and L(I) is the ratio at the reset code against the input current. Ratios between measured input currents are interpolated linearly. At an electrode voltage V each side moves by its code-31 output conductance, scaled with its current:
+A(t, h) is the array's ratio (output against PR1's input) at each trim code, measured with the feed of each searched code (1.1, 2.1, 5.1, 10.1 and 31.1 uA) into PR1, Itrim is the row's input nearest the feed, and L(I) is the ratio at the reset code against the input current. Each row is divided by the reset code's ratio at its own current and interpolated between rows. Ratios between measured input currents are interpolated linearly. At an electrode voltage V each side moves by its code-31 output conductance, scaled with its current:
 
     Isink(c, V) = Isink(c) + (V - VMID) / Rout,sink x Isink(c) / Isink(31)
     Isource(c, V) = Isource(c) - (V - VMID) / Rout,source x Isource(c) / Isource(31)
 
-The search runs as the logic runs it, at code 31 with the electrode at VMID and the half step off. From trim code 1000, each bit from the MSB is cleared when Isource - Isink exceeds the comparator offset (zero unless given), and a tie keeps the bit. The half step is on after the search. The balance at code c is Isource(c, t, 1) / Isink(c) - 1. The untrimmed balance is taken at the reset code with its nominal ratio of 1.004 divided out, as the trim bench reports it. INL and DNL use the endpoint fit of the linearity bench.
+The search runs as the logic runs it, at its code (31, or the working code) with the electrode at VMID and the half step off. From trim code 10000, each of the five bits from the MSB is cleared when Isource - Isink exceeds the comparator offset (zero unless given, and divided by N/2 for a search that integrates N clocks), and a tie keeps the bit. A search at code 0 is refused. The half step is on after the search. The balance at code c is Isource(c, t, 1) / Isink(c) - 1. The untrimmed balance is taken at the reset code with its nominal ratio of 1.004 divided out, as the trim bench reports it. INL and DNL use the endpoint fit of the linearity bench.
 
 ### Parameters
 
@@ -197,7 +197,7 @@ The model bench (`signoff sim signoff/simtrode.toml model --corner tt`) measures
 | sink_input_ua, sink_ratio | N10 against N1 | bench current of 0 to 31 uA into DIN, cathodic switch closed, electrode held at VMID | 10.270 at 1.12 uA, 9.935 at 31.12 uA |
 | sink_rout_mohm | sink output resistance at code 31 | electrode held at VMID - 0.62 V and VMID + 0.31 V, the load's own current taken out | 8.66 Mohm |
 | feed_input_ua, feed_ratio | N2 against N1 | PR gate held at its level for 31 uA, N2's current as the change from N2 off | 1.0259 at 1.12 uA, 0.9943 at 31.12 uA |
-| trim_ratio, trim_ratio_half_off | source array at each trim code, half step on and off | 31 uA drawn from the PR gate, N2 off, trim code swept | 10.0128 at the reset code, steps 0.7955 to 0.7957%, half step 0.3978% |
+| trim_input_ua, trim_ratio, trim_ratio_half_off | source array at each trim code, half step on and off, at each searched code's feed | the feed of codes 1, 2, 5, 10 and 31 drawn from the PR gate, N2 off, trim code swept (values of the four-bit array) | 10.0128 at the reset code, steps 0.7955 to 0.7957%, half step 0.3978% |
 | source_input_ua, source_ratio | source array at the reset code against its input | 0.1 to 32.1 uA drawn from the PR gate | 10.068 at 1.1 uA, 10.013 at 31.1 uA |
 | source_rout_mohm | source output resistance at code 31 | as for the sink | 38.7 Mohm |
 | comparator_offset_ua | current difference at which the comparator turns | not measured, zero | 0 |
@@ -239,7 +239,7 @@ The worst difference is again the unsettled source at code 1 in both samples. Th
 
 ### Monte Carlo
 
-`make montecarlo` runs the model bench at tt without mismatch and then draws the model's mismatch 1,000 times (fixed seed) around its block figures into doc/montecarlo.md and two plots. It runs outside CI. Each matching device's current error is gm/ID times its threshold offset plus its current-factor error. The offsets are from the kit's mismatch figures (3.9 mV um for LV NMOS and 2.2 mV um for LV PMOS, current factor 0.5% um and 0.33% um, and 4 nm of width and 2 nm of length), and the gm/ID of each device at each code from the block figures above. The devices are the 31 DAC unit sources, the keep-alive device, the bottom devices of the N1, N10 and N2 pairs, and PR1, PR10, the four trim groups and the half step of the source array. The top device of each self-cascoded pair is left out, since the bottom device sets the pair's current, and the bias reference is left out, since it moves both sides alike.
+`make montecarlo` runs the model bench at tt, slow and fast without mismatch and then draws the model's mismatch 1,000 times (fixed seed, the same draws at each corner) around each corner's block figures into doc/montecarlo.md and two plots. For each corner and each of codes 31, 10, 5, 2 and 1 it gives the share of draws whose search at that code ends at either end of the trim range and the share beyond 0.6% after it. It runs outside CI. Each matching device's current error is gm/ID times its threshold offset plus its current-factor error. The offsets are from the kit's mismatch figures (3.9 mV um for LV NMOS and 2.2 mV um for LV PMOS, current factor 0.5% um and 0.33% um, and 4 nm of width and 2 nm of length), and the gm/ID of each device at each code from the block figures above. The devices are the 31 DAC unit sources, the keep-alive device, the bottom devices of the N1, N10 and N2 pairs, and PR1, PR10, the five trim groups and the half step of the source array. The top device of each self-cascoded pair is left out, since the bottom device sets the pair's current, and the bias reference is left out, since it moves both sides alike.
 
 The run at commit c2e5297 took its block figures from the model bench at tt without mismatch and set them beside the 8 transistor samples at tt of the linearity, trim and trim_low benches (`signoff sim ... --corner tt --samples 8`, same commit). Those benches draw their mismatch on other netlists than the model bench, so the samples compare as distributions only, not sample by sample.
 
