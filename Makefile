@@ -132,11 +132,14 @@ rc: rtl extracted
 
 # the rows of the working-code search at the slow and fast corners, outside CI for their time:
 # the balance after a search at each of codes 10, 5, 2 and 1 with 8 mismatch samples (about 70
-# CPU minutes), the pulse at codes 5 and 1 and the edge charge at codes 1 and 2
+# CPU minutes), the pulse at codes 5 and 1 and the edge charge at codes 1 and 2. --at applies
+# the code to every row of the bench, so the code-31 rows (function_tt, phase_recovery,
+# settling, edge_charge) are judged at the low codes too and may fail there; make goes on past
+# those two runs, whose figures are read from their logs.
 working_corners: rtl extracted
 	$(SIGNOFF) sim -j 6 signoff/simtrode.toml trim_working --corner slow,fast --out build/records/working_corners
-	$(SIGNOFF) sim -j 6 signoff/simtrode.toml function --corner slow,fast --at pulse_code=5,1 --out build/records/working_function
-	$(SIGNOFF) sim -j 6 signoff/simtrode.toml settling --corner slow,fast --at code=1,2 --out build/records/working_settling
+	-$(SIGNOFF) sim -j 6 signoff/simtrode.toml function --corner slow,fast --at pulse_code=5,1 --out build/records/working_function
+	-$(SIGNOFF) sim -j 6 signoff/simtrode.toml settling --corner slow,fast --at code=1,2 --out build/records/working_settling
 
 # the model over 1,000 mismatch draws around model-bench runs at tt, slow and fast, each code
 # searched at its own code, against the tt samples of a sign-off run where one exists, outside
