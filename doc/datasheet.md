@@ -90,6 +90,21 @@ A search runs at the code on code[4:0] when it starts, with the electrode shorte
 
 During the search the trim spans -12.8% to +12.0% of the source current in 0.8% steps, and the half step adds 0.4% after it, so that the trim covers the mismatch of N2 against N10 at code 1 (about 2.3% sigma at tt). The source-to-sink ratio drifts by about 0.5% from code 31 to code 1, so a search holds only for the code it ran at. A controller that changes the code must search again at the new code before the next pulse, which code_ok shows low until then. The logic holds one searched code, and a controller that alternates between codes searches at each change. A search at code 31 followed by pulses at the low codes leaves those codes less well balanced (row balance_low_codes, which is not met and is kept to show this). Pulses at the searched code meet the balance at codes 10, 5, 2 and 1 (row balance_working_code).
 
+CI judges that row at tt. `make working_corners` runs the slow and fast corners, with the pulse at codes 5 and 1 and the edge charge at codes 1 and 2 beside it (extracted core, rest schematic, commit 8d43e1b, the settling runs at commit 79e7655, whose circuits are the same):
+
+| Figure | slow | fast |
+|---|---|---|
+| Balance after a search at its own code, 8 samples, codes 10, 5, 2 and 1 | -0.394% to +0.403% | -0.548% to +0.331% |
+| Searched trim codes, 8 samples | 13 to 17 | 13 to 16 |
+| Net charge of a 100 us pulse at code 5, rails of 3.0 and 3.6 V | -0.294%, -0.055% | -0.403%, +0.079% |
+| Net charge of a 100 us pulse at code 1, rails of 3.0 and 3.6 V | -0.278%, +0.073% | -0.343%, +0.325% |
+| Anodic current over its phase against its last 10 us, code 1 | +0.015% to +0.018% | +0.142% to +0.163% |
+| Edge charge of a phase at code 1, cathodic and anodic, of a 100 us phase | +0.493%, -0.210% | +0.455%, +0.287% |
+| Edge charge of a phase at code 2, cathodic and anodic | +0.264%, -0.151% | +0.264%, +0.146% |
+| Settling to 5% at codes 1 and 2 | 894 ns, 602 ns | 708 ns, 436 ns |
+
+The edge charge at codes 1 and 2 is reported and not limited. The cathodic edge carries nearly the same charge at every code (about 5.5 pC, against 9.1 pC at code 31), so against a code-1 phase it is 27 times larger than against a code-31 phase. At fast the code-1 anodic current still rises by 0.16% over its phase, which the code-31 row phase_recovery does not see.
+
 ### Timing
 
 | Parameter | Value | Note |
