@@ -103,7 +103,7 @@ CI judges that row at tt. `make working_corners` runs the slow and fast corners,
 | Edge charge of a phase at code 2, cathodic and anodic | +0.264%, -0.151% | +0.264%, +0.146% |
 | Settling to 5% at codes 1 and 2 | 894 ns, 602 ns | 708 ns, 436 ns |
 
-The edge charge at codes 1 and 2 is reported and not limited. The cathodic edge carries nearly the same charge at every code (about 5.5 pC, against 9.1 pC at code 31), so against a code-1 phase it is 27 times larger than against a code-31 phase. At fast the code-1 anodic current still rises by 0.16% over its phase, which the code-31 row phase_recovery does not see.
+The edge charge at codes 1 and 2 is reported and not limited. The cathodic edge carries nearly the same charge at every code (about 5.5 pC, against 9.1 pC at code 31), so against a code-1 phase it is 27 times larger than against a code-31 phase. At fast the code-1 anodic current averaged over its phase is 0.16% above its last 10 us, so it is still falling late in the phase, which the code-31 row phase_recovery does not see.
 
 ### Timing
 
