@@ -86,8 +86,9 @@ save i(vmeas) v(sw_cath) v(sw_anod)
 * ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices; the time steps here are
 * chosen as in the benches without the logic (same figures in the trim bench, 40% fewer points)
 set xtrtol=7
-* stop, written out: start + 35 us + 5 blocks of (5 us + 2 phases) + 3 us
-tran 200n 211.2u
+* stop, written out: start + 35 us + 5 blocks of (5 us + 2 phases) + 7 us, since at codes 1 and
+* 2 the switches open 4.3 us after their requests
+tran 200n 215.2u
 
 * each reading is the last 3 us before its switch opens
 let balance = vector(5)

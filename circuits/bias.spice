@@ -31,6 +31,9 @@ XMHSNK hs nb VSS VSS sg13_lv_nmos w=0.5u l=12u ng=1
 * 1 mV. No level shifter is needed, since the protection device keeps hs under VDD - 0.5 V.
 XMHBST hs nb hbs VSS sg13_lv_nmos w=1.5u l=12u ng=3
 XMHSW hbs BOOST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* hs is pushed up only through the weak sinks, so the boost leg's channel charge, moved as the
+* switch pulls hbs down, lifted it to 1.86 V at fast (start-up bench); 200 fF holds that to tens of mV
+XCHS hs VSS cap_cmim w=11.5u l=11.5u
 
 * vcn, hv diode over lv diode
 * two fingers of the rail reference, 0.25 uA at rest and 1 uA boosted

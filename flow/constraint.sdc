@@ -12,7 +12,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 # (50 ns at most), the comparator and its down-shifter. Every output drives a kit buffer and
 # then a level shifter, a switch or a DAC cell, which must settle inside the clock that
 # follows the output's edge, so the outputs leave half the period outside.
-set controller_inputs [get_ports {rst_n code[*] cath_req anod_req short_req trim_start}]
+set controller_inputs [get_ports {rst_n code[*] cath_req anod_req short_req trim_start any_code}]
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

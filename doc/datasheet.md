@@ -298,7 +298,7 @@ The clock is 1 MHz, with 1 ns of setup uncertainty and 0.1 ns of hold uncertaint
 
 | Ports | Source or load | Input or output delay, max | Min |
 |---|---|---|---|
-| rst_n, code[4:0], cath_req, anod_req, short_req, trim_start | implant controller on the same clock | 400 ns | 0 ns |
+| rst_n, code[4:0], cath_req, anod_req, short_req, trim_start, any_code | implant controller on the same clock | 400 ns | 0 ns |
 | comp_out | comparator, read two clocks after comp_clk rises, timed as one | 300 ns | 0 ns |
 | every output | kit buffer, then a level shifter, switch or DAC cell that must settle inside the next clock | 500 ns | 0 ns |
 
