@@ -281,14 +281,14 @@ simtrode_ctrl is synthesised, placed and routed by the PDK's stock OpenROAD-flow
 
 | Item | Value |
 |---|---|
-| Standard cells, fill excluded | 626 |
-| Flip-flops (sg13g2_dfrbpq_1, asynchronous reset) | 81 |
+| Standard cells, fill excluded | 917 |
+| Flip-flops (sg13g2_dfrbpq_1, asynchronous reset) | 97 |
 | Clock gate (sg13g2_slgcp_1, instantiated in the RTL) | 1 |
-| Clock buffers and dummy loads | 31 and 7 |
-| Hold delay cells (sg13g2_dlygate4sd3_1) | 30 |
-| Cell area | 9,976 um2 |
-| Core | 143 by 140 um, 19,938 um2 |
-| Die, with the power ring | 178 by 178 um |
+| Clock buffers and dummy loads | 29 and 7 |
+| Hold delay cells (sg13g2_dlygate4sd3_1) | 40 |
+| Cell area | 13,710 um2 |
+| Core | 168 by 166 um, 28,022 um2 |
+| Die, with the power ring | 204 by 204 um |
 
 The clock tree behind the clock gate is three buffers deep, so no clock buffer drives more than the Liberty fanout limit of 8. The tree builder's dummy loads (clkload0 to clkload6) are inverters with no output net, which OpenSTA lists as below their minimum capacitance and without parasitics. They are the only drivers the timing script allows to be unannotated.
 
@@ -306,12 +306,12 @@ The clock is 1 MHz, with 1 ns of setup uncertainty and 0.1 ns of hold uncertaint
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| Worst setup slack | 497.48 ns | 498.35 ns |
-| Worst hold slack | 0.306 ns | 0.055 ns |
+| Worst setup slack | 96.55 ns | 97.98 ns |
+| Worst hold slack | 0.347 ns | 0.088 ns |
 
 The routed database has no DRC error left by the detailed router and no antenna violation.
 
-At both corners the worst hold path runs from code[2], with its zero minimum delay, into therm[16], and the flow pads such input paths with delay cells. The setup slack is set by the 500 ns output budget. These figures come from `make flow` at commit 40853a1, in which the stock flow took 171 s of wall time and 175 s of CPU time on one core, and the whole script with both timing sessions 172 s of wall time.
+The flow pads the input paths, whose minimum delay is zero, with delay cells for hold. The setup slack is set by code_ok, which compares the code pins with the searched code in logic alone, so its path runs from the 400 ns input budget to the 500 ns output budget. These figures come from `make flow` (flow/flow.py) on the logic and constraints of commit 82d94bd, in which the stock flow took 260 s of wall time and 264 s of CPU time on one core. The path reports list the recovery checks of rst_n first.
 
 ### Power in idle
 
