@@ -176,6 +176,10 @@ def block_commands(vdd, vstim):
               "* back to the staircase's own circuit",
               *hold(("relec_hold", "rdin_hold", "rprg_hold", *trims), OPEN),
               "alter vtrim dc = 0", "alter vfeed dc = 0",
+              "* from the block sweeps' last solution the staircase's first comparator strobe stopped",
+              "* on a timestep too small at iref_in (tt, extracted core); ngspice's step control for",
+              "* XSPICE circuits takes it",
+              "option trtol=1",
               ""]
     return lines
 
