@@ -268,3 +268,23 @@ At codes 1 and 2, with the DAC and feed armed three clocks ahead, the settling b
 ## Logic gate netlist at rest
 
 The logic grew from 497 to 774 cells with the working-code search. The power bench's operating point of the gate netlist under its `.ic` lines then failed gmin stepping and fell back to source stepping, and each rest state took 8 CPU minutes. With 300 Gohm node shunts in benches/power_logic.sp gmin stepping succeeds and a state takes 3.4 CPU minutes. The shunts add about 0.008 uW to the logic's figure at tt (0.392 against 0.383 uW, hand runs of the power bench's open-state deck at commit 9e684fc).
+
+## Boost leg charge on the rail reference
+
+The first clean-clone run with the boost (commit 79e7655) read a transient LV stress of 1.856 V at fast, across the drain and source of XMHSNK, the sink under the rail reference. As BOOST rises, the switch XMHSW pulls the boost leg's source hbs to ground, and the channel charge that the long leg device XMHBST (three 0.5u/12u fingers) takes up comes partly through its drain, the node hs. That node is held from above only by the source follower XMHPROT and from below only by the weak sinks, so it rose 1.16 V in 0.1 ns and fell back over about 10 ns. A 200 fF cap_cmim from hs to ground holds it, and the start-up bench at fast then read a peak of 1.403 V, across the comparator buffer, as before the boost (schematic, commit 82d94bd). VCN's boost settling lengthened from 3.1 to 3.7 us at fast.
+
+## Timestep too small at iref
+
+With the boost, three decks stopped on "timestep too small" with ngspice naming iref or iref_in: the model bench's staircase after its block sweeps (commit 79e7655), and the power bench's channel deck and two linearity samples at slow (commit 823d398). Two of the stops fell at 0.103 us, at the first comparator strobe. The boost legs' inner nodes (hbs, cnsb and cnlb) float while the boost is low, held by nothing but leakage and the 1 Tohm node shunts. With 300 Gohm shunts, which the function bench already used, the power deck and the failing linearity sample ran through, and the idle figure rose by 0.013 uW. The channel benches now run with 300 Gohm shunts. The model bench also sets trtol=1 for its staircase, which alone took it through. The cause was not traced further than the floating nodes, and a boost leg that parks its inner nodes would remove it.
+
+## Later switch edges in the code sweep
+
+After the code-31 search the trim_low bench pulses at codes 10, 5, 2 and 1 with the lock off. At codes 1 and 2 the switches now open 4.3 us after their requests, so the last anodic phase ended after the deck's stop time and its reading found no edge in every sample (commit 823d398). The deck runs 4 us longer.
+
+## One core deck a mirror
+
+The redrawn source array has 1,065 devices on the RC netlist against the sink's 435, and its operating point took 5 to 8 CPU minutes. With both mirrors in one deck, the planted sink fault paid for the source's operating point at each corner, 42.9 CPU minutes of the core's 61 in the run at commit 79e7655. The core now has one deck a mirror, and the sink deck runs in 16 s at tt.
+
+## any_code in the flow's constraints
+
+The flow's timing sessions stop on an unconstrained input. any_code had no input delay, so the first run with it failed check_setup. It joins the controller's inputs at 400 ns.
