@@ -275,7 +275,7 @@ The first clean-clone run with the boost (commit 79e7655) read a transient LV st
 
 ## Timestep too small at iref
 
-With the boost, three decks stopped on "timestep too small" with ngspice naming iref or iref_in: the model bench's staircase after its block sweeps (commit 79e7655), and the power bench's channel deck and two linearity samples at slow (commit 823d398). Two of the stops fell at 0.103 us, at the first comparator strobe. The boost legs' inner nodes (hbs, cnsb and cnlb) float while the boost is low, held by nothing but leakage and the 1 Tohm node shunts. With 300 Gohm shunts, which the function bench already used, the power deck and the failing linearity sample ran through, and the idle figure rose by 0.013 uW. The channel benches now run with 300 Gohm shunts. The model bench also sets trtol=1 for its staircase, which alone took it through. The cause was not traced further than the floating nodes, and a boost leg that parks its inner nodes would remove it.
+With the boost, three decks stopped on "timestep too small" with ngspice naming iref or iref_in: the model bench's staircase after its block sweeps (commit 79e7655), and the power bench's channel deck and two linearity samples at slow (commit 823d398). Two of the stops fell at 0.103 us, at the first comparator strobe. The boost legs' inner nodes (hbs, cnsb and cnlb) float while the boost is low, held by nothing but leakage and the 1 Tohm node shunts. With 300 Gohm shunts, which the function bench already used, the power deck and one of the two failing linearity samples, rerun by hand, ran through (the other was not rerun), and the channel's idle figure rose by 0.013 uW. The channel benches now run with 300 Gohm shunts. The model bench also sets trtol=1 for its staircase, which alone took it through. The cause was not traced further than the floating nodes, and a boost leg that parks its inner nodes would remove it.
 
 ## Later switch edges in the code sweep
 
