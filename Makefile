@@ -116,8 +116,11 @@ records: rtl extracted
 	rm -rf build/records/n2_offset && mkdir -p build/records/n2_offset
 	cp circuits/*.spice build/records/n2_offset/
 	patch -s -d build/records/n2_offset < benches/records/n2_offset.patch
-	$(SIGNOFF) sim benches/records/n2_offset.toml linearity --corner slow --schematic --samples 0 --at n2_offset=3m --out build/records/n2_offset_run
-	$(SIGNOFF) sim -j 2 benches/records/n2_offset.toml trim_working --corner tt --schematic --samples 0 --at n2_offset=3m,-3m --out build/records/n2_offset_working
+	rm -rf build/records/n2_offset_minus && cp -r build/records/n2_offset build/records/n2_offset_minus
+	sed -i 's/^VOFF n2g DIN 3m$$/VOFF n2g DIN -3m/' build/records/n2_offset_minus/mirror_sink.spice
+	$(SIGNOFF) sim benches/records/n2_offset.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_offset_run
+	$(SIGNOFF) sim benches/records/n2_offset.toml trim_working --corner tt --schematic --samples 0 --out build/records/n2_offset_working
+	$(SIGNOFF) sim -D cells=build/records/n2_offset_minus benches/records/n2_offset.toml trim_working --corner tt --schematic --samples 0 --out build/records/n2_offset_minus_working
 	$(SIGNOFF) sim signoff/simtrode.toml linearity --corner slow --schematic --samples 0 --out build/records/n2_reference_run
 
 # the core's ratios at every code on its RC netlist and on Magic's capacitance-only one, then the
