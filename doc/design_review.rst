@@ -171,12 +171,12 @@ The findings R1 to R12 come from a review of the plan against the specification,
      - At code 1 the untrimmed balance has about 2.3% sigma at tt (2.6% at slow), and the four-bit trim of plus or minus 6% could reach a residual inside 0.6% only for mismatch between -6.2% and +7.0%, leaving about 0.5% of parts at tt and 1% at slow out of reach.
      - Serious
      - A fifth trim group of 32 units and a fifth decision, with the fixed part of PR10 cut to 218 units, for about 12% either way in the same 0.8% steps. The model bench measures the trim table at the feed of each searched code.
-     - ``make montecarlo``: the model's search at codes 31, 10, 5, 2 and 1 at tt, slow and fast over 1,000 draws, printing the share of draws at either end of the trim range and beyond 0.6% at each code (doc/montecarlo.md). ``make records`` searches at codes 10, 5, 2 and 1 with plus and minus 3 mV on N2. Row balance_working_code in CI at tt with 8 samples, ``make working_corners`` at slow and fast.
+     - ``make montecarlo``: the model's search at codes 31, 10, 5, 2 and 1 at tt, slow and fast over 1,000 draws, printing the share of draws at either end of the trim range and beyond 0.6% at each code; none of the draws at any corner or code ended at a range end or beyond 0.6% (model bench on the schematic, commit 0df9a05, doc/montecarlo.md). ``make records`` searches at codes 10, 5, 2 and 1 with plus and minus 3 mV on N2. Row balance_working_code: -0.352% to +0.479% over 8 samples at tt (extracted core, clean-clone run at commit 60d4773), -0.394% to +0.403% at slow and -0.548% to +0.331% at fast (``make working_corners``, commit 8d43e1b).
    * - R33
      - At code 1 the anodic switch closed one clock after the DAC and feed armed, before the PR gate had settled, which leaves about 0.06% of the source charge missing that a static search cannot see.
      - Serious
      - At codes 1 and 2 both switch edges follow the request two clocks later, and the DAC and feed arm three clocks ahead of the switch. The feed waits for a cathodic switch to open.
-     - Settling bench at codes 1 and 2 (row edge_charge_low_codes, reported) and function bench at codes 5 and 1, each after a search at its own code (row function_low_codes). The logic bench checks the lead at every switch edge and the phase widths at code 2.
+     - Settling bench at codes 1 and 2 (row edge_charge_low_codes, reported): the anodic edge carries +0.203% and +0.075% of a 100 us phase at tt, and the cathodic edge +0.502% and +0.275%, nearly the same charge as at code 31 (design notes). Function bench at codes 5 and 1, each after a search at its own code (row function_low_codes): net charge -0.186% and -0.122% at tt (both from the clean-clone run at commit 60d4773). The logic bench checks the lead at every switch edge and the phase widths at code 2.
    * - R34
      - A pulse at a code other than the searched one was flagged only after the logic had taken it, so a controller that dropped its request on the flag still delivered a short phase with no partner.
      - Serious
