@@ -218,7 +218,7 @@ The model bench (`signoff sim signoff/simtrode.toml model --corner tt`) measures
 | sink_input_ua, sink_ratio | N10 against N1 | bench current of 0 to 31 uA into DIN, cathodic switch closed, electrode held at VMID | 10.270 at 1.12 uA, 9.935 at 31.12 uA |
 | sink_rout_mohm | sink output resistance at code 31 | electrode held at VMID - 0.62 V and VMID + 0.31 V, the load's own current taken out | 8.66 Mohm |
 | feed_input_ua, feed_ratio | N2 against N1 | PR gate held at its level for 31 uA, N2's current as the change from N2 off | 1.0259 at 1.12 uA, 0.9943 at 31.12 uA |
-| trim_input_ua, trim_ratio, trim_ratio_half_off | source array at each trim code, half step on and off, at each searched code's feed | the feed of codes 1, 2, 5, 10 and 31 drawn from the PR gate, N2 off, trim code swept (values of the four-bit array) | 10.0128 at the reset code, steps 0.7955 to 0.7957%, half step 0.3978% |
+| trim_input_ua, trim_ratio, trim_ratio_half_off | source array at each trim code, half step on and off, at each searched code's feed | the feed of codes 1, 2, 5, 10 and 31 drawn from the PR gate, N2 off, trim code swept | 10.0127 at the reset code at 31.1 uA and 10.0687 at 1.1 uA, steps 0.7952 to 0.7959% at 31.1 uA and 0.7887 to 0.7994% at 1.1 uA, half step 0.3979% (clean-clone run at commit 60d4773) |
 | source_input_ua, source_ratio | source array at the reset code against its input | 0.1 to 32.1 uA drawn from the PR gate | 10.068 at 1.1 uA, 10.013 at 31.1 uA |
 | source_rout_mohm | source output resistance at code 31 | as for the sink | 38.7 Mohm |
 | comparator_offset_ua | current difference at which the comparator turns | not measured, zero | 0 |
