@@ -171,7 +171,7 @@ The findings R1 to R12 come from a review of the plan against the specification,
      - At code 1 the untrimmed balance has about 2.3% sigma at tt (2.6% at slow), and the four-bit trim of plus or minus 6% could reach a residual inside 0.6% only for mismatch between -6.2% and +7.0%, leaving about 0.5% of parts at tt and 1% at slow out of reach.
      - Serious
      - A fifth trim group of 32 units and a fifth decision, with the fixed part of PR10 cut to 218 units, for about 12% either way in the same 0.8% steps. The model bench measures the trim table at the feed of each searched code.
-     - ``make montecarlo``: the model's search at codes 31, 10, 5, 2 and 1 at tt, slow and fast over 1,000 draws, printing the share of draws at either end of the trim range and beyond 0.6% at each code; none of the draws at any corner or code ended at a range end or beyond 0.6% (model bench on the schematic, commit 0df9a05, doc/montecarlo.md). ``make records`` searches at codes 10, 5, 2 and 1 with plus and minus 3 mV on N2. Row balance_working_code: -0.352% to +0.479% over 8 samples at tt (extracted core, clean-clone run at commit 60d4773), -0.394% to +0.403% at slow and -0.548% to +0.331% at fast (``make working_corners``, commit 8d43e1b).
+     - ``make montecarlo``: the model's search at codes 31, 10, 5, 2 and 1 at tt, slow and fast over 1,000 draws, printing the share of draws at either end of the trim range and beyond 0.6% at each code; none of the draws at any corner or code ended at a range end or beyond 0.6% (model bench on the schematic, commit 0df9a05, doc/montecarlo.md). ``make records`` searches at codes 10, 5, 2 and 1 with plus and minus 3 mV on N2: at code 1 the searches end at trim codes 6 and 25, 7.6% either side of the reset code and outside the old range of plus or minus 6%, and leave -0.059% and +0.229% (trim_working on the schematic at tt, commit aff0b33; every code within 0.34%). Row balance_working_code: -0.352% to +0.479% over 8 samples at tt (extracted core, clean-clone run at commit 60d4773), -0.394% to +0.403% at slow and -0.548% to +0.331% at fast (``make working_corners``, commit 8d43e1b).
    * - R33
      - At code 1 the anodic switch closed one clock after the DAC and feed armed, before the PR gate had settled, which leaves about 0.06% of the source charge missing that a static search cannot see.
      - Serious
