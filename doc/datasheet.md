@@ -363,4 +363,4 @@ The wire resistance moves the sink ratio by at most 0.08% and the source ratio b
 
 `make test` pinned to 2 cores with taskset, at commit 7ae293a (before the model, the flow and the gate netlist joined the run), took 91.6 minutes of wall time and 178 CPU minutes, and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the channel. The other cores were busy with other simulations at the time.
 
-The whole clean-clone `.ci/run` at commit 60d4773, on 8 cores with an empty HOME, took 55.3 minutes of wall time and 304 CPU minutes. signoff/core.toml ended SIGNOFF PASS with both layout faults caught. signoff/simtrode.toml met every row but balance_low_codes and edge_charge, both recorded as out of reach, and caught the switch-body and DAC-unit faults, but ended SIGNOFF FAIL because the planted comparator-polarity patch no longer applied to the five-bit search. The patch was rewritten at commit 567f716, where the logic bench fails with it (49 failures in 40,541 checks), and the faults check was run again alone on that commit (below); the whole `.ci/run` was not repeated. The core's RC runs took 25 CPU minutes of it on two cores, beside the channel's benches on six. The README lists each bench's CPU minutes from that run. The run at commit a4e039a, before the working-code search and the boost, took 23.4 minutes and 136 CPU minutes, and a trim run of that commit took 64 s then against 83 s on this machine now, so part of the rise is the machine's.
+The whole clean-clone `.ci/run` at commit 60d4773, on 8 cores with an empty HOME, took 55.3 minutes of wall time and 304 CPU minutes. signoff/core.toml ended SIGNOFF PASS with both layout faults caught. signoff/simtrode.toml met every row but balance_low_codes and edge_charge, both recorded as out of reach, and caught the switch-body and DAC-unit faults, but ended SIGNOFF FAIL because the planted comparator-polarity patch no longer applied to the five-bit search. The patch was rewritten at commit 567f716, where the logic bench fails with it (49 failures in 40,541 checks), and the faults check was started again alone after it (below); the whole `.ci/run` was not repeated. The faults check alone (`signoff run signoff/simtrode.toml --only faults`) was started on main after that commit: the switch-body fault failed compliance_sink (-67.2% at fast) and the doubled DAC unit failed model_dnl (0.937 LSB), while its clean reference run of the whole specification had not finished when this page was written, so that check has no verdict. The rewritten comparator patch applies to the RTL, and the logic bench fails with it (49 failures), which is what the fault asks of logic_bench. The core's RC runs took 25 CPU minutes of it on two cores, beside the channel's benches on six. The README lists each bench's CPU minutes from that run. The run at commit a4e039a, before the working-code search and the boost, took 23.4 minutes and 136 CPU minutes, and a trim run of that commit took 64 s then against 83 s on this machine now, so part of the rise is the machine's.
