@@ -176,7 +176,7 @@ The findings R1 to R12 come from a review of the plan against the specification,
      - At code 1 the anodic switch closed one clock after the DAC and feed armed, before the PR gate had settled, which leaves about 0.06% of the source charge missing that a static search cannot see.
      - Serious
      - At codes 1 and 2 both switch edges follow the request two clocks later, and the DAC and feed arm three clocks ahead of the switch. The feed waits for a cathodic switch to open.
-     - Settling bench at codes 1 and 2 (row edge_charge_low_codes, reported): the anodic edge carries +0.203% and +0.075% of a 100 us phase at tt, and the cathodic edge +0.502% and +0.275%, nearly the same charge as at code 31 (design notes). Function bench at codes 5 and 1, each after a search at its own code (row function_low_codes): net charge -0.186% and -0.122% at tt (both from the clean-clone run at commit 60d4773). The logic bench checks the lead at every switch edge and the phase widths at code 2.
+     - Settling bench at codes 1 and 2 (row edge_charge_low_codes, reported): the anodic edge carries +0.203% and +0.075% of a 100 us phase at tt, and the cathodic edge +0.502% and +0.275%, nearly the same charge as at code 31 (design notes). Function bench at codes 5 and 1, each after a search at its own code (row function_low_codes): net charge -0.186% and -0.122% at tt (both from the clean-clone run at commit 60d4773). The logic bench checks how far the DAC and feed arm ahead at every switch edge and the phase widths at code 2.
    * - R34
      - A pulse at a code other than the searched one was flagged only after the logic had taken it, so a controller that dropped its request on the flag still delivered a short phase with no partner.
      - Serious

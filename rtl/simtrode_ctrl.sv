@@ -42,7 +42,7 @@ module simtrode_ctrl (
 
   // codes 1 and 2 arm the DAC and the feed three clocks before the switch closes,
   // since the pr gate at 1 uA settles in about 0.3 us per e-fold
-  localparam int LOW_LEAD_CODE = 2;
+  localparam int LATE_SWITCH_CODE = 2;
 
   // VCN and VCP settle to within 5 mV 42 us after the supplies at ss, 1.08 V, 0 C with a
   // 3.0 V rail (2 mV at 46 us), so 64 clocks at 1 MHz leave half as much again
@@ -146,17 +146,17 @@ module simtrode_ctrl (
   // The feed waits for a cathodic phase to open, since it would kick VCN under the sink.
   phase_t requested_ahead [2];
   phase_t due;
-  logic   low_lead, arming;
+  logic   late_switch, arming;
 
-  assign low_lead = pulse_code != 0 && pulse_code <= 5'(LOW_LEAD_CODE);
+  assign late_switch = pulse_code != 0 && pulse_code <= 5'(LATE_SWITCH_CODE);
 
   always_comb
-    if (low_lead)
+    if (late_switch)
       due = requested_ahead[1];
     else
       due = requested;
 
-  assign arming   = low_lead && (drives(requested) || drives(requested_ahead[0])
+  assign arming   = late_switch && (drives(requested) || drives(requested_ahead[0])
                                  || drives(requested_ahead[1]));
 
   // phase sequencing
@@ -205,7 +205,7 @@ module simtrode_ctrl (
                   || (drives(closed) && next_closed == NONE) || arming;
   assign feed_next = next_closed == ANODIC || next_armed == ANODIC
                   || (closed == ANODIC && next_closed == NONE)
-                  || (low_lead && next_closed != CATHODIC
+                  || (late_switch && next_closed != CATHODIC
                       && (requested == ANODIC || requested_ahead[0] == ANODIC
                           || requested_ahead[1] == ANODIC));
 

@@ -66,7 +66,7 @@ module simtrode_ctrl_tb;
   endfunction
 
   // codes 1 and 2 close and open their switches two clocks later, the DAC armed three ahead
-  function automatic int lead(input int value);
+  function automatic int delay(input int value);
     return value == 1 || value == 2 ? 2 : 0;
   endfunction
 
@@ -103,7 +103,7 @@ module simtrode_ctrl_tb;
   bit        tracked [3];
   bit        pending [3];
   int        request_start [3];
-  int        request_lead [3];
+  int        request_delay [3];
   int        lost_clocks [3];
   int        expected_width [3];
   int        open_due [3];
@@ -228,14 +228,14 @@ module simtrode_ctrl_tb;
       check(last.requests[1:0] != 0, "boost on with neither the DAC nor a drive request");
     if (drive(now) && !drive(last)) begin
       snapshot_t armed;
-      armed = history[1 + lead(expected_code)];
+      armed = history[1 + delay(expected_code)];
       check(now.therm == thermometer(expected_code), "therm does not match the latched code");
       check(armed.therm == now.therm, "dac not enabled ahead of the switch");
-      armed = history[2 + lead(expected_code)];
+      armed = history[2 + delay(expected_code)];
       check(armed.boost, "boost not on two clocks ahead of the switch");
       // the feed waits for a cathodic phase just before to open
       if (now.anod)
-        for (int k = 1; k <= 1 + lead(expected_code); k++) begin
+        for (int k = 1; k <= 1 + delay(expected_code); k++) begin
           snapshot_t state;
           state = history[k];
           if (state.cath)
@@ -254,7 +254,7 @@ module simtrode_ctrl_tb;
       bit near_drive, near_anodic;
       snapshot_t state;
 
-      ahead = 1 + lead(expected_code);
+      ahead = 1 + delay(expected_code);
       near_drive = 0;
       near_anodic = 0;
       for (int k = 3 - ahead; k <= 4; k++) begin
@@ -272,7 +272,7 @@ module simtrode_ctrl_tb;
       check(!now.feed, "feed_en on in the cathodic phase");
     if (now.anod)
       check(now.feed && now.therm == thermometer(expected_code), "anodic phase without feed or code");
-    if (now.shorting && !now.conn && lead(expected_code) == 0)
+    if (now.shorting && !now.conn && delay(expected_code) == 0)
       check(now.therm == 0 && !now.feed, "dac on while shorting");
 
     // search outputs, at the code on the pins when it started
@@ -363,18 +363,18 @@ module simtrode_ctrl_tb;
         previous_known = 0;
         if (tracked[s] && !pending[s]) begin
           logic gives_way;
-          int   fall_lead;
+          int   fall_delay;
 
-          // A shorting phase clears the held code as it closes, so its end follows the lead
+          // A shorting phase clears the held code as it closes, so its end follows the delay
           // of the code on the pins.
-          fall_lead         = lead(pulse_code());
+          fall_delay         = delay(pulse_code());
           gives_way         = s == SHORTING_INDEX && taken_now != 0;
           expected_width[s] = cycle - request_start[s] - lost_clocks[s] - int'(gives_way)
-                            + fall_lead - request_lead[s];
+                            + fall_delay - request_delay[s];
 
           // sampled at the next edge, then two stages, and two more at codes 1 and 2
-          open_due[s]       = cycle + 3 + fall_lead - int'(gives_way);
-          close_due[s]      = request_start[s] + 3 + request_lead[s] + lost_clocks[s];
+          open_due[s]       = cycle + 3 + fall_delay - int'(gives_way);
+          close_due[s]      = request_start[s] + 3 + request_delay[s] + lost_clocks[s];
           pending[s]        = expected_width[s] > 0;
           previous_known    = pending[s];
         end
@@ -401,7 +401,7 @@ module simtrode_ctrl_tb;
           pulse_refused = 1;
         if (refused[s] && !asked_now[s]) begin
           refused[s]     = 0;
-          refused_end[s] = cycle + 3 + lead(pulse_code());
+          refused_end[s] = cycle + 3 + delay(pulse_code());
         end
         if (refused[s] || cycle <= refused_end[s]) begin
           check(!closed_now[s], $sformatf("%s closed for a refused request", switch_names[s]));
@@ -414,7 +414,7 @@ module simtrode_ctrl_tb;
       // request rises
       if (asked_now[s] && !asked_last[s]) begin
         request_start[s] = cycle;
-        request_lead[s]  = lead(pulse_code());
+        request_delay[s]  = delay(pulse_code());
         lost_clocks[s]   = 0;
         if (others_now != 0)
           tracked[s] = 0;

@@ -255,7 +255,7 @@ Switching the legs in dips VCN by 7 to 9 mV, since the legs conduct at once whil
 
 ## Feed armed over a cathodic phase
 
-The first cut of the early arming at codes 1 and 2 armed the feed from the undelayed request, so an anodic request one or two clocks after a cathodic one turned the feed on while the cathodic switch was still closed. The logic bench caught it ("feed_en on in the cathodic phase") in its phase-width sequence at code 2. The feed now waits for the cathodic switch to open, which shortens its lead only when the gap between the two requests is under three clocks.
+The first cut of the early arming at codes 1 and 2 armed the feed from the undelayed request, so an anodic request one or two clocks after a cathodic one turned the feed on while the cathodic switch was still closed. The logic bench caught it ("feed_en on in the cathodic phase") in its phase-width sequence at code 2. The feed now waits for the cathodic switch to open, which shortens its head start only when the gap between the two requests is under three clocks.
 
 ## Function bench windows at the low codes
 
