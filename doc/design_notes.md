@@ -288,3 +288,11 @@ The redrawn source array has 1,065 devices on the RC netlist against the sink's 
 ## any_code in the flow's constraints
 
 The flow's timing sessions stop on an unconstrained input. any_code had no input delay, so the first run with it failed check_setup. It joins the controller's inputs at 400 ns.
+
+## Sink output sweep on the boosted bias
+
+With the boosted bias, the model bench at tt found no operating point with the sink at 31 uA and the electrode held straight at VMID - 0.62 V (ngspice named iref_in), while slow and fast passed (model bench, schematic, model branch at commit 428dc1a). The sweep now starts at VMID + 0.31 V and steps down in 0.093 V steps, so each point starts from its neighbour's solution. The output resistance is taken from the end points as before.
+
+## Planted comparator fault after the five-bit search
+
+The clean-clone run at commit 60d4773 ended SIGNOFF FAIL on its faults check alone: the patch of the inverted_comparator fault still named the four-bit trim_code and no longer applied to rtl/simtrode_ctrl.sv, so the fault could not be planted. The patch was written again against the new search (commit 567f716). It applies, and the logic bench fails with it (49 failures in 40,541 checks, Icarus, by hand); the whole `.ci/run` was not repeated after it.
