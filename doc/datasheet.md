@@ -59,7 +59,7 @@ Bring up VDD, VSTIM and IREF in any order and hold rst_n low until all three are
 
 ### Pulses
 
-Requests are sampled on the rising clock edge. A drive request arms the DAC (and, for the anodic phase, the N2 feed) one clock before its switch closes, and the switch opens two clocks after the request falls, so the delivered phase is as long as its request. At codes 1 and 2 both switch edges come two clocks later and the DAC and feed arm three clocks ahead, so that the PR gate, which settles with a time constant of about 0.3 us at 1 uA, has settled when the anodic switch closes. The feed never comes on while the cathodic switch is closed. The VCN chain is boosted from the clock at which a drive request is sampled until the DAC turns off, and through every search. Every change of switch passes through one clock with all switches open. The code is latched at the first drive phase after a shorting phase or reset and held until the next shorting phase, so a code written in the gap between the two phases of a pulse applies to the next pulse. Two drive phases need a gap of at least one clock between their requests; with no gap the later phase loses its first clock to the all-off clock. Two requests high at once are taken as none.
+Requests are sampled on the rising clock edge. A drive request arms the DAC (and, for the anodic phase, the N2 feed) one clock before its switch closes, and the switch opens two clocks after the request falls, so the delivered phase is as long as its request. At codes 1 and 2 both switch edges come two clocks later and the DAC and feed arm three clocks ahead, so that the PR gate, which settles with a time constant of about 0.3 us at 1 uA (a fit to the linearity staircase in the design review, R33), has settled when the anodic switch closes. The feed never comes on while the cathodic switch is closed. The VCN chain is boosted from the clock at which a drive request is sampled until the DAC turns off, and through every search. Every change of switch passes through one clock with all switches open. The code is latched at the first drive phase after a shorting phase or reset and held until the next shorting phase, so a code written in the gap between the two phases of a pulse applies to the next pulse. Two drive phases need a gap of at least one clock between their requests; with no gap the later phase loses its first clock to the all-off clock. Two requests high at once are taken as none.
 
 | State | DAC cells | feed_en | sw_cath | sw_anod | sw_short | test_conn | test_rst |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ A search runs at the code on code[4:0] when it starts, with the electrode shorte
 | 2 | 25 clocks | 145 clocks |
 | 1 | 50 clocks | 270 clocks |
 
-During the search the trim spans -12.8% to +12.0% of the source current in 0.8% steps, and the half step adds 0.4% after it, so that the trim covers the mismatch of N2 against N10 at code 1 (about 2.3% sigma at tt). The source-to-sink ratio drifts by about 0.5% from code 31 to code 1, so a search holds only for the code it ran at. A controller that changes the code must search again at the new code before the next pulse, which code_ok shows low until then. The logic holds one searched code, and a controller that alternates between codes searches at each change. A search at code 31 followed by pulses at the low codes leaves those codes less well balanced (row balance_low_codes, which is not met and is kept to show this). Pulses at the searched code meet the balance at codes 10, 5, 2 and 1 (row balance_working_code).
+During the search the trim spans -12.8% to +12.0% of the source current in 0.8% steps, and the half step adds 0.4% after it, so that the trim covers the mismatch of N2 against N10 at code 1 (2.32% sigma at tt in the model's Monte Carlo, doc/montecarlo.md, schematic, commit 0df9a05). The source-to-sink ratio drifts by about 0.5% from code 31 to code 1 (trim_low bench at tt without mismatch, +0.23% at code 31 and +0.76% at code 1, extracted core, commit 82d94bd), so a search holds only for the code it ran at. A controller that changes the code must search again at the new code before the next pulse, which code_ok shows low until then. The logic holds one searched code, and a controller that alternates between codes searches at each change. A search at code 31 followed by pulses at the low codes leaves those codes less well balanced (row balance_low_codes, which is not met and is kept to show this). Pulses at the searched code meet the balance at codes 10, 5, 2 and 1 (row balance_working_code).
 
 CI judges that row at tt. `make working_corners` runs the slow and fast corners, with the pulse at codes 5 and 1 and the edge charge at codes 1 and 2 beside it (extracted core, rest schematic, commit 8d43e1b, the settling runs at commit 79e7655, whose circuits are the same):
 
