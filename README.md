@@ -133,7 +133,7 @@ The tests, which make the gm/ID tables, draw and extract the core, run pytest, t
 
     make test
 
-In a fresh clone with no build/ on this machine, `make pulse` took 5.4 minutes of wall time at commit ede46dc (beside a CI run), and `make test` 55.3 minutes at commit 60d4773 (the whole `.ci/run` above, which installs nothing more on this machine and then calls it).
+In a fresh clone with no build/ on this machine, `make pulse` took 2.1 minutes of wall time at commit 9106659, and `make test` 55.3 minutes at commit 60d4773 (the whole `.ci/run` above, which installs nothing more on this machine and then calls it).
 
 The drawn core, written to build/layout/ with its picture in doc/core.png, and its capacitance-only netlists with parallel fingers merged, in build/extracted/:
 
