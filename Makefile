@@ -9,7 +9,7 @@ RTL_CELLS = build/rtl/sg13g2_slgcp_1.v $(KIT_VERILOG)/sg13g2_udp.v
 IVERILOG = iverilog -g2012
 CONFIGS = $(wildcard signoff/*.toml)
 RUNS = $(filter-out %.limits.toml,$(CONFIGS))
-CORE_CELLS = mirror_sink mirror_source
+DRAWN_CELLS = mirror_sink mirror_source
 MODEL_RUN ?= build/signoff/simtrode.sim.model
 TRANSISTOR_RUNS ?= build/signoff/simtrode
 
@@ -65,8 +65,8 @@ layout: | $(VENV)
 # Magic's capacitance-only netlists with their parallel fingers merged, which the channel benches
 # simulate; signoff/core.toml extracts its own RC netlists
 extracted: layout
-	$(SIGNOFF) extract -D merged= signoff/simtrode.toml $(CORE_CELLS)
-	for cell in $(CORE_CELLS); do $(PYTHON) -m layout.merge_fingers build/extracted/$$cell.spice || exit 1; done
+	$(SIGNOFF) extract -D merged= signoff/simtrode.toml $(DRAWN_CELLS)
+	for cell in $(DRAWN_CELLS); do $(PYTHON) -m layout.merge_fingers build/extracted/$$cell.spice || exit 1; done
 
 logic: rtl
 	vvp -n build/rtl/simtrode_ctrl_tb.vvp

@@ -1,3 +1,4 @@
+import importlib
 import importlib.util
 import sys
 from pathlib import Path
@@ -9,10 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-from layout.mirror_sink import mirror_sink  # noqa: E402
-
 OUT = Path("build/layout")
-PICTURE = Path("doc/core.png")
+PICTURES = Path("doc")
+
+# every drawn block, each built by the function of its own name in layout/NAME.py
+BLOCKS = ["mirror_sink", "mirror_source", "tg", "level_shifter", "comparator", "dac"]
 
 # drawing order and colours of the picture
 COLOURS = [
@@ -28,29 +30,28 @@ COLOURS = [
 
 
 def builders():
-    yield "mirror_sink", mirror_sink
-    if importlib.util.find_spec("layout.mirror_source") is not None:
-        from layout.mirror_source import mirror_source
-        yield "mirror_source", mirror_source
-    else:
-        print("layout/mirror_source.py not there yet, mirror_source.gds not written", file=sys.stderr)
+    for name in BLOCKS:
+        if importlib.util.find_spec(f"layout.{name}") is None:
+            print(f"layout/{name}.py not there yet, {name}.gds not written", file=sys.stderr)
+            continue
+        yield name, getattr(importlib.import_module(f"layout.{name}"), name)
 
 
-def picture(cells, path):
-    fig, axes = plt.subplots(1, len(cells), figsize=(5 * len(cells), 4), dpi=110, squeeze=False)
-    for axis, cell in zip(axes[0], cells):
-        polygons = cell.get_polygons()
-        for (layer, datatype), colour in COLOURS:
-            points = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
-            if points:
-                axis.add_collection(PolyCollection(points, facecolors=colour, edgecolors="none",
-                                                   alpha=0.6))
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        axis.set_xlim(x0 - 2, x1 + 2)
-        axis.set_ylim(y0 - 2, y1 + 2)
-        axis.set_aspect("equal")
-        axis.set_title(cell.name)
-        axis.set_xlabel("um")
+def picture(cell, path):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    scale = 4 / max(x1 - x0, y1 - y0)
+    size = (max(2.5, (x1 - x0) * scale + 1), max(2.5, (y1 - y0) * scale + 1))
+    fig, axis = plt.subplots(figsize=size, dpi=100)
+    polygons = cell.get_polygons()
+    for (layer, datatype), colour in COLOURS:
+        points = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
+        if points:
+            axis.add_collection(PolyCollection(points, facecolors=colour, edgecolors="none", alpha=0.6))
+    axis.set_xlim(x0 - 2, x1 + 2)
+    axis.set_ylim(y0 - 2, y1 + 2)
+    axis.set_aspect("equal")
+    axis.set_title(cell.name)
+    axis.set_xlabel("um")
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)
@@ -59,15 +60,14 @@ def picture(cells, path):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    cells = []
     for name, build in builders():
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         cell = build(lib)
         lib.write_gds(OUT / f"{name}.gds")
         print(f"wrote {OUT / name}.gds")
-        cells.append(cell)
-    picture(cells, PICTURE)
-    print(f"wrote {PICTURE}")
+        path = PICTURES / f"layout_{name}.png"
+        picture(cell, path)
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":

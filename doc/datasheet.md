@@ -347,7 +347,7 @@ The core is signed off on Magic's RC netlist, every finger its own device, in si
 
 The wire resistance moves the sink ratio by at most 0.08% and the source ratio by at most 0.21% (at code 1, 0.02 uA), which bends the transfer curve by under 0.01 LSB. The target then runs the trim and linearity benches at tt without mismatch on the merged netlist and on the RC netlist. At commit 78af8a3 the merged netlist gave INL 0.148 LSB and DNL 0.150 LSB, and a trimmed balance of +0.231% at trim code 8 (untrimmed -0.172%). The two RC runs of that commit had not finished after 145 CPU minutes each (157 minutes of wall time), against about a minute for the merged ones, and were stopped unfinished, so no RC figure of the channel benches exists yet (open item rc_channel_runs).
 
-![Drawn sink and source mirrors](core.png)
+![Drawn sink mirror](layout_mirror_sink.png) ![Drawn source mirror](layout_mirror_source.png)
 
 ## Verification
 
