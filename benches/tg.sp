@@ -6,7 +6,8 @@ tg block bench: on-resistance at 310 uA either way over the electrode swing, and
 * {vstim}/2, gives the effective gate capacitance on EN and on ENB, the charge drawn through
 * 1 kohm by a full 0 to {vstim} swing of each gate (tg turning on) over {vstim}.
 * Prints ron_ohm (worst of both directions over the sweep), ron_sink_ohm, ron_source_ohm,
-* cgate_en_ff, cgate_enb_ff and cgate_ff (their sum).
+* cgate_en_ff, cgate_enb_ff and cgate_ff (their sum). Two more tg, held off, have one terminal
+* swept 1 V about mid-rail in 1 us: coff_b_ff and coff_a_ff are the charge on B and on A over 1 V.
 .param vdd=1.2 vstim=3.3
 .param itest=310u
 
@@ -31,6 +32,16 @@ renc enc_s enc 1k
 renbc enbc_s enbc 1k
 xcap c c enc enbc vstim 0 tg
 
+* off-state terminal capacitance: one terminal swept 1 V about mid-rail in 1 us, the other held
+voff_en off_en 0 0
+voff_enb off_enb 0 {vstim}
+vhold_a hold_a 0 {vstim/2}
+vsweep_b sweep_b 0 pwl(0 {vstim/2-0.5} 1u {vstim/2-0.5} 2u {vstim/2+0.5})
+xoffb hold_a sweep_b off_en off_enb vstim 0 tg
+vhold_b hold_b 0 {vstim/2}
+vsweep_a sweep_a 0 pwl(0 {vstim/2-0.5} 1u {vstim/2-0.5} 2u {vstim/2+0.5})
+xoffa sweep_a hold_b off_en off_enb vstim 0 tg
+
 .tran 5n 10u
 .meas tran ron_sink_ohm max par('(v(a1)-v(b))/itest') from=0 to=10u
 .meas tran ron_source_ohm max par('(v(b)-v(a2))/itest') from=0 to=10u
@@ -40,4 +51,8 @@ xcap c c enc enbc vstim 0 tg
 .meas tran cgate_en_ff param='abs(qen)/vstim*1e15'
 .meas tran cgate_enb_ff param='abs(qenb)/vstim*1e15'
 .meas tran cgate_ff param='cgate_en_ff + cgate_enb_ff'
+.meas tran qb integ i(vsweep_b) from=1u to=2u
+.meas tran qa integ i(vsweep_a) from=1u to=2u
+.meas tran coff_b_ff param='abs(qb)*1e15'
+.meas tran coff_a_ff param='abs(qa)*1e15'
 .end

@@ -26,7 +26,7 @@ XLS_HALF TRIM_HALF HALF HALFB VDD VSTIM VSS level_shifter
 * electrode and test switches
 XSW_CATH K ELEC CATH CATHB VSTIM VSS tg
 XSW_ANOD S ELEC ANOD ANODB VSTIM VSS tg
-XSW_SHORT ELEC VMID SHORT SHORTB VSTIM VSS tg
+XSW_SHORT VMID ELEC SHORT SHORTB VSTIM VSS tg
 XSW_CONNK K T CONN CONNB VSTIM VSS tg
 XSW_CONNS S T CONN CONNB VSTIM VSS tg
 XSW_RST T VMID RST RSTB VSTIM VSS tg
