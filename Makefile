@@ -80,17 +80,20 @@ pulse: rtl extracted
 	$(SIGNOFF) sim -j 5 signoff/simtrode.toml function --corner tt
 	$(PYTHON) -m simtrode.plot pulse build/signoff/simtrode.sim.function/spec/function doc/pulse.png
 
-# The core's RC runs take about 30 CPU minutes on at most three cores, so they run on two cores
-# beside the channel's benches on the other six rather than before them.
+# The drawn blocks' configurations, each on its RC netlist, run one after another on two cores
+# beside the channel's benches on all eight, so that no core idles once the blocks are done.
+BLOCK_RUNS = $(filter-out signoff/simtrode.toml,$(RUNS))
+
 test: tables rtl gates extracted
 	$(PYTHON) -m pytest -q tests
-	@test -z "$(filter-out signoff/core.toml signoff/simtrode.toml,$(RUNS))" \
-	  || { echo "configurations that make test does not run: $(filter-out signoff/core.toml signoff/simtrode.toml,$(RUNS))"; exit 1; }
 	status=0; \
-	$(SIGNOFF) run -j 2 signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run -j 6 signoff/simtrode.toml || status=1; \
-	wait $$core || status=1; \
-	cat build/core_signoff.log; cat signoff/pending; exit $$status
+	{ blocks=0; for config in $(BLOCK_RUNS); do \
+	    $(SIGNOFF) run -j 2 $$config > build/$$(basename $$config .toml)_signoff.log 2>&1 || blocks=1; \
+	  done; exit $$blocks; } & side=$$!; \
+	$(SIGNOFF) run -j 8 signoff/simtrode.toml || status=1; \
+	wait $$side || status=1; \
+	for config in $(BLOCK_RUNS); do cat build/$$(basename $$config .toml)_signoff.log; done; \
+	cat signoff/pending; exit $$status
 
 # each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
 crossings: rtl extracted
