@@ -296,3 +296,9 @@ With the boosted bias, the model bench at tt found no operating point with the s
 ## Planted comparator fault after the five-bit search
 
 The clean-clone run at commit 60d4773 ended SIGNOFF FAIL on its faults check alone: the patch of the inverted_comparator fault still named the four-bit trim_code and no longer applied to rtl/simtrode_ctrl.sv, so the fault could not be planted. The patch was written again against the new search (commit 567f716). It applies, and the logic bench fails with it (49 failures in 40,541 checks, Icarus, by hand); the whole `.ci/run` was not repeated after it.
+
+The next clean-clone run (commit 83ca21d, 55.4 minutes) ended SIGNOFF FAIL on the same check for another reason. The rewritten patch had lost the lines that open every planted patch and say that it is a deliberate test bug, and signoff refuses a patch without them. Those lines were put back (commit fc3c8b7), and the patch applies to a fresh copy.
+
+## Sparse solver
+
+The channel's benches spend most of their time in the matrix solution and the model evaluations of about 600 MOS instances. Run by hand on one trim sample at tt (schematic blocks, extracted core, commit efa22a7), four runs side by side took 167 s with ngspice's default sparse solver and 126 s with KLU, with the same figures to every printed digit (trim code 16, -0.320897% trimmed). Every configuration now runs ngspice with `klu`. A looser reltol of 1e-3 took 98 s alone and 87 s with KLU, and moved the trimmed figure by 0.00006 percentage points.
