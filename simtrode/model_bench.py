@@ -120,8 +120,21 @@ def hold(names, value):
     return [f"alter {name} = {value}" for name in names]
 
 
+def held_source(vdd, vmid, trims):
+    """Electrode held at mid-rail, DIN held at ground and the feed on: the source array alone."""
+    return [f"alter velec_hold dc = {vmid}", f"alter relec_hold = {HELD}",
+            "alter vcath dc = 0", f"alter vfeed dc = {vdd}", f"alter vanod dc = {vdd}",
+            "alter vdin_hold dc = 0", f"alter rdin_hold = {HELD}", *hold(trims, HELD)]
+
+
+def trim_sweep(code, current):
+    return [f"alter iprg dc = {current:.6g}",
+            f"dc vtrim 0 {2 * TRIM_CODES - 1} 1",
+            f"wrdata source_trim_{code}.txt i(velec_hold) i(vmeas) v(xrig.xch.prg)"]
+
+
 def block_commands(vdd, vstim):
-    """Control lines of the block measurements, all on the staircase's own netlist."""
+    """Control lines of the block measurements but the source trim sweeps below code 31."""
     vmid = f"{vstim / 2:.6g}"
     units = [f"runit{unit}" for unit in range(UNITS)]
     trims = [f"rtrim{bit}" for bit in range(TRIM_BITS + 1)]
@@ -130,63 +143,58 @@ def block_commands(vdd, vstim):
     # straight at the low end, so the sink's sweep walks down to it from the high end
     swing_down = (f"{vstim / 2 + SWING_HIGH:.6g} {vstim / 2 - SWING_LOW:.6g} "
                   f"{-(SWING_LOW + SWING_HIGH) / SWING_STEPS:.6g}")
-    lines = ["set wr_singlescale", "set wr_vecnames",
-             "save i(velec_hold) i(vmeas) i(vdin_hold) i(vprg_hold) v(xrig.xch.din) v(xrig.xch.prg)",
-             f"save {KEEPALIVE}[ids] {KEEPALIVE}[gm] {UNIT_SOURCE}[ids] {UNIT_SOURCE}[gm]",
-             "",
-             "* sink mirror against its input, electrode held at mid-rail",
-             f"alter velec_hold dc = {vmid}", f"alter relec_hold = {HELD}", f"alter vcath dc = {vdd}",
-             "dc iin 0 31u 1u",
-             f"wrdata sink.txt i(velec_hold) i(vmeas) v(xrig.xch.din) {KEEPALIVE}[ids]",
-             "let level = v(xrig.xch.din)[16]", 'set din_level = "$&level"',
-             "alter iin dc = 31u",
-             f"dc velec_hold {swing_down}",
-             "wrdata sink_rout.txt i(velec_hold) i(vmeas)",
-             "alter iin dc = 0",
-             "",
-             "* dac units into a held DIN, one more unit at each code",
-             "alter vdin_hold dc = $din_level", f"alter rdin_hold = {HELD}", *hold(units, HELD),
-             f"dc vcode 0 {UNITS} 1",
-             f"wrdata dac.txt i(vdin_hold) {UNIT_SOURCE}[ids] {UNIT_SOURCE}[gm] {KEEPALIVE}[ids] {KEEPALIVE}[gm]",
-             *hold(units, OPEN),
-             "",
-             "* source array at every trim code with n2 off, fed from the bench at each searched code's feed",
-             "alter vcath dc = 0", f"alter vfeed dc = {vdd}", f"alter vanod dc = {vdd}",
-             "alter vdin_hold dc = 0", *hold(trims, HELD)]
-    for code, current in zip(SEARCHED_CODES, TRIM_INPUTS):
-        lines += [f"alter iprg dc = {current:.6g}",
-                  f"dc vtrim 0 {2 * TRIM_CODES - 1} 1",
-                  f"wrdata source_trim_{code}.txt i(velec_hold) i(vmeas) v(xrig.xch.prg)"]
-    lines += [f"let level = v(xrig.xch.prg)[{RESET_SWEEP}]", 'set prg_level = "$&level"',
-              f"alter vtrim dc = {RESET_SWEEP}",
-              "dc iprg 0.1u 32.1u 1u",
-              "wrdata source_level.txt i(velec_hold) i(vmeas) v(xrig.xch.prg)",
-              f"dc velec_hold {swing}",
-              "wrdata source_rout.txt i(velec_hold) i(vmeas)",
-              "",
-              "* feed into a held pr gate, first with n2 off, then against its input",
-              "alter vanod dc = 0", "alter iprg dc = 0",
-              "alter vprg_hold dc = $prg_level", f"alter rprg_hold = {HELD}",
-              "dc iin 0 0 1",
-              "wrdata feed_off.txt i(vprg_hold)",
-              f"alter rdin_hold = {OPEN}",
-              "dc iin 0 31u 1u",
-              f"wrdata feed.txt i(vprg_hold) v(xrig.xch.din) {KEEPALIVE}[ids]",
-              "",
-              "* back to the staircase's own circuit",
-              *hold(("relec_hold", "rdin_hold", "rprg_hold", *trims), OPEN),
-              "alter vtrim dc = 0", "alter vfeed dc = 0",
-              "* from the block sweeps' last solution the staircase's first comparator strobe stopped",
-              "* on a timestep too small at iref_in (tt, extracted core); ngspice's step control for",
-              "* XSPICE circuits takes it",
-              "option trtol=1",
-              ""]
-    return lines
+    return ["set wr_singlescale", "set wr_vecnames",
+            "save i(velec_hold) i(vmeas) i(vdin_hold) i(vprg_hold) v(xrig.xch.din) v(xrig.xch.prg)",
+            f"save {KEEPALIVE}[ids] {KEEPALIVE}[gm] {UNIT_SOURCE}[ids] {UNIT_SOURCE}[gm]",
+            "",
+            "* sink mirror against its input, electrode held at mid-rail",
+            f"alter velec_hold dc = {vmid}", f"alter relec_hold = {HELD}", f"alter vcath dc = {vdd}",
+            "dc iin 0 31u 1u",
+            f"wrdata sink.txt i(velec_hold) i(vmeas) v(xrig.xch.din) {KEEPALIVE}[ids]",
+            "let level = v(xrig.xch.din)[16]", 'set din_level = "$&level"',
+            "alter iin dc = 31u",
+            f"dc velec_hold {swing_down}",
+            "wrdata sink_rout.txt i(velec_hold) i(vmeas)",
+            "alter iin dc = 0",
+            "",
+            "* dac units into a held DIN, one more unit at each code",
+            "alter vdin_hold dc = $din_level", f"alter rdin_hold = {HELD}", *hold(units, HELD),
+            f"dc vcode 0 {UNITS} 1",
+            f"wrdata dac.txt i(vdin_hold) {UNIT_SOURCE}[ids] {UNIT_SOURCE}[gm] {KEEPALIVE}[ids] {KEEPALIVE}[gm]",
+            *hold(units, OPEN),
+            "",
+            "* source array at every trim code with n2 off, fed at code 31's feed",
+            *held_source(vdd, vmid, trims),
+            *trim_sweep(SEARCHED_CODES[-1], TRIM_INPUTS[-1]),
+            f"let level = v(xrig.xch.prg)[{RESET_SWEEP}]", 'set prg_level = "$&level"',
+            f"alter vtrim dc = {RESET_SWEEP}",
+            "dc iprg 0.1u 32.1u 1u",
+            "wrdata source_level.txt i(velec_hold) i(vmeas) v(xrig.xch.prg)",
+            f"dc velec_hold {swing}",
+            "wrdata source_rout.txt i(velec_hold) i(vmeas)",
+            "",
+            "* feed into a held pr gate, first with n2 off, then against its input",
+            "alter vanod dc = 0", "alter iprg dc = 0",
+            "alter vprg_hold dc = $prg_level", f"alter rprg_hold = {HELD}",
+            "dc iin 0 0 1",
+            "wrdata feed_off.txt i(vprg_hold)",
+            f"alter rdin_hold = {OPEN}",
+            "dc iin 0 31u 1u",
+            f"wrdata feed.txt i(vprg_hold) v(xrig.xch.din) {KEEPALIVE}[ids]"]
 
 
-def deck(env):
-    vdd, vstim = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VSTIM"])
-    netlist, control = staircase_parts()
+def trim_commands(vdd, vstim, code, current):
+    """Control lines of the source trim sweep at one searched code's feed."""
+    trims = [f"rtrim{bit}" for bit in range(TRIM_BITS + 1)]
+    return ["set wr_singlescale", "set wr_vecnames",
+            "save i(velec_hold) i(vmeas) v(xrig.xch.prg)",
+            *held_source(vdd, f"{vstim / 2:.6g}", trims),
+            *trim_sweep(code, current)]
+
+
+def deck(env, control):
+    vdd = float(env["SIGNOFF_VDD"])
+    netlist, _ = staircase_parts()
     return "\n".join(["simtrode model bench: block figures and the linearity staircase on one netlist",
                       f".include {env['SIGNOFF_HEADER']}",
                       f".include {env['SIGNOFF_NETLIST']}",
@@ -194,33 +202,60 @@ def deck(env):
                       *corner_parameters(env["SIGNOFF_HEADER"]),
                       *drives(vdd),
                       ".control",
-                      *block_commands(vdd, vstim),
-                      *electrode_readings(control),
+                      *control,
                       ".endc",
                       ".end", ""])
 
 
 def simulate(env):
+    """The block sweeps, the source trim sweeps below code 31 and the staircase as decks of one
+    netlist, so that they draw the same mismatch, run side by side."""
     folder = Path(env["SIGNOFF_DIR"])
-    return folder, run_ngspice(folder, "model", deck(env))
+    vdd, vstim = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VSTIM"])
+    _, control = staircase_parts()
+    decks = {"blocks": block_commands(vdd, vstim), "staircase": electrode_readings(control)}
+    for code, current in zip(SEARCHED_CODES[:-1], TRIM_INPUTS[:-1]):
+        decks[f"trim_{code}"] = trim_commands(vdd, vstim, code, current)
+    texts = run_decks(folder, {name: deck(env, control) for name, control in decks.items()})
+    return folder, texts["staircase"]
 
 
-def run_ngspice(folder, name, text):
-    """Runs NAME.sp in the bench's folder, keeps NAME.log, and fails on any ngspice error."""
+def run_decks(folder, decks):
+    """Runs every deck of {name: text} at once, one ngspice each; all are stopped if one fails."""
+    runs = {}
+    try:
+        for name, text in decks.items():
+            runs[name] = start_ngspice(folder, name, text)
+        return {name: finish_ngspice(folder, name, run) for name, run in runs.items()}
+    finally:
+        for run in runs.values():
+            if run.poll() is None:
+                run.kill()
+                run.communicate()
+
+
+def start_ngspice(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT)
+        return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
+
+
+def finish_ngspice(folder, name, run):
+    """Waits for NAME.sp, keeps NAME.log, and fails on any ngspice error."""
+    try:
+        text, _ = run.communicate(timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice took more than {TIMEOUT} s") from None
-    text = done.stdout + done.stderr
+        run.kill()
+        run.communicate()
+        raise BenchError(f"ngspice took more than {TIMEOUT} s on {name}.sp") from None
     (folder / f"{name}.log").write_text(text)
     bad = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}): "
+    if run.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {name}.sp (exit {run.returncode}): "
                          + ("; ".join(bad[:4]) or text[-400:]))
     return text
 

@@ -1,25 +1,12 @@
-"""The power bench: the channel and the logic's gate netlist, each simulated apart.
-
-The channel deck (benches/power.sp) gives the power of bias and keep-alive at rest, with every
-switch open and with shorting held, and the supply power of code-31 phases. The logic deck
-(benches/power_logic.sp) runs the flow's synthesised gate netlist on the kit's cell netlists in
-each of the two rest states, with the 1 MHz clock running and its clock gate shut. Both take the
-corner's models and cells from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The idle figure is the
-worse of the two rest states:
-
-    idle_uw = max(open_uw, shorting_uw)
-    STATE_uw = channel in the state (VDD and VSTIM) + logic in it (its own VDD, clock buffer included)
-
-Run by signoff as a command bench; it exits non-zero when a simulation fails or the logic
-leaves its rest state.
-"""
+"""The power bench: the channel and the logic's gate netlist, each simulated apart, idle_uw the
+worse of the two rest states."""
 
 import re
 import sys
 from pathlib import Path
 
 from simtrode import measure
-from simtrode.model_bench import BenchError, corner_parameters, environment, run_ngspice
+from simtrode.model_bench import BenchError, corner_parameters, environment, run_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "benches" / "power.sp"
@@ -34,6 +21,7 @@ READY = "ready"
 OPEN = (READY,)
 SHORTING = (READY, "short_sample", "requested_ahead_0", "requested_ahead_1", "requested_ahead_2",
             "requested_ahead_3", "requested_delayed_0", "requested_delayed_1", "sw_short")
+STATES = (("open", OPEN, 0), ("shorting", SHORTING, 1))
 
 # the kit's reset flip-flops and the node of their slave latch, which follows Q
 FLOPS = {
@@ -130,12 +118,16 @@ def main():
         gates_text = GATES.read_text()
         kit_cells_present(gates_text, env["SIGNOFF_NETLIST"])
 
-        channel = printed(run_ngspice(folder, "channel", compose(CHANNEL, env)), CHANNEL_FIGURES, "power.sp")
-        logic = {}
-        for state, high, shorting in (("open", OPEN, 0), ("shorting", SHORTING, 1)):
+        # the three decks side by side
+        decks = {"channel": compose(CHANNEL, env)}
+        for state, high, shorting in STATES:
             extra = [f".param shorting={shorting}", *rest_state(gates_text, vdd, high)]
-            logic[state] = printed(run_ngspice(folder, f"logic_{state}", compose(LOGIC, env, extra)),
-                                   LOGIC_FIGURES, "power_logic.sp")
+            decks[f"logic_{state}"] = compose(LOGIC, env, extra)
+        texts = run_decks(folder, decks)
+        channel = printed(texts["channel"], CHANNEL_FIGURES, "power.sp")
+        logic = {}
+        for state, _, shorting in STATES:
+            logic[state] = printed(texts[f"logic_{state}"], LOGIC_FIGURES, "power_logic.sp")
             kept_state(state, logic[state], shorting, vdd)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
