@@ -17,7 +17,7 @@ def test_table_rows():
     assert "| gain error | % | -0.5 | 0.3 | 0.9 | ≥ -1, ≤ 1 | pass | tt, slow, 2 mismatch samples each |" in gain
     assert "| leakage | uA | 0.05 | 0.05 | 0.3 | ≤ 0.1 | not met, pending | tt, fast, vstim=3.6 |" in leak
     assert "| reported figure | V | | | | reported | not run |" in spare
-    assert gain.endswith("| amp, abc1234 |")
+    assert gain.endswith("| extracted (capacitance only): stage; schematic: bias | amp, abc1234 |")
 
 
 def test_missing_run():
