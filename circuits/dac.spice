@@ -31,7 +31,21 @@ XU27 OUT EN27 VBP VBPC VDD VSS dac_cell
 XU28 OUT EN28 VBP VBPC VDD VSS dac_cell
 XU29 OUT EN29 VBP VBPC VDD VSS dac_cell
 XU30 OUT EN30 VBP VBPC VDD VSS dac_cell
+.ends
 
-* summing node wiring
-CW OUT VSS 150f
+.subckt dac_cell OUT EN VBP VBPC VDD VSS
+
+* unit source and cascode
+* 4 um2, gm/ID 6.0 at 1 uA/um (lv_pmos tt L 4u), 0.7% sigma from 2.2 mV um; small gate for a small turn-on kick
+XMSRC src VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+* gm/ID 14.3, Vdsat 0.15 (lv_pmos tt L 0.5u)
+XMCAS cas VBPC src VDD sg13_lv_pmos w=1u l=0.5u ng=1
+* switch, minimum length; 1 uA is 3% of the 31 uA/um it carries at |VGS| 0.75 V and |VDS| 0.3 V
+* (lv_pmos tt L 0.13u), so it sits deep in triode and drops a few mV
+XMSW OUT ENB cas VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* enable inverter
+* minimum sizes; 115 and 314 uA/um at full drive (lv tt L 0.13u) give 35 and 47 uA, near-equal edges
+XMINP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMINN ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends

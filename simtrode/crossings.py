@@ -15,7 +15,7 @@ DOC = ROOT / "doc" / "crossings.md"
 
 # bench, and the blocks whose shortest bench it is
 BENCHES = {
-    "compliance": ["bias", "dac_cell", "mirror_sink", "mirror_source"],
+    "compliance": ["bias", "dac", "mirror_sink", "mirror_source"],
     "level_shifter": ["level_shifter"],
     "tg": ["tg"],
     "comparator": ["comparator"],
