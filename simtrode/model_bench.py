@@ -28,7 +28,9 @@ SWING_LOW = 0.62
 SWING_HIGH = 0.31
 SWING_STEPS = 10
 KEEPALIVE = "@n.xrig.xch.xbias.xmkan.nsg13_lv_pmos"
-UNIT_SOURCE = "@n.xrig.xch.xdac.xu0.xmsrc.nsg13_lv_pmos"
+# the drawn DAC's devices carry Magic's names, so a unit's gm/ID is read from the bias reference,
+# the same 1u/4u device at the same 1 uA and gate
+UNIT_SOURCE = "@n.xrig.xch.xbias.xmref.nsg13_lv_pmos"
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|doAnalyses|no such command|"
                     r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
