@@ -104,7 +104,7 @@ RUN ?= build/signoff
 datasheet: | $(VENV)
 	for page in doc/datasheet.md README.md; do \
 	  $(PYTHON) -m simtrode.datasheet $$page $$(git rev-parse --short HEAD) \
-	    signoff/simtrode.toml $(RUN)/simtrode signoff/core.toml $(RUN)/core || exit 1; \
+	    $(foreach config,signoff/simtrode.toml $(BLOCK_RUNS),$(config) $(RUN)/$(basename $(notdir $(config)))) || exit 1; \
 	done
 	$(PYTHON) -m simtrode.plot pulse $(RUN)/simtrode/spec/function doc/pulse.png
 	$(PYTHON) -m simtrode.plot settling $(RUN)/simtrode/spec/settling doc/settling.png
