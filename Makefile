@@ -9,7 +9,7 @@ RTL_CELLS = build/rtl/sg13g2_slgcp_1.v $(KIT_VERILOG)/sg13g2_udp.v
 IVERILOG = iverilog -g2012
 CONFIGS = $(wildcard signoff/*.toml)
 RUNS = $(filter-out %.limits.toml,$(CONFIGS))
-DRAWN_CELLS = mirror_sink mirror_source
+DRAWN_CELLS = mirror_sink mirror_source comparator
 MODEL_RUN ?= build/signoff/simtrode.sim.model
 TRANSISTOR_RUNS ?= build/signoff/simtrode
 
