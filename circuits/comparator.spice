@@ -7,7 +7,7 @@ Xtail tail CLK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
 * two fingers each, drawn ABBA about the tail
 Xinput_p drain_p INP tail VSS sg13_hv_nmos w=4u l=1u ng=2
 Xinput_n drain_n INN tail VSS sg13_hv_nmos w=4u l=1u ng=2
-* half the input's gate area from CLK, which cancels about half of its kick on the input
+* half the input's gate area, whose CLK edge opposes the kick of the input's falling drain
 Xdummy_p CLK INP CLK VSS sg13_hv_nmos w=2u l=1u ng=2
 Xdummy_n CLK INN CLK VSS sg13_hv_nmos w=2u l=1u ng=2
 * 48 uA/um at 1.2 V (hv_nmos tt L 0.45u), regenerating faster than the inputs integrate
@@ -58,8 +58,8 @@ Xkeep_p core_p core_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xkeep_n core_n core_p VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 
 * output
-* 314 and 116 uA/um at 1.2 V (lv_nmos and lv_pmos tt L 0.13u), so 0.74u and 1.12u give about
-* equal drive into the next stage's buffer
+* 314 and 116 uA/um at 1.2 V (lv_nmos and lv_pmos tt L 0.13u), 232 uA down and 130 uA up into
+* the next stage's buffer
 Xout_n OUT core_n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 Xout_p OUT core_n VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 
