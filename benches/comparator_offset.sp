@@ -34,7 +34,7 @@ Cout out 0 10f
 option method=gear reltol=1e-4
 save v(out) v(vdd)
 let stop = 0.1u + 0.5u*41
-tran 0.5n $&stop
+tran 0.5n $&stop 0 10n
 
 * read every decision just before its strobe ends
 let supply = v(vdd)[0]
