@@ -349,6 +349,23 @@ The wire resistance moves the sink ratio by at most 0.08% and the source ratio b
 
 ![Drawn sink mirror](layout_mirror_sink.png) ![Drawn source mirror](layout_mirror_source.png)
 
+The other analog blocks but the bias are drawn too, each by its own script in layout/ and signed off alone on Magic's RC netlist in its own configuration (signoff/tg.toml, signoff/level_shifter.toml, signoff/comparator.toml and signoff/dac.toml), with DRC, LVS, its rows and a planted layout fault. The channel benches simulate every drawn block from its capacitance-only netlist with parallel fingers merged. The bias and the kit buffers that stand in for the logic's outputs are simulated from their schematics, and the Source column of the characteristics table names, for each figure, the blocks that its bench simulated extracted.
+
+| Block | Size | Drawing |
+|---|---|---|
+| tg | 168 um² | HV NMOS of four 5u fingers and HV PMOS of eight 8.5u fingers side by side, B on the inner diffusions |
+| level_shifter | 10.0 by 17.1 um | pull-downs and pull-ups as mirror images about the cell's centre line, LV inverter in its own VDD well, rails through at both sides |
+| comparator | 53.8 by 56.4 um | every matched pair in two fingers a device, ABBA about the centre line, dummies at both ends of each group, each pair's rails side by side between supply shields |
+| dac | 76.4 by 51.6 um | 31 units in a 7 by 5 grid inside a ring of dummies, unit 0 at the centre and each later pair of units point-symmetric about it |
+
+In every switch the channel puts the electrode on B, which the layout places on the inner diffusions, shared by two fingers each (the shorting switch has VMID on A). The electrode side of an open switch then carries 27 to 29 fF against 31 to 33 fF on A (tg bench, RC netlist, tt, slow and fast, commit 6f8aeb8), and the three switches on the electrode are alike. The level shifter's pull-downs are drawn in two fingers each, so that both sides are mirror images; the narrower HV fingers give 6 to 7% more current than the schematic's single fingers, which LVS merges.
+
+In the comparator both nodes of every pair get only end diffusions and alike wiring, and on the extracted netlist their capacitances agree within 0.03 fF (drain_p 40.79 fF, drain_n 40.78 fF). The drawing alone gives a trip point of -0.15 mV at tt and slow and -0.25 mV at fast (comparator_offset, RC netlist, no mismatch, commit bac6d3f), against a limit of 1 mV, which is 1/800 of a trim step. The wiring slows a decision from 1.1 to 7.3 ns at tt, still small against the 1 us clock. The CLKB port is drawn as a labelled stub, because no device of the schematic uses it.
+
+The DAC's units are ordered so that every partial sum of the thermometer sequence has its centroid at the array's centre after every odd code and half a unit pair from it after every even code. Counted in units of one edge unit's gradient error, the worst partial-sum error is 1.0 for a linear gradient in x or y and 0.90 for a quadratic one, against 1.81 and 8.69 for the same units placed row by row. Every rail is fed from trunks at both ends of the array, and each enable has its own metal 3 track to the array's lower edge. Without mismatch the drawn array reads a DNL of 0.0004 LSB and an INL of 0.003 LSB at every corner (dac bench, RC netlist, commit fea2a3f). Its OUT node carries 159 fF of wiring, against the 150 fF that the schematic estimated.
+
+![Drawn electrode switch](layout_tg.png) ![Drawn level shifter](layout_level_shifter.png) ![Drawn comparator](layout_comparator.png) ![Drawn DAC](layout_dac.png)
+
 ## Verification
 
 `make test` draws and extracts the core, runs pytest, and then `signoff run` on signoff/core.toml (the drawn mirrors: DRC, LVS, two block rows on the RC netlist and two planted layout faults) and on signoff/simtrode.toml (every bench at tt, slow and fast, with 8 mismatch samples where matching matters, and three planted faults). The faults are a slip that a designer could make in each domain, each caught by a row.
