@@ -46,18 +46,26 @@ build/rtl/simtrode_ctrl_reset_tb.vvp: tb/simtrode_ctrl_reset_tb.sv rtl/simtrode_
 	$(IVERILOG) -s simtrode_ctrl_reset_tb -o $@ tb/simtrode_ctrl_reset_tb.sv rtl/simtrode_ctrl.sv $(RTL_CELLS)
 
 # the logic synthesised by the kit's OpenROAD flow (its synthesis step alone, as the flow bench
-# runs it) and written as a SPICE subcircuit of the kit's cells, for the power bench
+# runs it) and written as a SPICE subcircuit of the kit's cells by Yosys's write_spice, for the
+# power bench
 FLOW_HOME ?= /opt/orfs/flow
 SYNTH_NETLIST = build/gates/results/ihp-sg13g2/simtrode_ctrl/base/1_2_yosys.v
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 gates: build/gates/simtrode_ctrl.spice
 
+# Yosys cannot parse the kit's cell models (ifnone in specify, unnamed primitive instances), so it
+# reads them cut down to their ports. write_spice writes the top module's cells bare, without
+# .SUBCKT, so the top attribute that the synthesis and hierarchy set is taken off first.
 build/gates/simtrode_ctrl.spice: rtl/simtrode_ctrl.sv flow/config.mk flow/constraint.sdc simtrode/gates.py | $(VENV)
 	rm -rf build/gates && mkdir -p build/gates
 	MAKEFLAGS= $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/gates \
 	  NUM_CORES=1 synth > build/gates/synth.log 2>&1 || { tail -20 build/gates/synth.log; exit 1; }
-	$(PYTHON) -m simtrode.gates $(SYNTH_NETLIST) $(KIT_SPICE) $@
+	grep -E '^\s*(module|input|output|inout|endmodule)\b' $(KIT_VERILOG)/sg13g2_stdcell.v > build/gates/cells.v
+	yosys -q -l build/gates/write_spice.log -p 'read_verilog -lib build/gates/cells.v; read_verilog $(SYNTH_NETLIST)' \
+	  -p 'hierarchy -check -top simtrode_ctrl; setattr -mod -unset top simtrode_ctrl' \
+	  -p 'write_spice -neg VSS -pos VDD -nc_prefix open_ build/gates/simtrode_ctrl.yosys.spice'
+	$(PYTHON) -m simtrode.gates build/gates/simtrode_ctrl.yosys.spice build/gates/cells.v $(KIT_SPICE) $@
 
 layout: | $(VENV)
 	$(PYTHON) -m layout.core

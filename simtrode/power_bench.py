@@ -15,12 +15,12 @@ GATES = ROOT / "build" / "gates" / "simtrode_ctrl.spice"
 LOGIC_INSTANCE = "xlogic"
 READY = "ready"
 
-# the flip-flops set in each rest state after the hold-off, named by their Q nets; a held
-# short_req also sets its sampler, both stages of the request pipeline and the delayed request
-# (SHORTING is 3) and sw_short
+# the flip-flops set in each rest state after the hold-off, named by their Q nets as write_spice
+# writes them (requested_ahead[0] as requested_ahead_0_); a held short_req also sets its sampler,
+# both stages of the request pipeline and the delayed request (SHORTING is 3) and sw_short
 OPEN = (READY,)
-SHORTING = (READY, "short_sample", "requested_ahead_0", "requested_ahead_1", "requested_ahead_2",
-            "requested_ahead_3", "requested_delayed_0", "requested_delayed_1", "sw_short")
+SHORTING = (READY, "short_sample", "requested_ahead_0_", "requested_ahead_1_", "requested_ahead_2_",
+            "requested_ahead_3_", "requested_delayed_0_", "requested_delayed_1_", "sw_short")
 STATES = (("open", OPEN, 0), ("shorting", SHORTING, 1))
 
 # the kit's reset flip-flops and the node of their slave latch, which follows Q

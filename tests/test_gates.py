@@ -11,30 +11,35 @@ CASES = Path(__file__).parent / "cases" / "gates"
 
 
 def convert(name):
-    return gates.convert((CASES / name).read_text(), (CASES / "cells.spice").read_text())
+    return gates.convert(*((CASES / file).read_text() for file in (name, "cells.v", "cells.spice")))
 
 
 def test_ports_bit_by_bit_then_supplies():
-    text, counts = convert("netlist.v")
+    text, counts = convert("netlist.spice")
     subckt = next(line for line in text.splitlines() if line.startswith(".subckt"))
-    assert subckt.split() == [".subckt", "tiny", "clk", "rst_n", "a_0", "a_1", "y", "q", "VDD", "VSS"]
-    assert counts == {"sg13g2_nand2_1": 2, "sg13g2_dfrbpq_1": 1}
+    assert subckt.split() == [".subckt", "tiny", "clk", "rst_n", "en", "a.0", "a.1", "y", "q", "z", "VDD", "VSS"]
+    assert counts == {"sg13g2_nand2_1": 2, "sg13g2_dfrbpq_1": 1, "sg13g2_slgcp_1": 1}
 
 
-def test_pins_in_the_cells_order_with_assigns_and_constants():
-    text, _ = convert("netlist.v")
-    instances = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("X")}
-    # nand2: Y A B VDD VSS
-    assert instances["Xn1"] == ["n000", "a_0", "a_1", "VDD", "VSS", "sg13g2_nand2_1"]
-    assert instances["Xn2"] == ["y", "n000", "VDD", "VDD", "VSS", "sg13g2_nand2_1"]
-    # the flip-flop's Q is the port q, joined to it by the assign: Q CLK D RESET_B VDD VSS
-    assert instances["Xstate__DFF_PN0"] == ["q", "clk", "y", "rst_n", "VDD", "VSS", "sg13g2_dfrbpq_1"]
+def test_pins_in_the_subcircuits_order_with_supplies():
+    text, _ = convert("netlist.spice")
+    elements = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line[:1] in "XV"}
+    # nand2: Y A B VDD VSS, its B tied high
+    assert elements["X2"] == ["y", "_000_", "VDD", "VDD", "VSS", "sg13g2_nand2_1"]
+    # the clock gate's model has GATE before CLK, its subcircuit GCLK CLK GATE SCE VDD VSS
+    assert elements["X1"] == ["gated", "clk", "en", "VSS", "VDD", "VSS", "sg13g2_slgcp_1"]
+    assert elements["X0"] == ["state_0_", "gated", "y", "rst_n", "VDD", "VSS", "sg13g2_dfrbpq_1"]
+    # assigns stay 0 V sources
+    assert elements["V0"] == ["state_0_", "q", "DC", "0"]
+    assert elements["V1"] == ["VSS", "z", "DC", "0"]
 
 
 @pytest.mark.parametrize("case, message", [
-    ("unknown_cell.v", "sg13g2_inv_9 is not in the kit's cell netlists"),
-    ("open_pin.v", "leaves pin B open"),
-    ("constant_port.v", "ports tied to a constant"),
+    ("unknown_cell.spice", "sg13g2_inv_9 is not in the kit's cell netlists"),
+    ("open_pin.spice", "leaves pin B open"),
+    ("pin_count.spice", "has 2 nodes for 3 pins"),
+    ("top_module.spice", "outside a subcircuit"),
+    ("case_fold.spice", "Net1 and net1 are one node"),
 ])
 def test_netlists_it_cannot_read_fail_clearly(case, message):
     with pytest.raises(gates.GatesError, match=message):
@@ -42,47 +47,47 @@ def test_netlists_it_cannot_read_fail_clearly(case, message):
 
 
 FLOPS = "\n".join([
-    "Xready__DFF_PN0 ready gated_clk n003 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xtrim_3___DFFE_PN1P n004 gated_clk n035 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xshort_sample__DFF_PN0 short_sample clk short_req rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xrequested_ahead_0___DFF_PN0 requested_ahead_0 gated_clk n020 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xrequested_ahead_1___DFF_PN0 requested_ahead_1 gated_clk n021 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xrequested_ahead_2___DFF_PN0 requested_ahead_2 gated_clk n022 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xrequested_ahead_3___DFF_PN0 requested_ahead_3 gated_clk n023 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xrequested_delayed_0___DFF_PN0 requested_delayed_0 gated_clk n010 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xrequested_delayed_1___DFF_PN0 requested_delayed_1 gated_clk n011 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xsw_short__DFFE_PN0P sw_short gated_clk n012 rst_n VDD VSS sg13g2_dfrbpq_1",
-    "Xn553 n082 ready VDD VSS sg13g2_inv_1",
+    "X12 ready clk _0003_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X3 trim_code.3 gated_clk _0014_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X40 short_sample clk short_req rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X69 requested_ahead_0_ gated_clk requested_ahead_2_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X68 requested_ahead_1_ gated_clk requested_ahead_3_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X67 requested_ahead_2_ gated_clk requested_0_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X66 requested_ahead_3_ gated_clk requested_1_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X70 requested_delayed_0_ gated_clk _0020_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X71 requested_delayed_1_ gated_clk _0021_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X88 sw_short gated_clk _0012_ rst_n VDD VSS sg13g2_dfrbpq_1",
+    "X553 _0082_ ready VDD VSS sg13g2_inv_1",
 ])
 
 
 def test_open_state_sets_ready_alone():
     assert power_bench.rest_state(FLOPS, 1.2) == [
-        ".ic v(xlogic.xready__dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xtrim_3___dffe_pn1p.net5)=0",
-        ".ic v(xlogic.xshort_sample__dff_pn0.net5)=0",
-        ".ic v(xlogic.xrequested_ahead_0___dff_pn0.net5)=0",
-        ".ic v(xlogic.xrequested_ahead_1___dff_pn0.net5)=0",
-        ".ic v(xlogic.xrequested_ahead_2___dff_pn0.net5)=0",
-        ".ic v(xlogic.xrequested_ahead_3___dff_pn0.net5)=0",
-        ".ic v(xlogic.xrequested_delayed_0___dff_pn0.net5)=0",
-        ".ic v(xlogic.xrequested_delayed_1___dff_pn0.net5)=0",
-        ".ic v(xlogic.xsw_short__dffe_pn0p.net5)=0",
+        ".ic v(xlogic.x12.net5)=1.2",
+        ".ic v(xlogic.x3.net5)=0",
+        ".ic v(xlogic.x40.net5)=0",
+        ".ic v(xlogic.x69.net5)=0",
+        ".ic v(xlogic.x68.net5)=0",
+        ".ic v(xlogic.x67.net5)=0",
+        ".ic v(xlogic.x66.net5)=0",
+        ".ic v(xlogic.x70.net5)=0",
+        ".ic v(xlogic.x71.net5)=0",
+        ".ic v(xlogic.x88.net5)=0",
     ]
 
 
 def test_shorting_state_sets_the_held_request():
     assert power_bench.rest_state(FLOPS, 1.2, power_bench.SHORTING) == [
-        ".ic v(xlogic.xready__dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xtrim_3___dffe_pn1p.net5)=0",
-        ".ic v(xlogic.xshort_sample__dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xrequested_ahead_0___dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xrequested_ahead_1___dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xrequested_ahead_2___dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xrequested_ahead_3___dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xrequested_delayed_0___dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xrequested_delayed_1___dff_pn0.net5)=1.2",
-        ".ic v(xlogic.xsw_short__dffe_pn0p.net5)=1.2",
+        ".ic v(xlogic.x12.net5)=1.2",
+        ".ic v(xlogic.x3.net5)=0",
+        ".ic v(xlogic.x40.net5)=1.2",
+        ".ic v(xlogic.x69.net5)=1.2",
+        ".ic v(xlogic.x68.net5)=1.2",
+        ".ic v(xlogic.x67.net5)=1.2",
+        ".ic v(xlogic.x66.net5)=1.2",
+        ".ic v(xlogic.x70.net5)=1.2",
+        ".ic v(xlogic.x71.net5)=1.2",
+        ".ic v(xlogic.x88.net5)=1.2",
     ]
 
 
@@ -90,7 +95,7 @@ def test_rest_state_refuses_unknown_state():
     with pytest.raises(BenchError, match="not one"):
         power_bench.rest_state("Xa n1 clk d rst VDD VSS sg13g2_dfrbpq_1", 1.2)
     with pytest.raises(BenchError, match="'sw_short', not one"):
-        power_bench.rest_state(FLOPS.replace("sw_short gated_clk", "n013 gated_clk"), 1.2,
+        power_bench.rest_state(FLOPS.replace("sw_short gated_clk", "_0013_ gated_clk"), 1.2,
                                power_bench.SHORTING)
     with pytest.raises(BenchError, match="sg13g2_dlhq_1"):
         power_bench.rest_state("Xready ready clk d rst VDD VSS sg13g2_dfrbpq_1\n"

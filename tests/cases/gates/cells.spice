@@ -1,7 +1,9 @@
-* Test input written for tests/test_gates.py: three cells in the kit's pin order style.
+* Test input written for tests/test_gates.py: four cells in the kit's pin order.
 .subckt sg13g2_inv_1 Y A VDD VSS
 .ends
 .subckt sg13g2_nand2_1 Y A B VDD VSS
 .ends
 .subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_slgcp_1 GCLK CLK GATE SCE VDD VSS
 .ends
