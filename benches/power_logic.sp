@@ -1,19 +1,11 @@
 simtrode logic at rest: the flow's synthesised gate netlist on the kit's cell netlists
-* Run by the power bench (simtrode/power_bench.py) beside benches/power.sp, which holds the
-* channel, once with all switches open and once with shorting held (shorting=1, short_req
-* high). The logic starts in the rest state after the hold-off. The power bench writes that
-* state as .ic lines on each flip-flop's slave latch, from the gate netlist: every flip-flop at
-* its reset state and ready set, and for shorting held also short_sample, sw_short and both bits
-* of requested_delayed and of each stage of requested_ahead (the SHORTING code), which a held
-* short_req leaves set. The first 10
-* clocks after reset, with the clock gate open, took 332 CPU seconds here, so the 64 hold-off
-* clocks would take about 35 CPU minutes. At rest the clock gate stays shut, so only the request
-* samplers and the clock gate's latch see the 1 MHz clock. The logic bench and the reset test
-* show the RTL reaching both states.
+* The logic starts in its rest state after the hold-off from .ic lines, which the power bench
+* writes on each flip-flop's slave latch, because simulating the 64 hold-off clocks would take
+* about 35 CPU minutes (the first 10 clocks, with the clock gate open, took 332 CPU seconds).
 .param vdd=1.2 shorting=0
-* With the project's 1 Tohm node shunts the operating point under the .ic lines failed gmin
-* stepping and needed source stepping, and a state took 8 CPU minutes; 300 Gohm shunts halve
-* that and add about 0.01 uW of shunt current to the logic's figure at tt.
+* The node shunts are 300 Gohm, not the project's 1 Tohm, since with 1 Tohm the operating point
+* under the .ic lines failed gmin stepping and a state took twice as long (8 CPU minutes). They
+* add about 0.01 uW to the logic's figure at tt.
 .option rshunt=3e11
 .include $ROOT/build/gates/simtrode_ctrl.spice
 
