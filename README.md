@@ -4,12 +4,12 @@ simtrode is one biphasic current-stimulator channel for a retinal implant on IHP
 
 Precision sits in thin-oxide sg13_lv mirrors, and thick-oxide sg13_hv cascodes take the high drain voltage only at the outputs. The source-side LV PMOS mirror sits in an n-well tied to the stimulus rail, fed from the sink side through an HV cascode. The core runs from 1.08 to 1.32 V and the stimulus rail from 3.0 to 3.6 V, over 0 to 70 C.
 
-The sink and source mirrors (the core) are drawn by a gdstk script, common-centroid with dummies. The core is signed off on Magic's netlist with wire resistance, and every channel bench simulates it from Magic's capacitance-only netlist, with parallel fingers merged. The DAC, bias, level shifters, switches and comparator are simulated from their schematics.
+Every analog block but the bias is drawn by a gdstk script: the sink and source mirrors (the core), the DAC array, the comparator, the electrode and test switches and the level shifter, matched parts common-centroid or interdigitated with dummies. Each drawn block is signed off alone on Magic's netlist with wire resistance, and every channel bench simulates it from Magic's capacitance-only netlist, with parallel fingers merged. The bias and the kit buffers that stand in for the logic's outputs are simulated from their schematics.
 
 ## Block diagram
 
 ```
- IREF 1 uA -> bias --VBP/VBPC--> dac (31 x dac_cell, 1 uA, LV PMOS on VDD)
+ IREF 1 uA -> bias --VBP/VBPC--> dac (31 units, 1 uA, LV PMOS on VDD)
                |                    | code x 1 uA
                | keep-alive 100 nA  v
                +-----------> mirror_sink  N1 (self-cascoded diode) --+-- N10 x10 -- HV cascode --> K -- tg cathodic --+
@@ -135,7 +135,7 @@ The tests, which make the gm/ID tables, draw and extract the core, run pytest, t
 
 In a fresh clone with no build/ on this machine, `make pulse` took 2.1 minutes of wall time at commit 9106659, and `make test` 55.3 minutes at commit 60d4773 (the whole `.ci/run` above, which installs nothing more on this machine and then calls it).
 
-The drawn core, written to build/layout/ with its picture in doc/core.png, and its capacitance-only netlists with parallel fingers merged, in build/extracted/:
+The drawn blocks, written to build/layout/ with a picture of each in doc/layout_NAME.png, and their capacitance-only netlists with parallel fingers merged, in build/extracted/:
 
     make layout
     make extracted
@@ -160,7 +160,7 @@ The logic through the PDK's stock OpenROAD flow (ihp-sg13g2), timed at the slow 
 
     make flow
 
-The logic's gate netlist for the power bench: the flow's synthesis step alone, written by simtrode/gates.py as a subcircuit of the kit's cells in build/gates/simtrode_ctrl.spice (`make test` and the power bench build it):
+The logic's gate netlist for the power bench: the flow's synthesis step alone, written by Yosys's write_spice as a subcircuit of the kit's cells in build/gates/simtrode_ctrl.spice, with simtrode/gates.py adding the supplies and putting each instance's pins in its subcircuit's order (`make test` and the power bench build it):
 
     make gates
 

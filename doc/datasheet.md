@@ -321,7 +321,7 @@ The flow pads the input paths, whose minimum delay is zero, with delay cells for
 
 ### Power in idle
 
-The idle figure of the power bench is the worse of two rest states, every switch open and shorting held (short_req high, sw_short closed), each the channel's power plus the logic's. `make gates` runs the stock flow's synthesis step alone, with the configuration of the flow above, and simtrode/gates.py writes its netlist (774 cells of 38 kinds, 97 of them flip-flops, at commit 82d94bd) as a subcircuit of the kit's cell netlists. A deck of its own (benches/power_logic.sp) runs it once for each state on the corner's models, on its own supply, with the 1 MHz clock driven through a kit buffer on that supply. It starts in the state after the hold-off, set by `.ic` on each flip-flop's slave latch. Every flip-flop is at its reset state with `ready` high, and with shorting held the short request's sampler, both stages of the request pipeline, both bits of the delayed request and sw_short are high as well. The deck runs with 300 Gohm node shunts, which add about 0.01 uW to the logic's figure (design notes). Clocking the netlist through the 64-clock hold-off instead would take about 35 CPU minutes (from a hand deck of the gate netlist at tt, commit 5ae1fee, in the design notes). Over two clock periods the clock gate stays shut, and the bench fails if it opens, if `ready` falls or if sw_short leaves its state. The channel deck (benches/power.sp) reads the open state from 20 to 30 us and shorting held from 60 to 70 us, 5 us after the short switch closes behind a code-31 pulse. In both states the boost is low, so the VCN chain runs at its rest current of 0.25 uA.
+The idle figure of the power bench is the worse of two rest states, every switch open and shorting held (short_req high, sw_short closed), each the channel's power plus the logic's. `make gates` runs the stock flow's synthesis step alone, with the configuration of the flow above, and Yosys's write_spice writes its netlist (774 cells of 38 kinds, 97 of them flip-flops, at commit 82d94bd) as a subcircuit of the kit's cell netlists. Yosys reads the kit's cell models cut down to their ports, since it cannot parse their specify blocks, and simtrode/gates.py adds the supplies and takes each instance's pins by name, because the clock gate's model lists GATE before CLK while its subcircuit has CLK first. A deck of its own (benches/power_logic.sp) runs it once for each state on the corner's models, on its own supply, with the 1 MHz clock driven through a kit buffer on that supply. It starts in the state after the hold-off, set by `.ic` on each flip-flop's slave latch. Every flip-flop is at its reset state with `ready` high, and with shorting held the short request's sampler, both stages of the request pipeline, both bits of the delayed request and sw_short are high as well. The deck runs with 300 Gohm node shunts, which add about 0.01 uW to the logic's figure (design notes). Clocking the netlist through the 64-clock hold-off instead would take about 35 CPU minutes (from a hand deck of the gate netlist at tt, commit 5ae1fee, in the design notes). Over two clock periods the clock gate stays shut, and the bench fails if it opens, if `ready` falls or if sw_short leaves its state. The channel deck (benches/power.sp) reads the open state from 20 to 30 us and shorting held from 60 to 70 us, 5 us after the short switch closes behind a code-31 pulse. In both states the boost is low, so the VCN chain runs at its rest current of 0.25 uA.
 
 | State | Channel, VDD | Channel, VSTIM | Logic | Total |
 |---|---|---|---|---|

@@ -301,4 +301,22 @@ The next clean-clone run (commit 83ca21d, 55.4 minutes) ended SIGNOFF FAIL on th
 
 ## Sparse solver
 
-The channel's benches spend most of their time in the matrix solution and the model evaluations of about 600 MOS instances. Run by hand on one trim sample at tt (schematic blocks, extracted core, commit efa22a7), four runs side by side took 167 s with ngspice's default sparse solver and 126 s with KLU, with the same figures to every printed digit (trim code 16, -0.320897% trimmed). Every configuration now runs ngspice with `klu`. A looser reltol of 1e-3 took 98 s alone and 87 s with KLU, and moved the trimmed figure by 0.00006 percentage points.
+The channel's benches spend most of their time in the matrix solution and the model evaluations of about 600 MOS instances. Run by hand on one trim sample at tt (schematic blocks, extracted core, commit efa22a7), four runs side by side took 167 s with ngspice's default sparse solver and 126 s with KLU, with the same figures to every printed digit (trim code 16, -0.320897% trimmed). Every configuration now runs ngspice with `klu`. A looser reltol of 1e-3 took 98 s alone and 87 s with KLU, and moved the trimmed figure by 0.00006 percentage points, but in a trial of trim_working and linearity at tt with two samples one trim_working sample stopped on "timestep too small" at 297.5 us and the linearity INL moved from 0.142 to 0.160 LSB, so reltol stays at 1e-4. On those two benches KLU saved 12 to 15% of the CPU time.
+
+## Model and power benches on the critical path
+
+In the clean-clone run at commit 83ca21d the spec check took 42 minutes and the faults check 13 more, most of it one model-bench run for the doubled-unit fault, a single ngspice process of 12.7 CPU minutes. The model bench now writes its block sweeps, the source trim sweeps at codes 1, 2, 5 and 10 and the staircase as six decks of one netlist, which draw the same mismatch, and runs them side by side; the power bench does the same with its channel deck and its two logic decks. The model bench at tt then took 1.6 minutes of wall time against 9.8, with the same block figures (model_dnl 0.0332 LSB; model bench at tt, whole at commit 3f3a889 and split as at commit b5a710e).
+
+## The drawn blocks
+
+The first comparator drawing ran its CLK rail beside drain_p and not drain_n (6.3 against 2.2 fF), and its trip point on the RC netlist was beyond +20 mV against +0.05 mV on the schematic. A CLK rail on both sides of the drain pair took it to 3.5 mV, adjacent tracks between supply shields for every pair to 2.5 mV, dummies between the matched groups to 1 to 2 mV, and straps that reach the farther of each pair's two rails, so that both nodes carry the same wire, to -0.15 mV. The matched devices were split into two fingers (ng=2, same w and l) for the ABBA order, which moved no decision and the schematic delay from 1.11 to 1.09 ns. One pSD over each group of PMOS islands removed 13 pSD.b notches, and INP, INN and OUT got labels on their metal 2 rails after LVS found none.
+
+The first DAC drawing enclosed the inverter PMOS in pSD by 0.18 um, and DRC refused 62 gates (pSD.i asks 0.30 um around a thin-oxide PMOS gate). Mirroring every other row to share rails broke the point symmetry of the unit positions with an odd number of rows, so every row faces the same way and the OUT rail runs on metal 2 over the next row's tap. The model bench read one unit's gm/ID by the schematic's path to XU0's source, which the extracted array does not have, so it reads the bias reference, the same 1u/4u device at the same 1 uA.
+
+The level shifter's bench loads it with a tg. Listing that tg as a cell with no layout in signoff/level_shifter.toml made signoff judge the row on the schematic, so the tg's schematic comes in through the configuration's spice include and the row is judged on the drawn shifter.
+
+With the switch drawn, the planted switch-body fault, which patched only the schematic, no longer matched the extraction and could not run (clean-clone run at commit e031026). It now ties the PMOS body to VSS in the drawing as well and rebuilds the extracted netlists, and compliance_sink reads -65.5% with it at tt (by hand, in a patched copy).
+
+## Gate netlist from write_spice
+
+The power bench's gate netlist is now written by Yosys's write_spice. Yosys 0.69 cannot read the kit's cell models, which stop it on ifnone and conditional paths in their specify blocks and on unnamed primitive instances, so it reads them cut down to their port lines. Their pin order also differs from the cells' subcircuits for sg13g2_slgcp_1 (GATE before CLK), so simtrode/gates.py takes each instance's pins by name and adds the supplies. The digit-only net names of the earlier converter no longer arise, since write_spice writes them as `_0003_`. The power bench reads the same figures to the printed digits (idle 5.1202 uW at tt, commits b5a710e and e7ad1d3).
