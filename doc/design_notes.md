@@ -320,3 +320,7 @@ With the switch drawn, the planted switch-body fault, which patched only the sch
 ## Gate netlist from write_spice
 
 The power bench's gate netlist is now written by Yosys's write_spice. Yosys 0.69 cannot read the kit's cell models, which stop it on ifnone and conditional paths in their specify blocks and on unnamed primitive instances, so it reads them cut down to their port lines. Their pin order also differs from the cells' subcircuits for sg13g2_slgcp_1 (GATE before CLK), so simtrode/gates.py takes each instance's pins by name and adds the supplies. The digit-only net names of the earlier converter no longer arise, since write_spice writes them as `_0003_`. The power bench reads the same figures to the printed digits (idle 5.1202 uW at tt, commits b5a710e and e7ad1d3).
+
+## KLU on the core's RC netlist
+
+In the clean-clone run at commit 5809296 the source mirror's operating point on its RC netlist failed gmin and source stepping under KLU at every corner, and its transient operating point had not finished when signoff stopped each run after 30 minutes, so source_ratio had no value and signoff/core.toml ended SIGNOFF FAIL. The run before (commit e031026) had found the same operating points under KLU in about 25 s each. Magic's RC extraction names and orders the net pieces differently from run to run, and the two netlists differ in that order only. The failing tt deck, rerun by hand with the sparse solver, found its operating point by gmin stepping in 620 s and read -0.2906%, and the same deck under KLU with 300 Gohm shunts was still in gmin stepping after 3 minutes. signoff/core.toml runs with the sparse solver again.
