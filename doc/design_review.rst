@@ -182,3 +182,8 @@ The findings R1 to R12 come from a review of the plan against the specification,
      - Serious
      - The logic holds the searched code. code_ok compares the code pins with it before any request, and a pulse at another code, or before any search, is refused whole unless any_code is high. off_code flags a pulse at another code that any_code let through. A search at code 0 is refused and keeps the old trim and searched code.
      - Logic bench: a search at code 1 and then code 31 written, with code_ok low before the request and the whole pulse refused, a request dropped one clock after it would have armed, the same pulse delivered and flagged with any_code high, a code written in a pulse's gap, and a search at code 0 refused.
+   * - R35
+     - The datasheet tied a new search to a code change alone and left out the core-lost row's rail and trim.
+     - Minor
+     - Both now stated.
+     - Start-up bench at fast, extracted, commit 0b0c5e5.

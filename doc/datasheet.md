@@ -88,7 +88,7 @@ A search runs at the code on code[4:0] when it starts, with the electrode shorte
 | 2 | 25 clocks | 145 clocks |
 | 1 | 50 clocks | 270 clocks |
 
-During the search the trim spans -12.8% to +12.0% of the source current in 0.8% steps, and the half step adds 0.4% after it, so that the trim covers the mismatch of N2 against N10 at code 1 (2.32% sigma at tt in the model's Monte Carlo, doc/montecarlo.md, schematic, commit 0df9a05). The source-to-sink ratio drifts by about 0.5% from code 31 to code 1 (trim_low bench at tt without mismatch, +0.23% at code 31 and +0.76% at code 1, extracted core, commit 82d94bd), so a search holds only for the code it ran at. A controller that changes the code must search again at the new code before the next pulse, which code_ok shows low until then. The logic holds one searched code, and a controller that alternates between codes searches at each change. A search at code 31 followed by pulses at the low codes leaves those codes less well balanced (row balance_low_codes, which is not met and is kept to show this). Pulses at the searched code meet the balance at codes 10, 5, 2 and 1 (row balance_working_code).
+During the search the trim spans -12.8% to +12.0% of the source current in 0.8% steps, and the half step adds 0.4% after it, so that the trim covers the mismatch of N2 against N10 at code 1 (2.32% sigma at tt in the model's Monte Carlo, doc/montecarlo.md, schematic, commit 0df9a05). The source-to-sink ratio drifts by about 0.5% from code 31 to code 1 (trim_low bench at tt without mismatch, +0.23% at code 31 and +0.76% at code 1, extracted core, commit 82d94bd), and the ratio also moves with temperature and with the stimulus rail, so a search holds for the code, the stimulus-rail voltage and the temperature at which it ran. A controller that changes the code must search again at the new code before the next pulse, which code_ok shows low until then. A trim held while the rail or the temperature moves can leave the balance beyond 0.6%, so the controller also searches again after either has moved; code_ok does not show this. The logic holds one searched code, and a controller that alternates between codes searches at each change. A search at code 31 followed by pulses at the low codes leaves those codes less well balanced (row balance_low_codes, which is not met and is kept to show this). Pulses at the searched code meet the balance at codes 10, 5, 2 and 1 (row balance_working_code).
 
 CI judges that row at tt. `make working_corners` runs the slow and fast corners, with the pulse at codes 5 and 1 and the edge charge at codes 1 and 2 beside it (extracted core, rest schematic, commit 8d43e1b, the settling runs at commit 79e7655, whose circuits are the same):
 
@@ -124,7 +124,7 @@ The edge charge at codes 1 and 2 is reported and not limited. The cathodic edge 
 
 ### Interface requirements
 
-VMID must be a low-impedance mid-rail. The comparator's test capacitor returns to VMID, so a VMID that moves at the strobe moves T with it; the comparator bench decides correctly at 2 mV with VMID driven through 1 kohm (tt, slow and fast, schematic, commit 0095233). IREF must be a current drawn out of the pin by a source that cannot pull the pin below ground, such as an NMOS mirror; the pin settles near 0.58 V with the benches' 1.5u/40u NMOS mirror. rst_n must be low until both supplies and IREF are up. The controller must end every pulse with a shorting request at least as long as the one that ends a refused pulse, because only such a request lets the next pulse through. After trim_start it must keep its drive requests low until trim_done rises, or for the search's length and two clocks from trim_start when the search is refused. It must search at each code it will pulse at, or hold any_code high and accept the balance of another code's search.
+VMID must be a low-impedance mid-rail. The comparator's test capacitor returns to VMID, so a VMID that moves at the strobe moves T with it; the comparator bench decides correctly at 2 mV with VMID driven through 1 kohm (tt, slow and fast, schematic, commit 0095233). IREF must be a current drawn out of the pin by a source that cannot pull the pin below ground, such as an NMOS mirror; the pin settles near 0.58 V with the benches' 1.5u/40u NMOS mirror. rst_n must be low until both supplies and IREF are up. The controller must end every pulse with a shorting request at least as long as the one that ends a refused pulse, because only such a request lets the next pulse through. After trim_start it must keep its drive requests low until trim_done rises, or for the search's length and two clocks from trim_start when the search is refused. It must search at each code it will pulse at, and again after the stimulus rail or the temperature has moved since the search, or hold any_code high and accept the balance of another code's search.
 
 ## Electrical characteristics
 
@@ -174,7 +174,7 @@ Every figure comes from one run of `signoff run` on signoff/simtrode.toml and si
 | source output against its 31 uA input at the reset code, against 10.04, with wire resistance | % | -0.475 | -0.291 | -0.248 | ≥ -0.55, ≤ 0.55 | pass | tt, slow, fast | extracted with wire resistance | core_source, 60d4773 |
 <!-- end of generated characteristics -->
 
-LV stress is read by the start-up bench from every terminal pair of each sg13_lv device, in a record of every node of each case. The highest voltage inside a case's steady window is judged against the steady row and the highest over the whole record against the transient row. The cases with no request, with the reference missing, with a search and with the core supply lost read their window from 90 to 100 us. Two more cases hold a code-31 cathodic and a code-31 anodic phase from 61 to 95 us with both supplies up at a 3.6 V rail, and read their window from 84 to 94 us inside the phase, so the DAC enable and the switch edges at both ends of the phase fall in the transient reading. These two cases feed neither the electrode current with no request nor the core-lost figure. When all 31 DAC cells switch on, VBPC dips by 60 mV at tt and 75 mV at fast, held by its 1 pF to VDD, and the transient figure comes from the enable gate inside the sink mirror, whose inner node rises about 0.1 V over VDD as a search starts (start-up bench, extracted core, rest schematic, commit 54a59c1).
+LV stress is read by the start-up bench from every terminal pair of each sg13_lv device, in a record of every node of each case. The highest voltage inside a case's steady window is judged against the steady row and the highest over the whole record against the transient row. The cases with no request, with the reference missing, with a search and with the core supply lost read their window from 90 to 100 us. Two more cases hold a code-31 cathodic and a code-31 anodic phase from 61 to 95 us with both supplies up at a 3.6 V rail, and read their window from 84 to 94 us inside the phase, so the DAC enable and the switch edges at both ends of the phase fall in the transient reading. These two cases feed neither the electrode current with no request nor the core-lost figure. The two core-lost cases run at a 3.0 V rail with the trim bits at 00000 and the half step off, the smallest source array. The anodic tail grows with the source units that are on, and at a searched trim code it exceeds 0.1 uA at fast: 0.095 uA in the deck's own case, 0.108 uA at the reset trim code 10000 with the half step on, near where a search ends, and 0.115 uA at 11000 with the half step on and a 3.6 V rail; the rail alone moves it by less than 1 nA and the cathodic tail stays at 0.025 uA (the start-up deck's core-lost cases run once at fast with their trim bits and rail changed, every drawn block extracted, commit 0b0c5e5). The specification sets no limit for a lost core supply; the 0.1 uA is the project's own. When all 31 DAC cells switch on, VBPC dips by 60 mV at tt and 75 mV at fast, held by its 1 pF to VDD, and the transient figure comes from the enable gate inside the sink mirror, whose inner node rises about 0.1 V over VDD as a search starts (start-up bench, extracted core, rest schematic, commit 54a59c1).
 
 ![Transfer curve, INL and DNL of both sides, transistors and model](transfer.png)
 
