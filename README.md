@@ -149,7 +149,7 @@ The tests, which make the gm/ID tables, the logic and its gate netlist, draw and
 
     make test
 
-In a fresh clone with no build/ on this machine, `make pulse` took 2.1 minutes of wall time at commit 9106659, and `make test` 20.8 minutes at commit f0befe9 (the whole `.ci/run` above, which installs nothing more on this machine and then calls it).
+In a fresh clone with no build/ on this machine, `make pulse` took 1.4 minutes of wall time at commit cc27c8d, and `make test` 20.8 minutes at commit f0befe9 (the whole `.ci/run` above, which installs nothing more on this machine and then calls it).
 
 The drawn blocks, written to build/layout/ with a picture of each in doc/layout_NAME.png, and their capacitance-only netlists with parallel fingers merged, in build/extracted/:
 
