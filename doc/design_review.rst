@@ -186,4 +186,4 @@ The findings R1 to R12 come from a review of the plan against the specification,
      - The datasheet tied a new search to a code change alone and left out the core-lost row's rail and trim.
      - Minor
      - Both now stated.
-     - Start-up bench at fast, extracted, commit 0b0c5e5.
+     - Start-up bench, commit f0befe9; trim one-offs at fast, commit 0b0c5e5. Held-search drift not run.

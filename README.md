@@ -104,7 +104,7 @@ Both columns come from runs at tt without mismatch (`signoff sim signoff/simtrod
 
 ### CPU time
 
-Measured in the same run on this machine (8 cores, one ngspice thread a run). The whole `.ci/run` at commit f0befe9, from a fresh clone with an empty HOME, took 20.8 minutes of wall time and 143 CPU minutes of user time, against the aim of 30 minutes. `make test` runs signoff/simtrode.toml on eight cores and, beside it, the five block configurations one after another on two; the core's three RC rows took 518 s of that lane, most of it gmin stepping to the source mirror's RC operating point at each corner. The model and power benches each run their decks side by side, so their figures are wall time rather than CPU time. An earlier CI run at commit 0b0c5e5, with the same benches and conditions not recorded here, took 41.3 minutes. Each bench's figure is the sum of its runs' times, from the oldest and newest file of each run's folder; simtrode/cpu_table.py writes the table (`make datasheet`).
+Measured in the same run on this machine (8 cores, one ngspice thread a run). The whole `.ci/run` at commit f0befe9, from a fresh clone with an empty HOME, took 20.8 minutes of wall time and 143 CPU minutes of user time, against the aim of 30 minutes. `make test` runs signoff/simtrode.toml on eight cores and, beside it, the five block configurations one after another on two; the core's two RC rows took 518 s of that lane, most of it gmin stepping to the source mirror's RC operating point at each corner. The model and power benches each run their decks side by side, so their figures are wall time rather than CPU time. An earlier CI run at commit 0b0c5e5, with the same benches and conditions not recorded here, took 41.3 minutes. Each bench's figure is the sum of its runs' times, from the oldest and newest file of each run's folder; simtrode/cpu_table.py writes the table (`make datasheet`).
 
 <!-- begin of generated CPU table -->
 | Bench | Runs | CPU minutes |

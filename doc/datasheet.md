@@ -88,7 +88,7 @@ A search runs at the code on code[4:0] when it starts, with the electrode shorte
 | 2 | 25 clocks | 145 clocks |
 | 1 | 50 clocks | 270 clocks |
 
-During the search the trim spans -12.8% to +12.0% of the source current in 0.8% steps, and the half step adds 0.4% after it, so that the trim covers the mismatch of N2 against N10 at code 1 (2.32% sigma at tt in the model's Monte Carlo, doc/montecarlo.md, schematic, commit 0df9a05). The source-to-sink ratio drifts by about 0.5% from code 31 to code 1 (trim_low bench at tt without mismatch, +0.23% at code 31 and +0.76% at code 1, extracted core, commit 82d94bd), and the ratio also moves with temperature and with the stimulus rail, so a search holds for the code, the stimulus-rail voltage and the temperature at which it ran. A controller that changes the code must search again at the new code before the next pulse, which code_ok shows low until then. A trim held while the rail or the temperature moves can leave the balance beyond 0.6%, so the controller also searches again after either has moved; code_ok does not show this. The logic holds one searched code, and a controller that alternates between codes searches at each change. A search at code 31 followed by pulses at the low codes leaves those codes less well balanced (row balance_low_codes, which is not met and is kept to show this). Pulses at the searched code meet the balance at codes 10, 5, 2 and 1 (row balance_working_code).
+During the search the trim spans -12.8% to +12.0% of the source current in 0.8% steps, and the half step adds 0.4% after it, so that the trim covers the mismatch of N2 against N10 at code 1 (2.32% sigma at tt in the model's Monte Carlo, doc/montecarlo.md, schematic, commit 0df9a05). The source-to-sink ratio drifts by about 0.5% from code 31 to code 1 (trim_low bench at tt without mismatch, +0.23% at code 31 and +0.76% at code 1, extracted core, commit 82d94bd), and the ratio also moves with temperature and with the stimulus rail (no bench of this project measures that drift), so a search holds for the code, the stimulus-rail voltage and the temperature at which it ran. A controller that changes the code must search again at the new code before the next pulse, which code_ok shows low until then. A trim held while the rail or the temperature moves can leave the balance beyond 0.6% (one tt mismatch sample at code 31, searched at 27 C, 1.2 V and a 3.3 V rail and held at 0 C, 1.32 V and a 3.6 V rail, a case that no bench of this project runs), so the controller also searches again after either has moved; code_ok does not show this. The logic holds one searched code, and a controller that alternates between codes searches at each change. A search at code 31 followed by pulses at the low codes leaves those codes less well balanced (row balance_low_codes, which is not met and is kept to show this). Pulses at the searched code meet the balance at codes 10, 5, 2 and 1 (row balance_working_code).
 
 CI judges that row at tt. `make working_corners` runs the slow and fast corners, with the pulse at codes 5 and 1 and the edge charge at codes 1 and 2 beside it (extracted core, rest schematic, commit 8d43e1b, the settling runs at commit 79e7655, whose circuits are the same):
 
@@ -185,7 +185,7 @@ Every figure comes from one run of `signoff run` on signoff/simtrode.toml and si
 | charge on the electrode side B of an open switch, of a 1 V swing about mid-rail; three switches at 35 fF hold 0.1 pC over 1 V, half the 0.02% edge-charge limit of a code-1 phase | fF | 26.7 | 27.6 | 28.5 | ≤ 35 | pass | tt, slow, fast | extracted (with wire resistance): tg | tg, f0befe9 |
 <!-- end of generated characteristics -->
 
-LV stress is read by the start-up bench from every terminal pair of each sg13_lv device, in a record of every node of each case. The highest voltage inside a case's steady window is judged against the steady row and the highest over the whole record against the transient row. The cases with no request, with the reference missing, with a search and with the core supply lost read their window from 90 to 100 us. Two more cases hold a code-31 cathodic and a code-31 anodic phase from 61 to 95 us with both supplies up at a 3.6 V rail, and read their window from 84 to 94 us inside the phase, so the DAC enable and the switch edges at both ends of the phase fall in the transient reading. These two cases feed neither the electrode current with no request nor the core-lost figure. The two core-lost cases run at a 3.0 V rail with the trim bits at 00000 and the half step off, the smallest source array. The anodic tail grows with the source units that are on, and at a searched trim code it exceeds 0.1 uA at fast: 0.095 uA in the deck's own case, 0.108 uA at the reset trim code 10000 with the half step on, near where a search ends, and 0.115 uA at 11000 with the half step on and a 3.6 V rail; the rail alone moves it by less than 1 nA and the cathodic tail stays at 0.025 uA (the start-up deck's core-lost cases run once at fast with their trim bits and rail changed, every drawn block extracted, commit 0b0c5e5). The specification sets no limit for a lost core supply; the 0.1 uA is the project's own. When all 31 DAC cells switch on, VBPC dips by 60 mV at tt and 75 mV at fast, held by its 1 pF to VDD, and the transient figure comes from the enable gate inside the sink mirror, whose inner node rises about 0.1 V over VDD as a search starts (start-up bench, extracted core, rest schematic, commit 54a59c1).
+LV stress is read by the start-up bench from every terminal pair of each sg13_lv device, in a record of every node of each case. The highest voltage inside a case's steady window is judged against the steady row and the highest over the whole record against the transient row. The cases with no request, with the reference missing, with a search and with the core supply lost read their window from 90 to 100 us. Two more cases hold a code-31 cathodic and a code-31 anodic phase from 61 to 95 us with both supplies up at a 3.6 V rail, and read their window from 84 to 94 us inside the phase, so the DAC enable and the switch edges at both ends of the phase fall in the transient reading. These two cases feed neither the electrode current with no request nor the core-lost figure. The two core-lost cases run at a 3.0 V rail with the trim bits at 00000 and the half step off, the smallest source array. The anodic tail grows with the source units that are on, and near the reset trim code, where searches end, it exceeds 0.1 uA at fast: 0.095 uA in the deck's own case, 0.108 uA at the reset trim code 10000 with the half step on, near where a search ends, and 0.115 uA at 11000 with the half step on and a 3.6 V rail; the rail alone moves it by less than 1 nA and the cathodic tail stays at 0.025 uA (the start-up deck's core-lost cases run once at fast with their trim bits and rail changed, every drawn block extracted, commit 0b0c5e5). The specification sets no limit for a lost core supply; the 0.1 uA is the project's own. When all 31 DAC cells switch on, VBPC dips by 60 mV at tt and 75 mV at fast, held by its 1 pF to VDD, and the transient figure comes from the enable gate inside the sink mirror, whose inner node rises about 0.1 V over VDD as a search starts (start-up bench, extracted core, rest schematic, commit 54a59c1).
 
 ![Transfer curve, INL and DNL of both sides, transistors and model](transfer.png)
 

@@ -324,3 +324,7 @@ The power bench's gate netlist is now written by Yosys's write_spice. Yosys 0.69
 ## KLU on the core's RC netlist
 
 In the clean-clone run at commit 5809296 the source mirror's operating point on its RC netlist failed gmin and source stepping under KLU at every corner, and its transient operating point had not finished when signoff stopped each run after 30 minutes, so source_ratio had no value and signoff/core.toml ended SIGNOFF FAIL. The run before (commit e031026) had found the same operating points under KLU in about 25 s each. Magic's RC extraction names and orders the net pieces differently from run to run, and the two netlists differ in that order only. The failing tt deck, rerun by hand with the sparse solver, found its operating point by gmin stepping in 620 s and read -0.2906%, and the same deck under KLU with 300 Gohm shunts was still in gmin stepping after 3 minutes. signoff/core.toml runs with the sparse solver again.
+
+## Core-lost tail at the searched trim code
+
+The start-up bench's core-lost cases run at a 3.0 V rail with the trim at 00000 and the half step off, and read 0.0950 uA at fast against the project's own 0.1 uA (clean-clone run, every drawn block extracted, commit f0befe9). The anodic case run once at fast with other trim bits read 0.108 uA at the reset code 10000 with the half step on and 0.115 uA at 11000 with the half step on and a 3.6 V rail (commit 0b0c5e5, outside CI). Cause: the tail grows with the number of source units that are on, while the rail moves it by less than 1 nA; the leakage path through the source array was not traced here. No fix: the specification sets no limit for a lost core supply. The row names its rail and trim, and the datasheet gives these figures.
